@@ -1,0 +1,42 @@
+# Kelmag channel
+
+export PDK ?= sky130A
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := bias core refgen comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all convert netlists test clean
+
+# Convert +25 mT at tt and print the code
+all: convert
+
+convert: netlists rtl
+	signoff sim signoff/kelmag.toml convert_pos --corner tt
+
+netlists: $(NETLISTS)
+
+# Netlist each cell with its sub-blocks
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# Run the whole sign-off, as CI does
+test: netlists rtl
+	@echo "test: signoff run signoff/kelmag.toml"
+	@status=0; signoff run signoff/kelmag.toml || status=$$?; \
+	echo "test: open items in signoff/pending"; cat signoff/pending; exit $$status
+
+.PHONY: rtl
+
+rtl: build/rtl/kelmag_seq.vvp
+
+# Compile the sequencer image for d_cosim
+build/rtl/kelmag_seq.vvp: rtl/kelmag_seq_cosim.sv rtl/kelmag_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s kelmag_seq_cosim -o $@ $^
+
+clean:
+	rm -rf build

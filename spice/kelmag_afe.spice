@@ -1,0 +1,27 @@
+* Kelmag analog front end
+
+.subckt kelmag_afe vdd vss iref ms tail da db outp outn clk int_rst sel_int short_d ref_on ref_neg
++ inj_on cmp
+
+* Buffer the logic's controls
+xbuf_int_rst int_rst vss vss vdd vdd int_rst_b sky130_fd_sc_hd__buf_2
+xbuf_sel_int sel_int vss vss vdd vdd sel_int_b sky130_fd_sc_hd__buf_2
+xbuf_short_d short_d vss vss vdd vdd short_d_b sky130_fd_sc_hd__buf_2
+xbuf_ref_on ref_on vss vss vdd vdd ref_on_b sky130_fd_sc_hd__buf_2
+xbuf_ref_neg ref_neg vss vss vdd vdd ref_neg_b sky130_fd_sc_hd__buf_2
+xbuf_inj_on inj_on vss vss vdd vdd inj_on_b sky130_fd_sc_hd__buf_2
+
+* Bias the channel
+xbias vdd vss iref tail vg vcm ibref ibcmp @BIASNETS@ bias
+
+* Integrate the drain currents
+xcore vdd vss vg ms da db ip in outp outn vcm int_rst_b sel_int_b short_d_b @BIASNETS@ core
+
+* Steer the reference and the injector
+xrefgen vdd vss ibref ip in da db vcm ref_on_b ref_neg_b inj_on_b refgen
+
+* Decide on the falling clock edge
+xcomparator vdd vss ibcmp outp outn clk cmp_a comparator
+xbuf_cmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+
+.ends

@@ -1,0 +1,4 @@
+# Kelmag schematics: the kit's set-up, then this folder
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [file normalize [file dirname [info script]]/../build/xschem]
