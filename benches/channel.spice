@@ -1,5 +1,8 @@
 * Kelmag channel harness
 
+.include ../spice/kelmag_afe.spice
+.include ../spice/kelmag_logic.spice
+
 * Ramp the supply and the reference
 vsup vdd 0 pwl(0 0 2u {vdd})
 iref vdd iref pwl(0 0 2u 10u)

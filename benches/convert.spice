@@ -2,7 +2,7 @@
 
 .param len512=0 test1=0 test2=0 tswitch=1 trst=0.5u tstart1=8u tstart2=1
 .include channel.spice
-.tran 1n 23u
+.tran 5n 23u
 
 .control
 set num_threads=1

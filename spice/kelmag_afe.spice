@@ -12,10 +12,10 @@ xbuf_ref_neg ref_neg vss vss vdd vdd ref_neg_b sky130_fd_sc_hd__buf_2
 xbuf_inj_on inj_on vss vss vdd vdd inj_on_b sky130_fd_sc_hd__buf_2
 
 * Bias the channel
-xbias vdd vss iref tail vg vcm ibref ibcmp @BIASNETS@ bias
+xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
 
 * Integrate the drain currents
-xcore vdd vss vg ms da db ip in outp outn vcm int_rst_b sel_int_b short_d_b @BIASNETS@ core
+xcore vdd vss vg ms da db ip in outp outn vcm int_rst_b sel_int_b short_d_b vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota core
 
 * Steer the reference and the injector
 xrefgen vdd vss ibref ip in da db vcm ref_on_b ref_neg_b inj_on_b refgen

@@ -1,0 +1,68 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -360 0 0 {name=p3 lab=da}
+C {iopin.sym} -600 -340 0 0 {name=p4 lab=db}
+C {iopin.sym} -600 -320 0 0 {name=p5 lab=vcm}
+C {iopin.sym} -600 -300 0 0 {name=p6 lab=trim}
+C {iopin.sym} -600 -280 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=vbp_return}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sense}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ta}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=da}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {weak inversion for transconductance} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=trim}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=ta}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=vcm}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
+T {weak inversion for transconductance} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=sense}
+C {lab_pin.sym} 820 30 0 1 {name=l10 lab=tb}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=db}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
+T {weak inversion for transconductance} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=trim}
+C {lab_pin.sym} 1220 30 0 1 {name=l14 lab=tb}
+C {lab_pin.sym} 1180 0 0 0 {name=l15 lab=vcm}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
+T {weak inversion for transconductance} 1260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mta L=2 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=ta}
+C {lab_pin.sym} 1620 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vss}
+T {2.5 uA tail} 1660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mtb L=2 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=tb}
+C {lab_pin.sym} 2020 30 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=vbn}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
+T {2.5 uA tail} 2060 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Ms L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 330 0 1 {name=l26 lab=sense}
+C {lab_pin.sym} -20 300 0 0 {name=l27 lab=sense}
+C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
+T {balances the trim side} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Md L=10 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 420 330 0 1 {name=l30 lab=trim}
+C {lab_pin.sym} 380 300 0 0 {name=l31 lab=trim}
+C {lab_pin.sym} 420 300 0 1 {name=l32 lab=vdd}
+T {two trim units, 0.8 uA} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mf L=17 W=8.98 nf=1 mult=1 ad=2.604 pd=18.54 as=2.604 ps=18.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 820 330 0 1 {name=l34 lab=trim}
+C {lab_pin.sym} 780 300 0 0 {name=l35 lab=vbp_return}
+C {lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
+T {takes 1.6 uA off the diode so that the trim swing gets the pairs' full gm} 860 240 0 0 0.2 0.2 {}

@@ -1,0 +1,73 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -360 0 0 {name=p3 lab=ip}
+C {iopin.sym} -600 -340 0 0 {name=p4 lab=in}
+C {iopin.sym} -600 -320 0 0 {name=p5 lab=outp}
+C {iopin.sym} -600 -300 0 0 {name=p6 lab=outn}
+C {ipin.sym} -600 -280 0 0 {name=p7 lab=int_rst}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rp L=4.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ip}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rp}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+T {about 1/gm of the OTA, cancels its lag} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cp model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=rp}
+C {lab_pin.sym} 400 30 0 1 {name=l5 lab=outn}
+T {24 pF integrating capacitor} 460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=Rn L=4.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -30 0 1 {name=l6 lab=in}
+C {lab_pin.sym} 800 30 0 1 {name=l7 lab=rn}
+C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vss}
+T {about 1/gm of the OTA, cancels its lag} 860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cn model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l9 lab=rn}
+C {lab_pin.sym} 1200 30 0 1 {name=l10 lab=outp}
+T {24 pF integrating capacitor} 1260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mi1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l11 lab=reset_b}
+C {lab_pin.sym} 1620 30 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l13 lab=int_rst}
+C {lab_pin.sym} 1620 0 0 1 {name=l14 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mi2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 2020 30 0 1 {name=l16 lab=reset_b}
+C {lab_pin.sym} 1980 0 0 0 {name=l17 lab=int_rst}
+C {lab_pin.sym} 2020 0 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mi3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l19 lab=reset}
+C {lab_pin.sym} 20 330 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} -20 300 0 0 {name=l21 lab=reset_b}
+C {lab_pin.sym} 20 300 0 1 {name=l22 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=Mi4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 420 330 0 1 {name=l24 lab=reset}
+C {lab_pin.sym} 380 300 0 0 {name=l25 lab=reset_b}
+C {lab_pin.sym} 420 300 0 1 {name=l26 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mrp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l27 lab=ip}
+C {lab_pin.sym} 820 330 0 1 {name=l28 lab=outn}
+C {lab_pin.sym} 780 300 0 0 {name=l29 lab=reset}
+C {lab_pin.sym} 820 300 0 1 {name=l30 lab=vss}
+T {reset transmission gate} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mrpp L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l31 lab=outn}
+C {lab_pin.sym} 1220 330 0 1 {name=l32 lab=ip}
+C {lab_pin.sym} 1180 300 0 0 {name=l33 lab=reset_b}
+C {lab_pin.sym} 1220 300 0 1 {name=l34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mrn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l35 lab=in}
+C {lab_pin.sym} 1620 330 0 1 {name=l36 lab=outp}
+C {lab_pin.sym} 1580 300 0 0 {name=l37 lab=reset}
+C {lab_pin.sym} 1620 300 0 1 {name=l38 lab=vss}
+T {reset transmission gate} 1660 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=Mrnp L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l39 lab=outp}
+C {lab_pin.sym} 2020 330 0 1 {name=l40 lab=in}
+C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=reset_b}
+C {lab_pin.sym} 2020 300 0 1 {name=l42 lab=vdd}

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -20 40 -20 {}
+L 4 -40 160 40 160 {}
+L 4 -40 -20 -40 160 {}
+L 4 40 -20 40 160 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
+T {vdd} -35 -6 0 0 0.15 0.15 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=vss dir=inout}
+T {vss} -35 14 0 0 0.15 0.15 {}
+B 5 -42.5 37.5 -37.5 42.5 {name=da dir=inout}
+T {da} -35 34 0 0 0.15 0.15 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=db dir=inout}
+T {db} -35 54 0 0 0.15 0.15 {}
+B 5 -42.5 77.5 -37.5 82.5 {name=ip dir=inout}
+T {ip} -35 74 0 0 0.15 0.15 {}
+B 5 -42.5 97.5 -37.5 102.5 {name=in dir=inout}
+T {in} -35 94 0 0 0.15 0.15 {}
+B 5 -42.5 117.5 -37.5 122.5 {name=sel_int dir=in}
+T {sel_int} -35 114 0 0 0.15 0.15 {}
+B 5 -42.5 137.5 -37.5 142.5 {name=short_d dir=in}
+T {short_d} -35 134 0 0 0.15 0.15 {}
+T {@symname} -30 165 0 0 0.2 0.2 {}
+T {@name} -30 -40 0 0 0.2 0.2 {}
