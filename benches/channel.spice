@@ -12,7 +12,9 @@ vsense ms tail 0
 blorentz da db i={0.162*field*i(vsense)/2}
 
 * Feed the clock and the logic inputs through a source impedance and kit buffers
-vclk clk_src 0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+* The clock starts at 6 us, as from a tester after power-up. The start-up before it is
+* analog only, which saves a third of the clock edges that dominate the run time.
+vclk clk_src 0 pulse(0 {vdd} 6.03125u 1n 1n 30.25n 62.5n)
 rclk clk_src clk_r 200
 xclkbuf clk_r 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 vrst rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})

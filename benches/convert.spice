@@ -2,7 +2,7 @@
 
 .param len512=0 test1=0 test2=0 tswitch=1 trst=0.5u tstart1=8u tstart2=1
 .include channel.spice
-.tran 5n 23u
+.tran 20n 23u
 
 .control
 set num_threads=1
@@ -15,17 +15,25 @@ let v90 = 0.9*vfinal
 let vhalf = 0.5*vfinal
 meas tran t90 when v(vdd)=$&v90 rise=1
 
-* Find when both common modes last left a 10 mV band around their values before the start
+* Take the final common modes in the idle phase at the end of the run
 let dcm = (v(da)+v(db))/2
 let ocm = (v(outp)+v(outn))/2
-meas tran dcm_final find dcm at=7.9u
-meas tran ocm_final find ocm at=7.9u
+let tend = time[length(time)-1]
+meas tran dcm_final find dcm at=$&tend
+meas tran ocm_final find ocm at=$&tend
 let dcm_err = abs(dcm - dcm_final)
 let ocm_err = abs(ocm - ocm_final)
 let cm_err = (dcm_err + ocm_err + abs(dcm_err - ocm_err))/2
-meas tran t_settle when cm_err=0.01 cross=last
-let settle_us = (t_settle - t90)*1e6
-print settle_us
+
+* Find when the larger error last left the 10 mV band before the start
+meas tran err_start find cm_err at=7.9u
+if err_start < 0.01
+  meas tran t_settle when cm_err=0.01 cross=last to=7.9u
+  let settle_us = (t_settle - t90)*1e6
+  print settle_us
+else
+  echo "start-up still outside 10 mV at the start of the conversion"
+end
 
 * Read the code once valid rises
 meas tran t_valid when v(valid)=$&vhalf rise=1 from=8u

@@ -1,7 +1,7 @@
 Kelmag test mode, injector on then off
 .param field=0 len512=0 test1=1 test2=0 tswitch=21.5u trst=0.5u tstart1=8u tstart2=22u
 .include channel.spice
-.tran 5n 34u
+.tran 20n 34u
 
 .control
 set num_threads=1

@@ -20,8 +20,11 @@ xcore vdd vss vg ms da db ip in outp outn vcm int_rst_b sel_int_b short_d_b vbn 
 * Steer the reference and the injector
 xrefgen vdd vss ibref ip in da db vcm ref_on_b ref_neg_b inj_on_b refgen
 
+* Clock the comparator only in the sign and de-integrate phases
+xgate_clk int_rst_b sel_int_b clk vss vss vdd vdd clk_cmp sky130_fd_sc_hd__nor3b_1
+
 * Decide on the falling clock edge
-xcomparator vdd vss ibcmp outp outn clk cmp_a comparator
+xcomparator vdd vss ibcmp outp outn clk_cmp cmp_a comparator
 xbuf_cmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 .ends

@@ -13,36 +13,12 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=outn}
 C {ipin.sym} -200 -300 0 0 {name=p6 lab=clk}
 C {opin.sym} -200 -280 0 0 {name=p7 lab=cmp}
 T {Comparator} -200 -480 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPB0 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPB0 L=2 W=2 nf=1 mult=5 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-T {1 uA unit of the input diode} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=MPB1 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 30 0 1 {name=l7 lab=ibias}
-C {lab_pin.sym} 440 0 0 0 {name=l8 lab=ibias}
-C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 480 0 0 1 {name=l10 lab=vdd}
-T {1 uA unit of the input diode} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPB2 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 30 0 1 {name=l13 lab=ibias}
-C {lab_pin.sym} 700 0 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 740 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vdd}
-T {1 uA unit of the input diode} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPB3 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 30 0 1 {name=l19 lab=ibias}
-C {lab_pin.sym} 960 0 0 0 {name=l20 lab=ibias}
-C {lab_pin.sym} 1000 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1000 0 0 1 {name=l22 lab=vdd}
-T {1 uA unit of the input diode} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPB4 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 30 0 1 {name=l25 lab=ibias}
-C {lab_pin.sym} 1220 0 0 0 {name=l26 lab=ibias}
-C {lab_pin.sym} 1260 -30 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1260 0 0 1 {name=l28 lab=vdd}
-T {1 uA unit of the input diode} 1280 40 0 0 0.2 0.2 {}
+T {5 uA input diode, 5 units} 240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPM L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l31 lab=nbias}
 C {lab_pin.sym} 1480 0 0 0 {name=l32 lab=ibias}
@@ -55,84 +31,12 @@ C {lab_pin.sym} 1740 0 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 1780 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1780 0 0 1 {name=l40 lab=vss}
 T {1 uA unit} 1800 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 0 0 0 {name=MNT0 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 0 0 0 {name=MNT0 L=2 W=2 nf=1 mult=13 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 -30 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 2000 0 0 0 {name=l44 lab=nbias}
 C {lab_pin.sym} 2040 30 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 2040 0 0 1 {name=l46 lab=vss}
-T {1 uA unit of the preamp tail} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNT1 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 180 200 0 0 {name=l50 lab=nbias}
-C {lab_pin.sym} 220 230 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 220 200 0 1 {name=l52 lab=vss}
-T {1 uA unit of the preamp tail} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MNT2 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 170 0 1 {name=l55 lab=tail}
-C {lab_pin.sym} 440 200 0 0 {name=l56 lab=nbias}
-C {lab_pin.sym} 480 230 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 480 200 0 1 {name=l58 lab=vss}
-T {1 uA unit of the preamp tail} 500 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MNT3 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 170 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 700 200 0 0 {name=l62 lab=nbias}
-C {lab_pin.sym} 740 230 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 740 200 0 1 {name=l64 lab=vss}
-T {1 uA unit of the preamp tail} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 200 0 0 {name=MNT4 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 960 200 0 0 {name=l68 lab=nbias}
-C {lab_pin.sym} 1000 230 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 1000 200 0 1 {name=l70 lab=vss}
-T {1 uA unit of the preamp tail} 1020 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MNT5 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 170 0 1 {name=l73 lab=tail}
-C {lab_pin.sym} 1220 200 0 0 {name=l74 lab=nbias}
-C {lab_pin.sym} 1260 230 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1260 200 0 1 {name=l76 lab=vss}
-T {1 uA unit of the preamp tail} 1280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNT6 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l79 lab=tail}
-C {lab_pin.sym} 1480 200 0 0 {name=l80 lab=nbias}
-C {lab_pin.sym} 1520 230 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 1520 200 0 1 {name=l82 lab=vss}
-T {1 uA unit of the preamp tail} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 200 0 0 {name=MNT7 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 170 0 1 {name=l85 lab=tail}
-C {lab_pin.sym} 1740 200 0 0 {name=l86 lab=nbias}
-C {lab_pin.sym} 1780 230 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1780 200 0 1 {name=l88 lab=vss}
-T {1 uA unit of the preamp tail} 1800 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=MNT8 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2040 170 0 1 {name=l91 lab=tail}
-C {lab_pin.sym} 2000 200 0 0 {name=l92 lab=nbias}
-C {lab_pin.sym} 2040 230 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 2040 200 0 1 {name=l94 lab=vss}
-T {1 uA unit of the preamp tail} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MNT9 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l97 lab=tail}
-C {lab_pin.sym} 180 400 0 0 {name=l98 lab=nbias}
-C {lab_pin.sym} 220 430 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 220 400 0 1 {name=l100 lab=vss}
-T {1 uA unit of the preamp tail} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MNT10 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 370 0 1 {name=l103 lab=tail}
-C {lab_pin.sym} 440 400 0 0 {name=l104 lab=nbias}
-C {lab_pin.sym} 480 430 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 480 400 0 1 {name=l106 lab=vss}
-T {1 uA unit of the preamp tail} 500 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=MNT11 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 370 0 1 {name=l109 lab=tail}
-C {lab_pin.sym} 700 400 0 0 {name=l110 lab=nbias}
-C {lab_pin.sym} 740 430 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 740 400 0 1 {name=l112 lab=vss}
-T {1 uA unit of the preamp tail} 760 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=MNT12 L=2 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 1 {name=l115 lab=tail}
-C {lab_pin.sym} 960 400 0 0 {name=l116 lab=nbias}
-C {lab_pin.sym} 1000 430 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1000 400 0 1 {name=l118 lab=vss}
-T {1 uA unit of the preamp tail} 1020 440 0 0 0.2 0.2 {}
+T {13 uA preamp tail, 13 units} 2060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 400 0 0 {name=MINP L=1 W=50 nf=1 mult=1 ad=14.5 pd=100.58 as=14.5 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 370 0 1 {name=l121 lab=pa_n}
 C {lab_pin.sym} 1220 400 0 0 {name=l122 lab=outp}

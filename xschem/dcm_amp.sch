@@ -66,3 +66,27 @@ C {lab_pin.sym} 820 330 0 1 {name=l34 lab=trim}
 C {lab_pin.sym} 780 300 0 0 {name=l35 lab=vbp_return}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
 T {takes 1.6 uA off the diode so that the trim swing gets the pairs' full gm} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=Msm L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=lp100 lab=pull}
+C {lab_pin.sym} -20 600 0 0 {name=lp101 lab=sense}
+C {lab_pin.sym} 20 630 0 1 {name=lp102 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=lp103 lab=vdd}
+T {copies the sense current, 2.5 uA when the drains sit at vcm} 60 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Mpr L=2 W=2.5 nf=1 mult=3 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=lp110 lab=pull}
+C {lab_pin.sym} 380 600 0 0 {name=lp111 lab=vbn}
+C {lab_pin.sym} 420 630 0 1 {name=lp112 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=lp113 lab=vss}
+T {3.75 uA, so pull stays low until the drains are about 40 mV high} 460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=Mna L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=lp120 lab=da}
+C {lab_pin.sym} 780 600 0 0 {name=lp121 lab=pull}
+C {lab_pin.sym} 820 630 0 1 {name=lp122 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=lp123 lab=vss}
+T {Pulls the drains down after a start-up overshoot, about 5 uA. It is off in operation, so it adds no offset.} 860 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mnb L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=lp130 lab=db}
+C {lab_pin.sym} 1180 600 0 0 {name=lp131 lab=pull}
+C {lab_pin.sym} 1220 630 0 1 {name=lp132 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=lp133 lab=vss}
+T {same as Mna} 1260 540 0 0 0.2 0.2 {}

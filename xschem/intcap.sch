@@ -49,24 +49,24 @@ C {lab_pin.sym} 420 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 330 0 1 {name=l24 lab=reset}
 C {lab_pin.sym} 380 300 0 0 {name=l25 lab=reset_b}
 C {lab_pin.sym} 420 300 0 1 {name=l26 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mrp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=Mrp L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l27 lab=ip}
 C {lab_pin.sym} 820 330 0 1 {name=l28 lab=outn}
 C {lab_pin.sym} 780 300 0 0 {name=l29 lab=reset}
 C {lab_pin.sym} 820 300 0 1 {name=l30 lab=vss}
-T {reset transmission gate} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mrpp L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset gate, lvt so it clears 24 pF within the 16 reset clocks at slow_cold} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mrpp L=0.35 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 1220 330 0 1 {name=l32 lab=ip}
 C {lab_pin.sym} 1180 300 0 0 {name=l33 lab=reset_b}
 C {lab_pin.sym} 1220 300 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mrn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=Mrn L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l35 lab=in}
 C {lab_pin.sym} 1620 330 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 1580 300 0 0 {name=l37 lab=reset}
 C {lab_pin.sym} 1620 300 0 1 {name=l38 lab=vss}
-T {reset transmission gate} 1660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=Mrnp L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset gate, lvt so it clears 24 pF within the 16 reset clocks at slow_cold} 1660 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=Mrnp L=0.35 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 2020 330 0 1 {name=l40 lab=in}
 C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=reset_b}

@@ -17,198 +17,18 @@ C {ipin.sym} -200 -240 0 0 {name=p9 lab=ref_on}
 C {ipin.sym} -200 -220 0 0 {name=p10 lab=ref_neg}
 C {ipin.sym} -200 -200 0 0 {name=p11 lab=inj_on}
 T {Reference and injector} -200 -480 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPIN0 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MPIN0 L=16 W=2 nf=1 mult=16 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l1 lab=ps_IN0}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 0 0 0 {name=MPCIN0 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {16 units of 0.081 uA, WL 32 um2 each} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 0 0 0 {name=MPCIN0 L=4 W=1 nf=1 mult=16 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 30 0 1 {name=l7 lab=pcas}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=pcas}
 C {lab_pin.sym} 480 -30 0 1 {name=l9 lab=ps_IN0}
 C {lab_pin.sym} 480 0 0 1 {name=l10 lab=vdd}
-T {lvt cascode, weak inversion} 500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MPIN1 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 30 0 1 {name=l13 lab=ps_IN1}
-C {lab_pin.sym} 700 0 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 740 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 740 0 0 1 {name=l16 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 0 0 0 {name=MPCIN1 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 30 0 1 {name=l19 lab=pcas}
-C {lab_pin.sym} 960 0 0 0 {name=l20 lab=pcas}
-C {lab_pin.sym} 1000 -30 0 1 {name=l21 lab=ps_IN1}
-C {lab_pin.sym} 1000 0 0 1 {name=l22 lab=vdd}
-T {lvt cascode, weak inversion} 1020 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPIN2 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 30 0 1 {name=l25 lab=ps_IN2}
-C {lab_pin.sym} 1220 0 0 0 {name=l26 lab=ibias}
-C {lab_pin.sym} 1260 -30 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1260 0 0 1 {name=l28 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MPCIN2 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l31 lab=pcas}
-C {lab_pin.sym} 1480 0 0 0 {name=l32 lab=pcas}
-C {lab_pin.sym} 1520 -30 0 1 {name=l33 lab=ps_IN2}
-C {lab_pin.sym} 1520 0 0 1 {name=l34 lab=vdd}
-T {lvt cascode, weak inversion} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=MPIN3 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 30 0 1 {name=l37 lab=ps_IN3}
-C {lab_pin.sym} 1740 0 0 0 {name=l38 lab=ibias}
-C {lab_pin.sym} 1780 -30 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1780 0 0 1 {name=l40 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1800 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 0 0 0 {name=MPCIN3 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 30 0 1 {name=l43 lab=pcas}
-C {lab_pin.sym} 2000 0 0 0 {name=l44 lab=pcas}
-C {lab_pin.sym} 2040 -30 0 1 {name=l45 lab=ps_IN3}
-C {lab_pin.sym} 2040 0 0 1 {name=l46 lab=vdd}
-T {lvt cascode, weak inversion} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPIN4 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l49 lab=ps_IN4}
-C {lab_pin.sym} 180 200 0 0 {name=l50 lab=ibias}
-C {lab_pin.sym} 220 170 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 220 200 0 1 {name=l52 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 200 0 0 {name=MPCIN4 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 230 0 1 {name=l55 lab=pcas}
-C {lab_pin.sym} 440 200 0 0 {name=l56 lab=pcas}
-C {lab_pin.sym} 480 170 0 1 {name=l57 lab=ps_IN4}
-C {lab_pin.sym} 480 200 0 1 {name=l58 lab=vdd}
-T {lvt cascode, weak inversion} 500 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MPIN5 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 230 0 1 {name=l61 lab=ps_IN5}
-C {lab_pin.sym} 700 200 0 0 {name=l62 lab=ibias}
-C {lab_pin.sym} 740 170 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 740 200 0 1 {name=l64 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=MPCIN5 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 230 0 1 {name=l67 lab=pcas}
-C {lab_pin.sym} 960 200 0 0 {name=l68 lab=pcas}
-C {lab_pin.sym} 1000 170 0 1 {name=l69 lab=ps_IN5}
-C {lab_pin.sym} 1000 200 0 1 {name=l70 lab=vdd}
-T {lvt cascode, weak inversion} 1020 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=MPIN6 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 230 0 1 {name=l73 lab=ps_IN6}
-C {lab_pin.sym} 1220 200 0 0 {name=l74 lab=ibias}
-C {lab_pin.sym} 1260 170 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1260 200 0 1 {name=l76 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MPCIN6 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 1 {name=l79 lab=pcas}
-C {lab_pin.sym} 1480 200 0 0 {name=l80 lab=pcas}
-C {lab_pin.sym} 1520 170 0 1 {name=l81 lab=ps_IN6}
-C {lab_pin.sym} 1520 200 0 1 {name=l82 lab=vdd}
-T {lvt cascode, weak inversion} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 200 0 0 {name=MPIN7 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 230 0 1 {name=l85 lab=ps_IN7}
-C {lab_pin.sym} 1740 200 0 0 {name=l86 lab=ibias}
-C {lab_pin.sym} 1780 170 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 1780 200 0 1 {name=l88 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1800 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 200 0 0 {name=MPCIN7 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 230 0 1 {name=l91 lab=pcas}
-C {lab_pin.sym} 2000 200 0 0 {name=l92 lab=pcas}
-C {lab_pin.sym} 2040 170 0 1 {name=l93 lab=ps_IN7}
-C {lab_pin.sym} 2040 200 0 1 {name=l94 lab=vdd}
-T {lvt cascode, weak inversion} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MPIN8 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 430 0 1 {name=l97 lab=ps_IN8}
-C {lab_pin.sym} 180 400 0 0 {name=l98 lab=ibias}
-C {lab_pin.sym} 220 370 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 220 400 0 1 {name=l100 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=MPCIN8 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 430 0 1 {name=l103 lab=pcas}
-C {lab_pin.sym} 440 400 0 0 {name=l104 lab=pcas}
-C {lab_pin.sym} 480 370 0 1 {name=l105 lab=ps_IN8}
-C {lab_pin.sym} 480 400 0 1 {name=l106 lab=vdd}
-T {lvt cascode, weak inversion} 500 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=MPIN9 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 430 0 1 {name=l109 lab=ps_IN9}
-C {lab_pin.sym} 700 400 0 0 {name=l110 lab=ibias}
-C {lab_pin.sym} 740 370 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 740 400 0 1 {name=l112 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 760 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 400 0 0 {name=MPCIN9 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 430 0 1 {name=l115 lab=pcas}
-C {lab_pin.sym} 960 400 0 0 {name=l116 lab=pcas}
-C {lab_pin.sym} 1000 370 0 1 {name=l117 lab=ps_IN9}
-C {lab_pin.sym} 1000 400 0 1 {name=l118 lab=vdd}
-T {lvt cascode, weak inversion} 1020 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 400 0 0 {name=MPIN10 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 430 0 1 {name=l121 lab=ps_IN10}
-C {lab_pin.sym} 1220 400 0 0 {name=l122 lab=ibias}
-C {lab_pin.sym} 1260 370 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 1260 400 0 1 {name=l124 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MPCIN10 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 430 0 1 {name=l127 lab=pcas}
-C {lab_pin.sym} 1480 400 0 0 {name=l128 lab=pcas}
-C {lab_pin.sym} 1520 370 0 1 {name=l129 lab=ps_IN10}
-C {lab_pin.sym} 1520 400 0 1 {name=l130 lab=vdd}
-T {lvt cascode, weak inversion} 1540 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 400 0 0 {name=MPIN11 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 430 0 1 {name=l133 lab=ps_IN11}
-C {lab_pin.sym} 1740 400 0 0 {name=l134 lab=ibias}
-C {lab_pin.sym} 1780 370 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 1780 400 0 1 {name=l136 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1800 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 400 0 0 {name=MPCIN11 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 430 0 1 {name=l139 lab=pcas}
-C {lab_pin.sym} 2000 400 0 0 {name=l140 lab=pcas}
-C {lab_pin.sym} 2040 370 0 1 {name=l141 lab=ps_IN11}
-C {lab_pin.sym} 2040 400 0 1 {name=l142 lab=vdd}
-T {lvt cascode, weak inversion} 2060 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPIN12 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 630 0 1 {name=l145 lab=ps_IN12}
-C {lab_pin.sym} 180 600 0 0 {name=l146 lab=ibias}
-C {lab_pin.sym} 220 570 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 220 600 0 1 {name=l148 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 600 0 0 {name=MPCIN12 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 630 0 1 {name=l151 lab=pcas}
-C {lab_pin.sym} 440 600 0 0 {name=l152 lab=pcas}
-C {lab_pin.sym} 480 570 0 1 {name=l153 lab=ps_IN12}
-C {lab_pin.sym} 480 600 0 1 {name=l154 lab=vdd}
-T {lvt cascode, weak inversion} 500 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=MPIN13 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 630 0 1 {name=l157 lab=ps_IN13}
-C {lab_pin.sym} 700 600 0 0 {name=l158 lab=ibias}
-C {lab_pin.sym} 740 570 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 740 600 0 1 {name=l160 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 760 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 600 0 0 {name=MPCIN13 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 630 0 1 {name=l163 lab=pcas}
-C {lab_pin.sym} 960 600 0 0 {name=l164 lab=pcas}
-C {lab_pin.sym} 1000 570 0 1 {name=l165 lab=ps_IN13}
-C {lab_pin.sym} 1000 600 0 1 {name=l166 lab=vdd}
-T {lvt cascode, weak inversion} 1020 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=MPIN14 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 630 0 1 {name=l169 lab=ps_IN14}
-C {lab_pin.sym} 1220 600 0 0 {name=l170 lab=ibias}
-C {lab_pin.sym} 1260 570 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1260 600 0 1 {name=l172 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MPCIN14 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 1 {name=l175 lab=pcas}
-C {lab_pin.sym} 1480 600 0 0 {name=l176 lab=pcas}
-C {lab_pin.sym} 1520 570 0 1 {name=l177 lab=ps_IN14}
-C {lab_pin.sym} 1520 600 0 1 {name=l178 lab=vdd}
-T {lvt cascode, weak inversion} 1540 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=MPIN15 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 630 0 1 {name=l181 lab=ps_IN15}
-C {lab_pin.sym} 1740 600 0 0 {name=l182 lab=ibias}
-C {lab_pin.sym} 1780 570 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 1780 600 0 1 {name=l184 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1800 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 600 0 0 {name=MPCIN15 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 630 0 1 {name=l187 lab=pcas}
-C {lab_pin.sym} 2000 600 0 0 {name=l188 lab=pcas}
-C {lab_pin.sym} 2040 570 0 1 {name=l189 lab=ps_IN15}
-C {lab_pin.sym} 2040 600 0 1 {name=l190 lab=vdd}
-T {lvt cascode, weak inversion} 2060 640 0 0 0.2 0.2 {}
+T {cascodes of the 16 input units} 500 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 800 0 0 {name=R0 L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 770 0 1 {name=l193 lab=pcas}
 C {lab_pin.sym} 200 830 0 1 {name=l194 lab=pr1}
@@ -229,102 +49,30 @@ C {lab_pin.sym} 980 770 0 1 {name=l208 lab=pr3}
 C {lab_pin.sym} 980 830 0 1 {name=l209 lab=ibias}
 C {lab_pin.sym} 960 800 0 0 {name=l210 lab=vss}
 T {sets p-unit source Vsd near 0.2 V} 1020 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=MPF0 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=MPF0 L=16 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 830 0 1 {name=l213 lab=ps_F0}
 C {lab_pin.sym} 1220 800 0 0 {name=l214 lab=ibias}
 C {lab_pin.sym} 1260 770 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 1260 800 0 1 {name=l216 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=MPCF0 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {4 units feed the n-side diode} 1280 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=MPCF0 L=4 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 830 0 1 {name=l219 lab=ngate}
 C {lab_pin.sym} 1480 800 0 0 {name=l220 lab=pcas}
 C {lab_pin.sym} 1520 770 0 1 {name=l221 lab=ps_F0}
 C {lab_pin.sym} 1520 800 0 1 {name=l222 lab=vdd}
-T {lvt cascode, weak inversion} 1540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 800 0 0 {name=MND0 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascodes of the 4 feed units} 1540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 800 0 0 {name=MND0 L=20 W=1 nf=1 mult=4 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 770 0 1 {name=l225 lab=ns_D0}
 C {lab_pin.sym} 1740 800 0 0 {name=l226 lab=ngate}
 C {lab_pin.sym} 1780 830 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1780 800 0 1 {name=l228 lab=vss}
-T {0.081 uA unit, WL 20 um2, high Vgs sets cascode room} 1800 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 800 0 0 {name=MNCD0 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {n-side diode, 4 units} 1800 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 800 0 0 {name=MNCD0 L=2 W=4 nf=1 mult=4 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2040 770 0 1 {name=l231 lab=ngate}
 C {lab_pin.sym} 2000 800 0 0 {name=l232 lab=ngate}
 C {lab_pin.sym} 2040 830 0 1 {name=l233 lab=ns_D0}
 C {lab_pin.sym} 2040 800 0 1 {name=l234 lab=vss}
-T {lvt self-cascode, gate shared with source} 2060 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MPF1 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1030 0 1 {name=l237 lab=ps_F1}
-C {lab_pin.sym} 180 1000 0 0 {name=l238 lab=ibias}
-C {lab_pin.sym} 220 970 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 220 1000 0 1 {name=l240 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1000 0 0 {name=MPCF1 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 1030 0 1 {name=l243 lab=ngate}
-C {lab_pin.sym} 440 1000 0 0 {name=l244 lab=pcas}
-C {lab_pin.sym} 480 970 0 1 {name=l245 lab=ps_F1}
-C {lab_pin.sym} 480 1000 0 1 {name=l246 lab=vdd}
-T {lvt cascode, weak inversion} 500 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=MND1 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 970 0 1 {name=l249 lab=ns_D1}
-C {lab_pin.sym} 700 1000 0 0 {name=l250 lab=ngate}
-C {lab_pin.sym} 740 1030 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 740 1000 0 1 {name=l252 lab=vss}
-T {0.081 uA unit, WL 20 um2, high Vgs sets cascode room} 760 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 1000 0 0 {name=MNCD1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 1 {name=l255 lab=ngate}
-C {lab_pin.sym} 960 1000 0 0 {name=l256 lab=ngate}
-C {lab_pin.sym} 1000 1030 0 1 {name=l257 lab=ns_D1}
-C {lab_pin.sym} 1000 1000 0 1 {name=l258 lab=vss}
-T {lvt self-cascode, gate shared with source} 1020 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1000 0 0 {name=MPF2 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 1030 0 1 {name=l261 lab=ps_F2}
-C {lab_pin.sym} 1220 1000 0 0 {name=l262 lab=ibias}
-C {lab_pin.sym} 1260 970 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 1260 1000 0 1 {name=l264 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 1280 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1000 0 0 {name=MPCF2 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1030 0 1 {name=l267 lab=ngate}
-C {lab_pin.sym} 1480 1000 0 0 {name=l268 lab=pcas}
-C {lab_pin.sym} 1520 970 0 1 {name=l269 lab=ps_F2}
-C {lab_pin.sym} 1520 1000 0 1 {name=l270 lab=vdd}
-T {lvt cascode, weak inversion} 1540 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1000 0 0 {name=MND2 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 970 0 1 {name=l273 lab=ns_D2}
-C {lab_pin.sym} 1740 1000 0 0 {name=l274 lab=ngate}
-C {lab_pin.sym} 1780 1030 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 1780 1000 0 1 {name=l276 lab=vss}
-T {0.081 uA unit, WL 20 um2, high Vgs sets cascode room} 1800 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 1000 0 0 {name=MNCD2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2040 970 0 1 {name=l279 lab=ngate}
-C {lab_pin.sym} 2000 1000 0 0 {name=l280 lab=ngate}
-C {lab_pin.sym} 2040 1030 0 1 {name=l281 lab=ns_D2}
-C {lab_pin.sym} 2040 1000 0 1 {name=l282 lab=vss}
-T {lvt self-cascode, gate shared with source} 2060 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MPF3 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1230 0 1 {name=l285 lab=ps_F3}
-C {lab_pin.sym} 180 1200 0 0 {name=l286 lab=ibias}
-C {lab_pin.sym} 220 1170 0 1 {name=l287 lab=vdd}
-C {lab_pin.sym} 220 1200 0 1 {name=l288 lab=vdd}
-T {0.081 uA unit, WL 32 um2 for about 1% matching} 240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1200 0 0 {name=MPCF3 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 480 1230 0 1 {name=l291 lab=ngate}
-C {lab_pin.sym} 440 1200 0 0 {name=l292 lab=pcas}
-C {lab_pin.sym} 480 1170 0 1 {name=l293 lab=ps_F3}
-C {lab_pin.sym} 480 1200 0 1 {name=l294 lab=vdd}
-T {lvt cascode, weak inversion} 500 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=MND3 L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 1 {name=l297 lab=ns_D3}
-C {lab_pin.sym} 700 1200 0 0 {name=l298 lab=ngate}
-C {lab_pin.sym} 740 1230 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 740 1200 0 1 {name=l300 lab=vss}
-T {0.081 uA unit, WL 20 um2, high Vgs sets cascode room} 760 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 1200 0 0 {name=MNCD3 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 1 {name=l303 lab=ngate}
-C {lab_pin.sym} 960 1200 0 0 {name=l304 lab=ngate}
-C {lab_pin.sym} 1000 1230 0 1 {name=l305 lab=ns_D3}
-C {lab_pin.sym} 1000 1200 0 1 {name=l306 lab=vss}
-T {lvt self-cascode, gate shared with source} 1020 1240 0 0 0.2 0.2 {}
+T {cascode of the n-side diode} 2060 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 1200 0 0 {name=MPR0 L=16 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 1230 0 1 {name=l309 lab=ps_R0}
 C {lab_pin.sym} 1220 1200 0 0 {name=l310 lab=ibias}
