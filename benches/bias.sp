@@ -73,7 +73,7 @@ print ota_top_gate_v ota_cascode_gate_v ncascode_gate_v
 let tail_ua = 1e6*i(vsense)
 let ibref_ua = 1e6*i(vibref)
 let ibcmp_ua = 1e6*i(vibcmp)
-let tail_ref_ratio = 4*tail_ua/ibref_ua
+let tail_ref_ratio = 4*tail_ua/abs(ibref_ua)
 let bias_supply_ua = -1e6*i(vddb)
 let core_supply_ua = -1e6*i(vdd)
 print tail_ua ibref_ua ibcmp_ua tail_ref_ratio bias_supply_ua core_supply_ua

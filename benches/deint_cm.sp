@@ -41,9 +41,11 @@ run
 let icm = (v(xafe.ip)+v(xafe.in))/2
 meas tran icm_start find icm at=7.9u
 meas tran icm_end find icm at=72u
-meas tran out_diff_end find v(outp,outn) at=72u
+let vod = v(outp) - v(outn)
+meas tran out_diff_end find vod at=72u
 let icm_end_v = icm_end
 let icm_shift_mv = (icm_end - icm_start)*1e3
-print icm_end_v icm_shift_mv
+let out_diff_end_v = out_diff_end
+print icm_end_v icm_shift_mv out_diff_end_v
 .endc
 .end

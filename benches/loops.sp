@@ -17,20 +17,30 @@ vshort_d_s short_d_s 0 0
 xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s outp_s outn_s vcm_s int_rst_s sel_int_s short_d_s
 + vbn_s vbnc_s vbpr_s vbpcr_s vbpo_s vbpco_s core
 
-* Bias and core for the de-integration lag, reference units as ideal sources
+* Two cores for the de-integration lag, stepped with opposite reference currents
+* so that the drift after the reset release cancels in their difference
 vdd_t vdd_t 0 dc {vdd} pwl(0 0 2u {vdd})
+vint_rst_t int_rst_t 0 dc 0 pwl(0 0 2u {vdd} 12u {vdd} 12.002u 0)
+vsel_int_t sel_int_t 0 0
+vshort_d_t short_d_t 0 dc {vdd} pwl(0 0 2u {vdd})
 iref_t vdd_t iref_t dc 10u pwl(0 0 2u 10u)
 xbias_t vdd_t 0 iref_t tail_t vg_t vcm_t ibref_t ibcmp_t vbn_t vbnc_t vbpr_t vbpcr_t vbpo_t vbpco_t bias
 vibref_t ibref_t 0 0.6
 vibcmp_t ibcmp_t 0 0.6
 vsense_t ms_t tail_t 0
-vint_rst_t int_rst_t 0 dc 0 pwl(0 0 2u {vdd} 12u {vdd} 12.002u 0)
-vsel_int_t sel_int_t 0 0
-vshort_d_t short_d_t 0 dc {vdd} pwl(0 0 2u {vdd})
 irefp 0 ip_t pwl(0 0 12.5u 0 12.501u 0.162u)
 irefn in_t 0 pwl(0 0 12.5u 0 12.501u 0.162u)
 xcore_t vdd_t 0 vg_t ms_t da_t db_t ip_t in_t outp_t outn_t vcm_t int_rst_t sel_int_t short_d_t
 + vbn_t vbnc_t vbpr_t vbpcr_t vbpo_t vbpco_t core
+iref_z vdd_t iref_z dc 10u pwl(0 0 2u 10u)
+xbias_z vdd_t 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z bias
+vibref_z ibref_z 0 0.6
+vibcmp_z ibcmp_z 0 0.6
+vsense_z ms_z tail_z 0
+irefp_z ip_z 0 pwl(0 0 12.5u 0 12.501u 0.162u)
+irefn_z 0 in_z pwl(0 0 12.5u 0 12.501u 0.162u)
+xcore_z vdd_t 0 vg_z ms_z da_z db_z ip_z in_z outp_z outn_z vcm_z int_rst_t sel_int_t short_d_t
++ vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z core
 
 * Core rebuilt from its sub-blocks with a probe in each loop
 iref_l vdd iref_l 10u
@@ -235,9 +245,10 @@ print fu_diff_reset_mhz fu_diff_integrate_mhz fu_diff_deintegrate_mhz fu_output_
 * Measure the lag of a de-integration ramp against the ideal, from a supply ramp
 alter vdd_t dc = 0
 alter iref_t dc = 0
+alter iref_z dc = 0
 alter vshort_d_t dc = 0
 tran 2n 15.5u 11u
-let vodt = v(outp_t) - v(outn_t)
+let vodt = ((v(outp_t) - v(outn_t)) - (v(outp_z) - v(outn_z)))/2
 meas tran v0 find vodt at=12.49u
 meas tran v1 find vodt at=13.5u
 meas tran v2 find vodt at=15.5u

@@ -32,7 +32,8 @@ specification added S1, again found by reading, with nothing simulated.
      - Balanced reference, two p-units into one input and two n-units out
        of the other, all 0.081 uA units from one mirror.
      - ``deint_cm`` run at slow_cold, which prints the input common mode at
-       the end of a 1024-clock de-integration
+       the end of a 1024-clock de-integration (project row
+       ``deint_input_cm``, within 50 mV)
    * - R3
      - 80 mT plus 18 mT of offset on the low MIM corner swings 0.96 V
        differential, beyond a 0.45 to 1.15 V output range.
@@ -53,9 +54,12 @@ specification added S1, again found by reading, with nothing simulated.
        leaves the drains 40 to 60 mV off ``vcm``.
      - serious
      - Returns are biased open loop from the tail's mirror and the loop
-       acts only through a small trim pair.
-     - ``loops`` bench prints ``drain_cm_error_mv`` and the drain loop's
-       margin with the drains on the integrator and shorted
+       acts only through a small trim pair. Start-up is helped by a kick
+       on the return gates and a pull-down on the drains, both off in
+       operation.
+     - ``loops`` bench prints ``drain_cm_error_mv`` (project row
+       ``drain_cm_error``) and the drain loop's margin with the drains on
+       the integrator and shorted (row ``pm_drain_cm``)
    * - R6
      - Long pfet_01v8 needs about 1.47 V of source-gate voltage at
        slow_cold, so a 0.45 V overdrive does not fit, and the returns that
@@ -85,14 +89,15 @@ specification added S1, again found by reading, with nothing simulated.
      - The 12 ns delay budget omitted the OTA's lag in de-integration.
      - minor
      - The budget covers comparator, switches and OTA together.
-     - ``loops`` bench prints ``ota_lag_ns``; the model's delay parameter
-       (not built yet)
+     - ``loops`` bench prints ``ota_lag_ns`` (project row ``ota_lag``);
+       the model's delay parameter (not built yet)
    * - R11
      - No allowance was kept for the tail-to-reference current ratio,
        which sets rows 1 and 2.
      - minor
      - Ratio within 1.5% of 123.5 at every corner.
-     - ``refgen`` bench prints ``ratio_tail_ref``; rows 1 and 2
+     - ``bias`` bench prints ``tail_ref_ratio`` (project row
+       ``tail_ref_ratio``); rows 1 and 2
    * - S1
      - To carry a current I through its capacitors the OTA needs an input
        of I/gm, so its output lags by C/gm in de-integration: 96 ns at
@@ -102,5 +107,5 @@ specification added S1, again found by reading, with nothing simulated.
      - A kit resistor of about 1/gm in series with each integrating
        capacitor cancels the lag. The residue is measured at every corner
        and becomes a parameter of the model.
-     - ``loops`` bench prints ``ota_lag_ns``; the model (not built yet)
-       takes it
+     - ``loops`` bench prints ``ota_lag_ns`` at every corner (project row
+       ``ota_lag``, within 6 ns); the model (not built yet) takes it

@@ -1,6 +1,9 @@
 // Kelmag sequencer for d_cosim
 
-`timescale 1ns / 1ps
+// Keep the precision at 1 ns. The co-simulation shim then accepts the
+// sub-nanosecond step-backs that ngspice makes after a rejected time point,
+// which at 1 ps precision it reports as time reversals.
+`timescale 1ns / 1ns
 
 // Keep one input vector and one output vector, because d_cosim maps bits
 // by position, most significant bit first on its port lists.

@@ -11,20 +11,20 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=in}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=int_rst}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rp L=4.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rp L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ip}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {about 1/gm of the OTA, cancels its lag} 60 -60 0 0 0.2 0.2 {}
+T {about 1/gm of the OTA at tt, 6 kOhm, cancels most of its lag} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cp model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=rp}
 C {lab_pin.sym} 400 30 0 1 {name=l5 lab=outn}
 T {24 pF integrating capacitor} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=Rn L=4.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=Rn L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 800 30 0 1 {name=l7 lab=rn}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vss}
-T {about 1/gm of the OTA, cancels its lag} 860 -60 0 0 0.2 0.2 {}
+T {about 1/gm of the OTA at tt, 6 kOhm, cancels most of its lag} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cn model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l9 lab=rn}
 C {lab_pin.sym} 1200 30 0 1 {name=l10 lab=outp}
