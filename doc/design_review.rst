@@ -108,4 +108,6 @@ specification added S1, again found by reading, with nothing simulated.
        capacitor cancels the lag. The residue is measured at every corner
        and becomes a parameter of the model.
      - ``loops`` bench prints ``ota_lag_ns`` at every corner (project row
-       ``ota_lag``, within 6 ns); the model (not built yet) takes it
+       ``ota_lag``, within 6 ns); the model (not built yet) takes it. The
+       resistor cancels the lag at tt, but the residue at slow_cold and
+       fast_hot is still about 30 ns and is listed as open.

@@ -31,3 +31,11 @@ A 128-clock conversion took 223 s of CPU against a 60 s aim. The clock edges thr
 ## OTA lag read the reset's drift
 
 `ota_lag_ns` read 14.9, -12.3 and 46.4 ns at tt, slow_cold and fast_hot, because the output was still drifting by a few hundred microvolts after the reset was released, which is tens of nanoseconds at a 13 mV/us ramp. The `loops` bench now steps two equal cores with opposite reference currents and takes half their difference, so the drift cancels.
+
+## Mismatch runs stopped on a co-simulation time reversal
+
+Four of 30 mismatch samples of `offset` at tt reported "time reversal in Icarus Shim VPI", which voids the run. When ngspice rejects a time point just after a clock edge, it steps back a few picoseconds behind the time that Icarus has already reached, and at 1 ps precision the shim reports that as an error. The sequencer's co-simulation wrapper now has a 1 ns precision, so such step-backs stay within one tick. The RTL has no delays, and the control edges move by less than 1 ns, which is under 0.02 count. All 90 samples then ran (`offset`, CI run on commit 5b9a4c7).
+
+## OTA lag residue over the corners (open)
+
+The de-integration ramp lags the reference step by C(1/gm - R), where R is the resistor in series with each 24 pF capacitor and gm that of one input transistor. With R = 5.2 kOhm the lag was -12.3, +14.9 and +46.4 ns at slow_cold, tt and fast_hot, and with R = 6.0 kOhm, centred at tt, it is -29.7, +0.6 and +34.8 ns (`loops`). The input pair sits near weak inversion, so its 1/gm rises with temperature, while the poly resistor falls at the low-resistance corner, which the locked corners pair with 85 C. The spread is about 2.7 kOhm, or 65 ns, against the 6 ns that the project's `ota_lag` row allows. A series device whose conductance tracks gm, or a second stage that carries the capacitor current so that the lag becomes Cc/gm, is the next step. The row stays in `signoff/pending`.
