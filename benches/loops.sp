@@ -100,126 +100,69 @@ let ota_gain_db = 20*log10(peak)
 print ota_gain_db swing_low_v swing_high_v
 
 * Break each loop at its probe in the reset, integrate and de-integrate phases
+foreach phase 1 2 3
 
-* Set the reset phase
-alter vint_rst dc = $vs
-alter vsel_int dc = 0
-alter vshort_d dc = $vs
-alter vprobe_p acmag = 0.5
-alter vprobe_n acmag = -0.5
-ac dec 20 1 1g
-let t = -(v(ip) - v(in))/(v(ip_in) - v(in_in))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_diff_reset = "$&pmv"
-set fu_diff_reset = "$&fu"
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter vprobe_cmc acmag = 1
-ac dec 20 1 1g
-let t = -v(cmc_out)/v(cmc_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_output_cm_reset = "$&pmv"
-set fu_output_cm_reset = "$&fu"
-alter vprobe_cmc acmag = 0
-alter vprobe_dcm acmag = 1
-ac dec 20 1 1g
-let t = -v(trim_out)/v(trim_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_drain_cm_reset = "$&pmv"
-set fu_drain_cm_reset = "$&fu"
-alter vprobe_dcm acmag = 0
+  * Set the phase's switches
+  if $phase = 1
+    set name = reset
+    alter vint_rst dc = $vs
+    alter vsel_int dc = 0
+    alter vshort_d dc = $vs
+  end
+  if $phase = 2
+    set name = integrate
+    alter vint_rst dc = 0
+    alter vsel_int dc = $vs
+    alter vshort_d dc = 0
+  end
+  if $phase = 3
+    set name = deintegrate
+    alter vint_rst dc = 0
+    alter vsel_int dc = 0
+    alter vshort_d dc = $vs
+  end
 
-* Set the integrate phase
-alter vint_rst dc = 0
-alter vsel_int dc = $vs
-alter vshort_d dc = 0
-alter vprobe_p acmag = 0.5
-alter vprobe_n acmag = -0.5
-ac dec 20 1 1g
-let t = -(v(ip) - v(in))/(v(ip_in) - v(in_in))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_diff_integrate = "$&pmv"
-set fu_diff_integrate = "$&fu"
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter vprobe_cmc acmag = 1
-ac dec 20 1 1g
-let t = -v(cmc_out)/v(cmc_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_output_cm_integrate = "$&pmv"
-set fu_output_cm_integrate = "$&fu"
-alter vprobe_cmc acmag = 0
-alter vprobe_dcm acmag = 1
-ac dec 20 1 1g
-let t = -v(trim_out)/v(trim_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_drain_cm_integrate = "$&pmv"
-set fu_drain_cm_integrate = "$&fu"
-alter vprobe_dcm acmag = 0
+  * Differential loop
+  alter vprobe_p acmag = 0.5
+  alter vprobe_n acmag = -0.5
+  ac dec 20 1 1g
+  let t = -(v(ip) - v(in))/(v(ip_in) - v(in_in))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=last
+  meas ac pu find tph at=fu
+  let pmv = 180 + pu
+  set pm_diff_$name = "$&pmv"
+  set fu_diff_$name = "$&fu"
+  alter vprobe_p acmag = 0
+  alter vprobe_n acmag = 0
 
-* Set the deintegrate phase
-alter vint_rst dc = 0
-alter vsel_int dc = 0
-alter vshort_d dc = $vs
-alter vprobe_p acmag = 0.5
-alter vprobe_n acmag = -0.5
-ac dec 20 1 1g
-let t = -(v(ip) - v(in))/(v(ip_in) - v(in_in))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_diff_deintegrate = "$&pmv"
-set fu_diff_deintegrate = "$&fu"
-alter vprobe_p acmag = 0
-alter vprobe_n acmag = 0
-alter vprobe_cmc acmag = 1
-ac dec 20 1 1g
-let t = -v(cmc_out)/v(cmc_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_output_cm_deintegrate = "$&pmv"
-set fu_output_cm_deintegrate = "$&fu"
-alter vprobe_cmc acmag = 0
-alter vprobe_dcm acmag = 1
-ac dec 20 1 1g
-let t = -v(trim_out)/v(trim_in)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=last
-meas ac pu find tph at=fu
-let pmv = 180 + pu
-set pm_drain_cm_deintegrate = "$&pmv"
-set fu_drain_cm_deintegrate = "$&fu"
-alter vprobe_dcm acmag = 0
+  * Output common-mode loop
+  alter vprobe_cmc acmag = 1
+  ac dec 20 1 1g
+  let t = -v(cmc_out)/v(cmc_in)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=last
+  meas ac pu find tph at=fu
+  let pmv = 180 + pu
+  set pm_output_cm_$name = "$&pmv"
+  set fu_output_cm_$name = "$&fu"
+  alter vprobe_cmc acmag = 0
+
+  * Drain common-mode loop
+  alter vprobe_dcm acmag = 1
+  ac dec 20 1 1g
+  let t = -v(trim_out)/v(trim_in)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=last
+  meas ac pu find tph at=fu
+  let pmv = 180 + pu
+  set pm_drain_cm_$name = "$&pmv"
+  set fu_drain_cm_$name = "$&fu"
+  alter vprobe_dcm acmag = 0
+end
 
 * Take the worst phase of each loop
 compose pm_diff values $pm_diff_reset $pm_diff_integrate $pm_diff_deintegrate
