@@ -9,11 +9,12 @@
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
 
 * Sense the inputs at half the supply
-* The 50 mV offset keeps an input at 0 V a clean 0 while the supply is still at 0 V.
 ehalf half 0 vdd 0 0.5
 ainputs [%vd(clk half) %vd(rst_n half) %vd(start half) %vd(len512 half)
 + %vd(test half) %vd(cmp half)]
 + [dclk drst_n dstart dlen512 dtest dcmp] kelmag_logic_in
+* The thresholds sit 50 mV above half the supply, so that an input at 0 V is a
+* clean 0 while the supply itself is still at 0 V.
 .model kelmag_logic_in adc_bridge in_low=0.05 in_high=0.05 rise_delay=10p fall_delay=10p
 
 * Run the compiled sequencer
