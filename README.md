@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in the CI run of `make test`, which is `signoff run signoff/kelmag.toml`, on commit 5b9a4c7 (2026-12-23, 17 minutes on 8 cores). The run ended in SIGNOFF OPEN, which is not a sign-off. The bench that made each figure is named in the last column.
+Every figure below comes from the schematic netlists (no layout is drawn yet), in the CI run of `make test`, which is `signoff run signoff/kelmag.toml`, on commit df67216 (2026-12-23, 15 minutes on 8 cores; the run on commit 5b9a4c7 gave the same figures). The run ended in SIGNOFF OPEN, which is not a sign-off. The bench that made each figure is named in the last column.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
