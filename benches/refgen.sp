@@ -1,7 +1,7 @@
 Reference and injector currents
 * supply and bias
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-ibias ibias 0 dc 1.296u pwl(0 0 1u 1.296u)
+ibias ibias 0 dc 1.29u pwl(0 0 1u 1.29u)
 
 * outputs held near vcm through ammeters
 vout vo 0 0.8

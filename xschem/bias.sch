@@ -35,30 +35,30 @@ C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=vss}
 T {filters the mirror gate line} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mtc L=1 W=2.5 nf=1 mult=31 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mtc L=1 W=2.58 nf=1 mult=31 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=t0}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbnc}
 C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=vss}
-T {tail cascode} 1260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mt L=2 W=2.5 nf=1 mult=31 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail cascode, same units as the sink} 1260 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mt L=2 W=2.58 nf=1 mult=31 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=t0}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1620 0 0 1 {name=l19 lab=vss}
-T {31 units, 38.75 uA} 1660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbr_c L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {31 units of 1.29 uA, W 2.58 so the tail is 40 uA} 1660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbr_c L=1 W=2.58 nf=1 mult=1 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l20 lab=ibref}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=br}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbnc}
 C {lab_pin.sym} 2020 0 0 1 {name=l23 lab=vss}
-T {cascode holds the gain ratio} 2060 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbr L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode holds the gain ratio, tail unit} 2060 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbr L=2 W=2.58 nf=1 mult=1 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l24 lab=br}
 C {lab_pin.sym} 20 330 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 20 300 0 1 {name=l27 lab=vss}
-T {one unit, tail to reference 31 x 4 = 124} 60 240 0 0 0.2 0.2 {}
+T {one tail unit, 1.29 uA, tail to reference 31 x 4 = 124} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mbc L=2 W=2.5 nf=1 mult=4 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l28 lab=ibcmp}
 C {lab_pin.sym} 420 330 0 1 {name=l29 lab=vss}
