@@ -196,33 +196,6 @@ C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=msr}
 C {lab_pin.sym} 420 1500 0 1 {name=l124 lab=vss}
 T {replica sink, holds the common source near 0.45 V} 460 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=Mg1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 1 {name=l125 lab=gx}
-C {lab_pin.sym} 820 1530 0 1 {name=l126 lab=gt}
-C {lab_pin.sym} 780 1500 0 0 {name=l127 lab=vgr}
-C {lab_pin.sym} 820 1500 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1500 0 0 {name=Mg2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 1 {name=l129 lab=vg}
-C {lab_pin.sym} 1220 1530 0 1 {name=l130 lab=gt}
-C {lab_pin.sym} 1180 1500 0 0 {name=l131 lab=vg}
-C {lab_pin.sym} 1220 1500 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=Mgt L=2 W=2.5 nf=1 mult=4 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l133 lab=gt}
-C {lab_pin.sym} 1620 1530 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 1580 1500 0 0 {name=l135 lab=vbn}
-C {lab_pin.sym} 1620 1500 0 1 {name=l136 lab=vss}
-T {5 uA, slews the 15 pF of the halves' gates at start-up} 1660 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1500 0 0 {name=Mgl1 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 2020 1530 0 1 {name=l138 lab=gx}
-C {lab_pin.sym} 1980 1500 0 0 {name=l139 lab=gx}
-C {lab_pin.sym} 2020 1500 0 1 {name=l140 lab=vdd}
-T {weak inversion leaves the pair its headroom} 2060 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=Mgl2 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 20 1830 0 1 {name=l142 lab=vg}
-C {lab_pin.sym} -20 1800 0 0 {name=l143 lab=gx}
-C {lab_pin.sym} 20 1800 0 1 {name=l144 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpv L=1 W=11 nf=1 mult=1 ad=3.19 pd=22.58 as=3.19 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=vcmr}
@@ -233,33 +206,19 @@ C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=vcmr}
 C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=msr}
 C {lab_pin.sym} 780 1800 0 0 {name=l151 lab=vss}
 T {drain overdrive above the common source} 860 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mb1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l152 lab=bx}
-C {lab_pin.sym} 1220 1830 0 1 {name=l153 lab=bt}
-C {lab_pin.sym} 1180 1800 0 0 {name=l154 lab=vcmr}
-C {lab_pin.sym} 1220 1800 0 1 {name=l155 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1800 0 0 {name=Mb2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l156 lab=vcm}
-C {lab_pin.sym} 1620 1830 0 1 {name=l157 lab=bt}
-C {lab_pin.sym} 1580 1800 0 0 {name=l158 lab=vcm}
-C {lab_pin.sym} 1620 1800 0 1 {name=l159 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=Mbt L=2 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l160 lab=bt}
-C {lab_pin.sym} 2020 1830 0 1 {name=l161 lab=vss}
-C {lab_pin.sym} 1980 1800 0 0 {name=l162 lab=vbn}
-C {lab_pin.sym} 2020 1800 0 1 {name=l163 lab=vss}
-T {2.5 uA buffer} 2060 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=Mbl1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l164 lab=vdd}
-C {lab_pin.sym} 20 2130 0 1 {name=l165 lab=bx}
-C {lab_pin.sym} -20 2100 0 0 {name=l166 lab=bx}
-C {lab_pin.sym} 20 2100 0 1 {name=l167 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=Mbl2 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 1 {name=l168 lab=vdd}
-C {lab_pin.sym} 420 2130 0 1 {name=l169 lab=vcm}
-C {lab_pin.sym} 380 2100 0 0 {name=l170 lab=bx}
-C {lab_pin.sym} 420 2100 0 1 {name=l171 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=Cvcm model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 2070 0 1 {name=l172 lab=vcm}
-C {lab_pin.sym} 800 2130 0 1 {name=l173 lab=vss}
-T {buffer compensation} 860 2040 0 0 0.2 0.2 {}
+C {vg_buffer.sym} 1200 1500 0 0 {name=xvgbuf}
+C {lab_pin.sym} 1160 1500 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 1160 1520 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 1160 1540 0 0 {name=l202 lab=vgr}
+C {lab_pin.sym} 1160 1560 0 0 {name=l203 lab=vbn}
+C {lab_pin.sym} 1240 1540 0 1 {name=l204 lab=vg}
+C {lab_pin.sym} 1240 1560 0 1 {name=l205 lab=vg}
+T {unity buffer, output joined to its feedback gate} 1260 1440 0 0 0.2 0.2 {}
+C {vcm_buffer.sym} 1600 1500 0 0 {name=xvcmbuf}
+C {lab_pin.sym} 1560 1500 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 1560 1520 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 1560 1540 0 0 {name=l208 lab=vcmr}
+C {lab_pin.sym} 1560 1560 0 0 {name=l209 lab=vbn}
+C {lab_pin.sym} 1640 1540 0 1 {name=l210 lab=vcm}
+C {lab_pin.sym} 1640 1560 0 1 {name=l211 lab=vcm}
+T {unity buffer, output joined to its feedback gate} 1660 1440 0 0 0.2 0.2 {}
