@@ -104,17 +104,17 @@ C {lab_pin.sym} 820 630 0 1 {name=l56 lab=rr}
 C {lab_pin.sym} 780 600 0 0 {name=l57 lab=vbp_return}
 C {lab_pin.sym} 820 600 0 1 {name=l58 lab=vdd}
 T {replica of the return} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=2.5 nf=1 mult=4 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=2.58 nf=1 mult=4 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=vbp_return}
 C {lab_pin.sym} 1220 630 0 1 {name=l60 lab=rs}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=vbnc}
 C {lab_pin.sym} 1220 600 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mrs L=2 W=2.5 nf=1 mult=4 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mrs L=2 W=2.58 nf=1 mult=4 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l63 lab=rs}
 C {lab_pin.sym} 1620 630 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1580 600 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 1620 600 0 1 {name=l66 lab=vss}
-T {5 uA, so the return gates settle in about 1 us} 1660 540 0 0 0.2 0.2 {}
+T {four tail units, 5.16 uA, so the returns follow the 40 uA tail and the gates settle in about 1 us} 1660 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=Mpcr L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2020 630 0 1 {name=l68 lab=pcr}
@@ -222,3 +222,116 @@ C {lab_pin.sym} 1560 1560 0 0 {name=l209 lab=vbn}
 C {lab_pin.sym} 1640 1540 0 1 {name=l210 lab=vcm}
 C {lab_pin.sym} 1640 1560 0 1 {name=l211 lab=vcm}
 T {unity buffer, output joined to its feedback gate} 1660 1440 0 0 0.2 0.2 {}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 140 x 100 um beside the core: unit mirrors in one row along the bottom, replicas and buffers in a row above} 0 2080 0 0 0.3 0.3 {}
+C {capa.sym} 0 2200 0 0 {name=Cw_iref m=1 value=4f}
+C {lab_pin.sym} 0 2170 0 0 {name=lw_iref lab=iref}
+C {lab_pin.sym} 0 2230 0 0 {name=lw_iref_vss lab=vss}
+T {estimate, 40 um, 4 fF} 20 2190 0 0 0.2 0.2 {}
+C {capa.sym} 260 2200 0 0 {name=Cw_nref m=1 value=1f}
+C {lab_pin.sym} 260 2170 0 0 {name=lw_nref lab=nref}
+C {lab_pin.sym} 260 2230 0 0 {name=lw_nref_vss lab=vss}
+T {estimate, 10 um, 1 fF} 280 2190 0 0 0.2 0.2 {}
+C {capa.sym} 520 2200 0 0 {name=Cw_vbnc m=1 value=15f}
+C {lab_pin.sym} 520 2170 0 0 {name=lw_vbnc lab=vbnc}
+C {lab_pin.sym} 520 2230 0 0 {name=lw_vbnc_vss lab=vss}
+T {estimate, 150 um, 15 fF} 540 2190 0 0 0.2 0.2 {}
+C {capa.sym} 780 2200 0 0 {name=Cw_vbn m=1 value=15f}
+C {lab_pin.sym} 780 2170 0 0 {name=lw_vbn lab=vbn}
+C {lab_pin.sym} 780 2230 0 0 {name=lw_vbn_vss lab=vss}
+T {estimate, 150 um, 15 fF} 800 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2200 0 0 {name=Cw_t0 m=1 value=12f}
+C {lab_pin.sym} 1040 2170 0 0 {name=lw_t0 lab=t0}
+C {lab_pin.sym} 1040 2230 0 0 {name=lw_t0_vss lab=vss}
+T {estimate, 120 um, 12 fF} 1060 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2200 0 0 {name=Cw_tail m=1 value=13f}
+C {lab_pin.sym} 1300 2170 0 0 {name=lw_tail lab=tail}
+C {lab_pin.sym} 1300 2230 0 0 {name=lw_tail_vss lab=vss}
+T {estimate, 130 um, 13 fF} 1320 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2200 0 0 {name=Cw_ibref m=1 value=3f}
+C {lab_pin.sym} 1560 2170 0 0 {name=lw_ibref lab=ibref}
+C {lab_pin.sym} 1560 2230 0 0 {name=lw_ibref_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1580 2190 0 0 0.2 0.2 {}
+C {capa.sym} 1820 2200 0 0 {name=Cw_br m=1 value=1f}
+C {lab_pin.sym} 1820 2170 0 0 {name=lw_br lab=br}
+C {lab_pin.sym} 1820 2230 0 0 {name=lw_br_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1840 2190 0 0 0.2 0.2 {}
+C {capa.sym} 0 2400 0 0 {name=Cw_ibcmp m=1 value=3f}
+C {lab_pin.sym} 0 2370 0 0 {name=lw_ibcmp lab=ibcmp}
+C {lab_pin.sym} 0 2430 0 0 {name=lw_ibcmp_vss lab=vss}
+T {estimate, 30 um, 3 fF} 20 2390 0 0 0.2 0.2 {}
+C {capa.sym} 260 2400 0 0 {name=Cw_pdiode m=1 value=8f}
+C {lab_pin.sym} 260 2370 0 0 {name=lw_pdiode lab=pdiode}
+C {lab_pin.sym} 260 2430 0 0 {name=lw_pdiode_vss lab=vss}
+T {estimate, 80 um, 8 fF} 280 2390 0 0 0.2 0.2 {}
+C {capa.sym} 520 2400 0 0 {name=Cw_nc m=1 value=2f}
+C {lab_pin.sym} 520 2370 0 0 {name=lw_nc lab=nc}
+C {lab_pin.sym} 520 2430 0 0 {name=lw_nc_vss lab=vss}
+T {estimate, 20 um, 2 fF} 540 2390 0 0 0.2 0.2 {}
+C {capa.sym} 780 2400 0 0 {name=Cw_vbp_return m=1 value=6f}
+C {lab_pin.sym} 780 2370 0 0 {name=lw_vbp_return lab=vbp_return}
+C {lab_pin.sym} 780 2430 0 0 {name=lw_vbp_return_vss lab=vss}
+T {estimate, 60 um, 6 fF} 800 2390 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2400 0 0 {name=Cw_vbpc_return m=1 value=6f}
+C {lab_pin.sym} 1040 2370 0 0 {name=lw_vbpc_return lab=vbpc_return}
+C {lab_pin.sym} 1040 2430 0 0 {name=lw_vbpc_return_vss lab=vss}
+T {estimate, 60 um, 6 fF} 1060 2390 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2400 0 0 {name=Cw_rr m=1 value=1f}
+C {lab_pin.sym} 1300 2370 0 0 {name=lw_rr lab=rr}
+C {lab_pin.sym} 1300 2430 0 0 {name=lw_rr_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1320 2390 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2400 0 0 {name=Cw_rs m=1 value=1f}
+C {lab_pin.sym} 1560 2370 0 0 {name=lw_rs lab=rs}
+C {lab_pin.sym} 1560 2430 0 0 {name=lw_rs_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1580 2390 0 0 0.2 0.2 {}
+C {capa.sym} 1820 2400 0 0 {name=Cw_pcr m=1 value=3f}
+C {lab_pin.sym} 1820 2370 0 0 {name=lw_pcr lab=pcr}
+C {lab_pin.sym} 1820 2430 0 0 {name=lw_pcr_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1840 2390 0 0 0.2 0.2 {}
+C {capa.sym} 0 2600 0 0 {name=Cw_pcr_s m=1 value=1f}
+C {lab_pin.sym} 0 2570 0 0 {name=lw_pcr_s lab=pcr_s}
+C {lab_pin.sym} 0 2630 0 0 {name=lw_pcr_s_vss lab=vss}
+T {estimate, 10 um, 1 fF} 20 2590 0 0 0.2 0.2 {}
+C {capa.sym} 260 2600 0 0 {name=Cw_vbp_ota m=1 value=4f}
+C {lab_pin.sym} 260 2570 0 0 {name=lw_vbp_ota lab=vbp_ota}
+C {lab_pin.sym} 260 2630 0 0 {name=lw_vbp_ota_vss lab=vss}
+T {estimate, 40 um, 4 fF} 280 2590 0 0 0.2 0.2 {}
+C {capa.sym} 520 2600 0 0 {name=Cw_vbpc_ota m=1 value=4f}
+C {lab_pin.sym} 520 2570 0 0 {name=lw_vbpc_ota lab=vbpc_ota}
+C {lab_pin.sym} 520 2630 0 0 {name=lw_vbpc_ota_vss lab=vss}
+T {estimate, 40 um, 4 fF} 540 2590 0 0 0.2 0.2 {}
+C {capa.sym} 780 2600 0 0 {name=Cw_po m=1 value=1f}
+C {lab_pin.sym} 780 2570 0 0 {name=lw_po lab=po}
+C {lab_pin.sym} 780 2630 0 0 {name=lw_po_vss lab=vss}
+T {estimate, 10 um, 1 fF} 800 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2600 0 0 {name=Cw_pos m=1 value=1f}
+C {lab_pin.sym} 1040 2570 0 0 {name=lw_pos lab=pos}
+C {lab_pin.sym} 1040 2630 0 0 {name=lw_pos_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1060 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2600 0 0 {name=Cw_pco m=1 value=3f}
+C {lab_pin.sym} 1300 2570 0 0 {name=lw_pco lab=pco}
+C {lab_pin.sym} 1300 2630 0 0 {name=lw_pco_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1320 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2600 0 0 {name=Cw_pco_s m=1 value=1f}
+C {lab_pin.sym} 1560 2570 0 0 {name=lw_pco_s lab=pco_s}
+C {lab_pin.sym} 1560 2630 0 0 {name=lw_pco_s_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1580 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1820 2600 0 0 {name=Cw_vgr m=1 value=4f}
+C {lab_pin.sym} 1820 2570 0 0 {name=lw_vgr lab=vgr}
+C {lab_pin.sym} 1820 2630 0 0 {name=lw_vgr_vss lab=vss}
+T {estimate, 40 um, 4 fF} 1840 2590 0 0 0.2 0.2 {}
+C {capa.sym} 0 2800 0 0 {name=Cw_msr m=1 value=3f}
+C {lab_pin.sym} 0 2770 0 0 {name=lw_msr lab=msr}
+C {lab_pin.sym} 0 2830 0 0 {name=lw_msr_vss lab=vss}
+T {estimate, 30 um, 3 fF} 20 2790 0 0 0.2 0.2 {}
+C {capa.sym} 260 2800 0 0 {name=Cw_vcmr m=1 value=3f}
+C {lab_pin.sym} 260 2770 0 0 {name=lw_vcmr lab=vcmr}
+C {lab_pin.sym} 260 2830 0 0 {name=lw_vcmr_vss lab=vss}
+T {estimate, 30 um, 3 fF} 280 2790 0 0 0.2 0.2 {}
+C {capa.sym} 520 2800 0 0 {name=Cw_vg m=1 value=4f}
+C {lab_pin.sym} 520 2770 0 0 {name=lw_vg lab=vg}
+C {lab_pin.sym} 520 2830 0 0 {name=lw_vg_vss lab=vss}
+T {estimate, 40 um, 4 fF} 540 2790 0 0 0.2 0.2 {}
+C {capa.sym} 780 2800 0 0 {name=Cw_vcm m=1 value=4f}
+C {lab_pin.sym} 780 2770 0 0 {name=lw_vcm lab=vcm}
+C {lab_pin.sym} 780 2830 0 0 {name=lw_vcm_vss lab=vss}
+T {estimate, 40 um, 4 fF} 800 2790 0 0 0.2 0.2 {}

@@ -229,3 +229,88 @@ C {lab_pin.sym} 1220 1200 0 0 {name=l308 lab=hold_b}
 C {lab_pin.sym} 1260 1170 0 1 {name=l309 lab=vdd}
 C {lab_pin.sym} 1260 1200 0 1 {name=l310 lab=vdd}
 T {drives a buffer input} 1280 1240 0 0 0.2 0.2 {}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 50 x 40 um: bias and preamplifier on the left, latch and output latch to the right} 0 1480 0 0 0.3 0.3 {}
+C {capa.sym} 0 1600 0 0 {name=Cw_ibias m=1 value=3f}
+C {lab_pin.sym} 0 1570 0 0 {name=lw_ibias lab=ibias}
+C {lab_pin.sym} 0 1630 0 0 {name=lw_ibias_vss lab=vss}
+T {estimate, 30 um, 3 fF} 20 1590 0 0 0.2 0.2 {}
+C {capa.sym} 260 1600 0 0 {name=Cw_nbias m=1 value=2f}
+C {lab_pin.sym} 260 1570 0 0 {name=lw_nbias lab=nbias}
+C {lab_pin.sym} 260 1630 0 0 {name=lw_nbias_vss lab=vss}
+T {estimate, 20 um, 2 fF} 280 1590 0 0 0.2 0.2 {}
+C {capa.sym} 520 1600 0 0 {name=Cw_tail m=1 value=1.5f}
+C {lab_pin.sym} 520 1570 0 0 {name=lw_tail lab=tail}
+C {lab_pin.sym} 520 1630 0 0 {name=lw_tail_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 540 1590 0 0 0.2 0.2 {}
+C {capa.sym} 780 1600 0 0 {name=Cw_outp m=1 value=2f}
+C {lab_pin.sym} 780 1570 0 0 {name=lw_outp lab=outp}
+C {lab_pin.sym} 780 1630 0 0 {name=lw_outp_vss lab=vss}
+T {estimate, 20 um, 2 fF} 800 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1600 0 0 {name=Cw_outn m=1 value=2f}
+C {lab_pin.sym} 1040 1570 0 0 {name=lw_outn lab=outn}
+C {lab_pin.sym} 1040 1630 0 0 {name=lw_outn_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1060 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1600 0 0 {name=Cw_pa_p m=1 value=2f}
+C {lab_pin.sym} 1300 1570 0 0 {name=lw_pa_p lab=pa_p}
+C {lab_pin.sym} 1300 1630 0 0 {name=lw_pa_p_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1320 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1600 0 0 {name=Cw_pa_n m=1 value=2f}
+C {lab_pin.sym} 1560 1570 0 0 {name=lw_pa_n lab=pa_n}
+C {lab_pin.sym} 1560 1630 0 0 {name=lw_pa_n_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1580 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1600 0 0 {name=Cw_clk m=1 value=2f}
+C {lab_pin.sym} 1820 1570 0 0 {name=lw_clk lab=clk}
+C {lab_pin.sym} 1820 1630 0 0 {name=lw_clk_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1840 1590 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=Cw_clk_b m=1 value=4f}
+C {lab_pin.sym} 0 1770 0 0 {name=lw_clk_b lab=clk_b}
+C {lab_pin.sym} 0 1830 0 0 {name=lw_clk_b_vss lab=vss}
+T {estimate, 40 um, 4 fF} 20 1790 0 0 0.2 0.2 {}
+C {capa.sym} 260 1800 0 0 {name=Cw_lat_t m=1 value=1f}
+C {lab_pin.sym} 260 1770 0 0 {name=lw_lat_t lab=lat_t}
+C {lab_pin.sym} 260 1830 0 0 {name=lw_lat_t_vss lab=vss}
+T {estimate, 10 um, 1 fF} 280 1790 0 0 0.2 0.2 {}
+C {capa.sym} 520 1800 0 0 {name=Cw_lat_xa m=1 value=1f}
+C {lab_pin.sym} 520 1770 0 0 {name=lw_lat_xa lab=lat_xa}
+C {lab_pin.sym} 520 1830 0 0 {name=lw_lat_xa_vss lab=vss}
+T {estimate, 10 um, 1 fF} 540 1790 0 0 0.2 0.2 {}
+C {capa.sym} 780 1800 0 0 {name=Cw_lat_xb m=1 value=1f}
+C {lab_pin.sym} 780 1770 0 0 {name=lw_lat_xb lab=lat_xb}
+C {lab_pin.sym} 780 1830 0 0 {name=lw_lat_xb_vss lab=vss}
+T {estimate, 10 um, 1 fF} 800 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1800 0 0 {name=Cw_lat_a m=1 value=1.5f}
+C {lab_pin.sym} 1040 1770 0 0 {name=lw_lat_a lab=lat_a}
+C {lab_pin.sym} 1040 1830 0 0 {name=lw_lat_a_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1060 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=Cw_lat_b m=1 value=1.5f}
+C {lab_pin.sym} 1300 1770 0 0 {name=lw_lat_b lab=lat_b}
+C {lab_pin.sym} 1300 1830 0 0 {name=lw_lat_b_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1320 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1800 0 0 {name=Cw_dec_a m=1 value=1f}
+C {lab_pin.sym} 1560 1770 0 0 {name=lw_dec_a lab=dec_a}
+C {lab_pin.sym} 1560 1830 0 0 {name=lw_dec_a_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1580 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1800 0 0 {name=Cw_dec_b m=1 value=1f}
+C {lab_pin.sym} 1820 1770 0 0 {name=lw_dec_b lab=dec_b}
+C {lab_pin.sym} 1820 1830 0 0 {name=lw_dec_b_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1840 1790 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=Cw_hold m=1 value=1.5f}
+C {lab_pin.sym} 0 1970 0 0 {name=lw_hold lab=hold}
+C {lab_pin.sym} 0 2030 0 0 {name=lw_hold_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 20 1990 0 0 0.2 0.2 {}
+C {capa.sym} 260 2000 0 0 {name=Cw_hold_b m=1 value=1.5f}
+C {lab_pin.sym} 260 1970 0 0 {name=lw_hold_b lab=hold_b}
+C {lab_pin.sym} 260 2030 0 0 {name=lw_hold_b_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 280 1990 0 0 0.2 0.2 {}
+C {capa.sym} 520 2000 0 0 {name=Cw_SRQ_x m=1 value=0.3f}
+C {lab_pin.sym} 520 1970 0 0 {name=lw_SRQ_x lab=SRQ_x}
+C {lab_pin.sym} 520 2030 0 0 {name=lw_SRQ_x_vss lab=vss}
+T {estimate, 3 um, 0.3 fF} 540 1990 0 0 0.2 0.2 {}
+C {capa.sym} 780 2000 0 0 {name=Cw_SRQB_x m=1 value=0.3f}
+C {lab_pin.sym} 780 1970 0 0 {name=lw_SRQB_x lab=SRQB_x}
+C {lab_pin.sym} 780 2030 0 0 {name=lw_SRQB_x_vss lab=vss}
+T {estimate, 3 um, 0.3 fF} 800 1990 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2000 0 0 {name=Cw_cmp m=1 value=1.5f}
+C {lab_pin.sym} 1040 1970 0 0 {name=lw_cmp lab=cmp}
+C {lab_pin.sym} 1040 2030 0 0 {name=lw_cmp_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1060 1990 0 0 0.2 0.2 {}

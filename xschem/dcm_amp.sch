@@ -90,3 +90,44 @@ C {lab_pin.sym} 1180 600 0 0 {name=lp131 lab=pull}
 C {lab_pin.sym} 1220 630 0 1 {name=lp132 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=lp133 lab=vss}
 T {same as Mna} 1260 540 0 0 0.2 0.2 {}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 50 x 40 um: the two pairs side by side, the trim diode and pull-down above} 0 880 0 0 0.3 0.3 {}
+C {capa.sym} 0 1000 0 0 {name=Cw_sense m=1 value=4f}
+C {lab_pin.sym} 0 970 0 0 {name=lw_sense lab=sense}
+C {lab_pin.sym} 0 1030 0 0 {name=lw_sense_vss lab=vss}
+T {estimate, 40 um, 4 fF} 20 990 0 0 0.2 0.2 {}
+C {capa.sym} 260 1000 0 0 {name=Cw_da m=1 value=2f}
+C {lab_pin.sym} 260 970 0 0 {name=lw_da lab=da}
+C {lab_pin.sym} 260 1030 0 0 {name=lw_da_vss lab=vss}
+T {estimate, 20 um, 2 fF} 280 990 0 0 0.2 0.2 {}
+C {capa.sym} 520 1000 0 0 {name=Cw_db m=1 value=2f}
+C {lab_pin.sym} 520 970 0 0 {name=lw_db lab=db}
+C {lab_pin.sym} 520 1030 0 0 {name=lw_db_vss lab=vss}
+T {estimate, 20 um, 2 fF} 540 990 0 0 0.2 0.2 {}
+C {capa.sym} 780 1000 0 0 {name=Cw_ta m=1 value=1f}
+C {lab_pin.sym} 780 970 0 0 {name=lw_ta lab=ta}
+C {lab_pin.sym} 780 1030 0 0 {name=lw_ta_vss lab=vss}
+T {estimate, 10 um, 1 fF} 800 990 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1000 0 0 {name=Cw_tb m=1 value=1f}
+C {lab_pin.sym} 1040 970 0 0 {name=lw_tb lab=tb}
+C {lab_pin.sym} 1040 1030 0 0 {name=lw_tb_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1060 990 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1000 0 0 {name=Cw_trim m=1 value=4f}
+C {lab_pin.sym} 1300 970 0 0 {name=lw_trim lab=trim}
+C {lab_pin.sym} 1300 1030 0 0 {name=lw_trim_vss lab=vss}
+T {estimate, 40 um, 4 fF} 1320 990 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1000 0 0 {name=Cw_vcm m=1 value=2f}
+C {lab_pin.sym} 1560 970 0 0 {name=lw_vcm lab=vcm}
+C {lab_pin.sym} 1560 1030 0 0 {name=lw_vcm_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1580 990 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1000 0 0 {name=Cw_vbn m=1 value=3f}
+C {lab_pin.sym} 1820 970 0 0 {name=lw_vbn lab=vbn}
+C {lab_pin.sym} 1820 1030 0 0 {name=lw_vbn_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1840 990 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=Cw_vbp_return m=1 value=1f}
+C {lab_pin.sym} 0 1170 0 0 {name=lw_vbp_return lab=vbp_return}
+C {lab_pin.sym} 0 1230 0 0 {name=lw_vbp_return_vss lab=vss}
+T {estimate, 10 um, 1 fF} 20 1190 0 0 0.2 0.2 {}
+C {capa.sym} 260 1200 0 0 {name=Cw_pull m=1 value=3f}
+C {lab_pin.sym} 260 1170 0 0 {name=lw_pull lab=pull}
+C {lab_pin.sym} 260 1230 0 0 {name=lw_pull_vss lab=vss}
+T {estimate, 30 um, 3 fF} 280 1190 0 0 0.2 0.2 {}

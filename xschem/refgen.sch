@@ -313,3 +313,148 @@ C {lab_pin.sym} 960 2200 0 0 {name=l544 lab=sel_p_in_b}
 C {lab_pin.sym} 1000 2170 0 1 {name=l545 lab=vdd}
 C {lab_pin.sym} 1000 2200 0 1 {name=l546 lab=vdd}
 T {minimum inverter} 1020 2240 0 0 0.2 0.2 {}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 100 x 80 um: current units in one row, switches and their gates in a row below} 0 2480 0 0 0.3 0.3 {}
+C {capa.sym} 0 2600 0 0 {name=Cw_ibias m=1 value=10f}
+C {lab_pin.sym} 0 2570 0 0 {name=lw_ibias lab=ibias}
+C {lab_pin.sym} 0 2630 0 0 {name=lw_ibias_vss lab=vss}
+T {estimate, 100 um, 10 fF} 20 2590 0 0 0.2 0.2 {}
+C {capa.sym} 260 2600 0 0 {name=Cw_ps_IN0 m=1 value=4f}
+C {lab_pin.sym} 260 2570 0 0 {name=lw_ps_IN0 lab=ps_IN0}
+C {lab_pin.sym} 260 2630 0 0 {name=lw_ps_IN0_vss lab=vss}
+T {estimate, 40 um, 4 fF} 280 2590 0 0 0.2 0.2 {}
+C {capa.sym} 520 2600 0 0 {name=Cw_pcas m=1 value=10f}
+C {lab_pin.sym} 520 2570 0 0 {name=lw_pcas lab=pcas}
+C {lab_pin.sym} 520 2630 0 0 {name=lw_pcas_vss lab=vss}
+T {estimate, 100 um, 10 fF} 540 2590 0 0 0.2 0.2 {}
+C {capa.sym} 780 2600 0 0 {name=Cw_pr1 m=1 value=1f}
+C {lab_pin.sym} 780 2570 0 0 {name=lw_pr1 lab=pr1}
+C {lab_pin.sym} 780 2630 0 0 {name=lw_pr1_vss lab=vss}
+T {estimate, 10 um, 1 fF} 800 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2600 0 0 {name=Cw_pr2 m=1 value=1f}
+C {lab_pin.sym} 1040 2570 0 0 {name=lw_pr2 lab=pr2}
+C {lab_pin.sym} 1040 2630 0 0 {name=lw_pr2_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1060 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2600 0 0 {name=Cw_pr3 m=1 value=1f}
+C {lab_pin.sym} 1300 2570 0 0 {name=lw_pr3 lab=pr3}
+C {lab_pin.sym} 1300 2630 0 0 {name=lw_pr3_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1320 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2600 0 0 {name=Cw_ps_F0 m=1 value=1.5f}
+C {lab_pin.sym} 1560 2570 0 0 {name=lw_ps_F0 lab=ps_F0}
+C {lab_pin.sym} 1560 2630 0 0 {name=lw_ps_F0_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1580 2590 0 0 0.2 0.2 {}
+C {capa.sym} 1820 2600 0 0 {name=Cw_ngate m=1 value=10f}
+C {lab_pin.sym} 1820 2570 0 0 {name=lw_ngate lab=ngate}
+C {lab_pin.sym} 1820 2630 0 0 {name=lw_ngate_vss lab=vss}
+T {estimate, 100 um, 10 fF} 1840 2590 0 0 0.2 0.2 {}
+C {capa.sym} 0 2800 0 0 {name=Cw_ns_D0 m=1 value=1.5f}
+C {lab_pin.sym} 0 2770 0 0 {name=lw_ns_D0 lab=ns_D0}
+C {lab_pin.sym} 0 2830 0 0 {name=lw_ns_D0_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 20 2790 0 0 0.2 0.2 {}
+C {capa.sym} 260 2800 0 0 {name=Cw_ps_R0 m=1 value=0.5f}
+C {lab_pin.sym} 260 2770 0 0 {name=lw_ps_R0 lab=ps_R0}
+C {lab_pin.sym} 260 2830 0 0 {name=lw_ps_R0_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 280 2790 0 0 0.2 0.2 {}
+C {capa.sym} 520 2800 0 0 {name=Cw_ns_R0 m=1 value=0.5f}
+C {lab_pin.sym} 520 2770 0 0 {name=lw_ns_R0 lab=ns_R0}
+C {lab_pin.sym} 520 2830 0 0 {name=lw_ns_R0_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 540 2790 0 0 0.2 0.2 {}
+C {capa.sym} 780 2800 0 0 {name=Cw_ps_R1 m=1 value=0.5f}
+C {lab_pin.sym} 780 2770 0 0 {name=lw_ps_R1 lab=ps_R1}
+C {lab_pin.sym} 780 2830 0 0 {name=lw_ps_R1_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 800 2790 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2800 0 0 {name=Cw_ns_R1 m=1 value=0.5f}
+C {lab_pin.sym} 1040 2770 0 0 {name=lw_ns_R1 lab=ns_R1}
+C {lab_pin.sym} 1040 2830 0 0 {name=lw_ns_R1_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 1060 2790 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2800 0 0 {name=Cw_ps_J0 m=1 value=0.5f}
+C {lab_pin.sym} 1300 2770 0 0 {name=lw_ps_J0 lab=ps_J0}
+C {lab_pin.sym} 1300 2830 0 0 {name=lw_ps_J0_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 1320 2790 0 0 0.2 0.2 {}
+C {capa.sym} 1560 2800 0 0 {name=Cw_ns_J0 m=1 value=0.5f}
+C {lab_pin.sym} 1560 2770 0 0 {name=lw_ns_J0 lab=ns_J0}
+C {lab_pin.sym} 1560 2830 0 0 {name=lw_ns_J0_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 1580 2790 0 0 0.2 0.2 {}
+C {capa.sym} 1820 2800 0 0 {name=Cw_ref_p m=1 value=4f}
+C {lab_pin.sym} 1820 2770 0 0 {name=lw_ref_p lab=ref_p}
+C {lab_pin.sym} 1820 2830 0 0 {name=lw_ref_p_vss lab=vss}
+T {estimate, 40 um, 4 fF} 1840 2790 0 0 0.2 0.2 {}
+C {capa.sym} 0 3000 0 0 {name=Cw_ref_n m=1 value=4f}
+C {lab_pin.sym} 0 2970 0 0 {name=lw_ref_n lab=ref_n}
+C {lab_pin.sym} 0 3030 0 0 {name=lw_ref_n_vss lab=vss}
+T {estimate, 40 um, 4 fF} 20 2990 0 0 0.2 0.2 {}
+C {capa.sym} 260 3000 0 0 {name=Cw_inj_p m=1 value=3f}
+C {lab_pin.sym} 260 2970 0 0 {name=lw_inj_p lab=inj_p}
+C {lab_pin.sym} 260 3030 0 0 {name=lw_inj_p_vss lab=vss}
+T {estimate, 30 um, 3 fF} 280 2990 0 0 0.2 0.2 {}
+C {capa.sym} 520 3000 0 0 {name=Cw_inj_n m=1 value=3f}
+C {lab_pin.sym} 520 2970 0 0 {name=lw_inj_n lab=inj_n}
+C {lab_pin.sym} 520 3030 0 0 {name=lw_inj_n_vss lab=vss}
+T {estimate, 30 um, 3 fF} 540 2990 0 0 0.2 0.2 {}
+C {capa.sym} 780 3000 0 0 {name=Cw_ip m=1 value=3f}
+C {lab_pin.sym} 780 2970 0 0 {name=lw_ip lab=ip}
+C {lab_pin.sym} 780 3030 0 0 {name=lw_ip_vss lab=vss}
+T {estimate, 30 um, 3 fF} 800 2990 0 0 0.2 0.2 {}
+C {capa.sym} 1040 3000 0 0 {name=Cw_in m=1 value=3f}
+C {lab_pin.sym} 1040 2970 0 0 {name=lw_in lab=in}
+C {lab_pin.sym} 1040 3030 0 0 {name=lw_in_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1060 2990 0 0 0.2 0.2 {}
+C {capa.sym} 1300 3000 0 0 {name=Cw_da m=1 value=3f}
+C {lab_pin.sym} 1300 2970 0 0 {name=lw_da lab=da}
+C {lab_pin.sym} 1300 3030 0 0 {name=lw_da_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1320 2990 0 0 0.2 0.2 {}
+C {capa.sym} 1560 3000 0 0 {name=Cw_db m=1 value=3f}
+C {lab_pin.sym} 1560 2970 0 0 {name=lw_db lab=db}
+C {lab_pin.sym} 1560 3030 0 0 {name=lw_db_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1580 2990 0 0 0.2 0.2 {}
+C {capa.sym} 1820 3000 0 0 {name=Cw_vcm m=1 value=4f}
+C {lab_pin.sym} 1820 2970 0 0 {name=lw_vcm lab=vcm}
+C {lab_pin.sym} 1820 3030 0 0 {name=lw_vcm_vss lab=vss}
+T {estimate, 40 um, 4 fF} 1840 2990 0 0 0.2 0.2 {}
+C {capa.sym} 0 3200 0 0 {name=Cw_ref_on m=1 value=4f}
+C {lab_pin.sym} 0 3170 0 0 {name=lw_ref_on lab=ref_on}
+C {lab_pin.sym} 0 3230 0 0 {name=lw_ref_on_vss lab=vss}
+T {estimate, 40 um, 4 fF} 20 3190 0 0 0.2 0.2 {}
+C {capa.sym} 260 3200 0 0 {name=Cw_ref_on_b m=1 value=2f}
+C {lab_pin.sym} 260 3170 0 0 {name=lw_ref_on_b lab=ref_on_b}
+C {lab_pin.sym} 260 3230 0 0 {name=lw_ref_on_b_vss lab=vss}
+T {estimate, 20 um, 2 fF} 280 3190 0 0 0.2 0.2 {}
+C {capa.sym} 520 3200 0 0 {name=Cw_ref_neg m=1 value=2f}
+C {lab_pin.sym} 520 3170 0 0 {name=lw_ref_neg lab=ref_neg}
+C {lab_pin.sym} 520 3230 0 0 {name=lw_ref_neg_vss lab=vss}
+T {estimate, 20 um, 2 fF} 540 3190 0 0 0.2 0.2 {}
+C {capa.sym} 780 3200 0 0 {name=Cw_ref_neg_b m=1 value=2f}
+C {lab_pin.sym} 780 3170 0 0 {name=lw_ref_neg_b lab=ref_neg_b}
+C {lab_pin.sym} 780 3230 0 0 {name=lw_ref_neg_b_vss lab=vss}
+T {estimate, 20 um, 2 fF} 800 3190 0 0 0.2 0.2 {}
+C {capa.sym} 1040 3200 0 0 {name=Cw_inj_on m=1 value=2f}
+C {lab_pin.sym} 1040 3170 0 0 {name=lw_inj_on lab=inj_on}
+C {lab_pin.sym} 1040 3230 0 0 {name=lw_inj_on_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1060 3190 0 0 0.2 0.2 {}
+C {capa.sym} 1300 3200 0 0 {name=Cw_inj_on_b m=1 value=2f}
+C {lab_pin.sym} 1300 3170 0 0 {name=lw_inj_on_b lab=inj_on_b}
+C {lab_pin.sym} 1300 3230 0 0 {name=lw_inj_on_b_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1320 3190 0 0 0.2 0.2 {}
+C {capa.sym} 1560 3200 0 0 {name=Cw_sel_p_ip_b m=1 value=2f}
+C {lab_pin.sym} 1560 3170 0 0 {name=lw_sel_p_ip_b lab=sel_p_ip_b}
+C {lab_pin.sym} 1560 3230 0 0 {name=lw_sel_p_ip_b_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1580 3190 0 0 0.2 0.2 {}
+C {capa.sym} 1820 3200 0 0 {name=Cw_sel_p_in_b m=1 value=2f}
+C {lab_pin.sym} 1820 3170 0 0 {name=lw_sel_p_in_b lab=sel_p_in_b}
+C {lab_pin.sym} 1820 3230 0 0 {name=lw_sel_p_in_b_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1840 3190 0 0 0.2 0.2 {}
+C {capa.sym} 0 3400 0 0 {name=Cw_sel_p_ip m=1 value=1.5f}
+C {lab_pin.sym} 0 3370 0 0 {name=lw_sel_p_ip lab=sel_p_ip}
+C {lab_pin.sym} 0 3430 0 0 {name=lw_sel_p_ip_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 20 3390 0 0 0.2 0.2 {}
+C {capa.sym} 260 3400 0 0 {name=Cw_sel_p_in m=1 value=1.5f}
+C {lab_pin.sym} 260 3370 0 0 {name=lw_sel_p_in lab=sel_p_in}
+C {lab_pin.sym} 260 3430 0 0 {name=lw_sel_p_in_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 280 3390 0 0 0.2 0.2 {}
+C {capa.sym} 520 3400 0 0 {name=Cw_SELIP_x m=1 value=0.3f}
+C {lab_pin.sym} 520 3370 0 0 {name=lw_SELIP_x lab=SELIP_x}
+C {lab_pin.sym} 520 3430 0 0 {name=lw_SELIP_x_vss lab=vss}
+T {estimate, 3 um, 0.3 fF} 540 3390 0 0 0.2 0.2 {}
+C {capa.sym} 780 3400 0 0 {name=Cw_SELIN_x m=1 value=0.3f}
+C {lab_pin.sym} 780 3370 0 0 {name=lw_SELIN_x lab=SELIN_x}
+C {lab_pin.sym} 780 3430 0 0 {name=lw_SELIN_x_vss lab=vss}
+T {estimate, 3 um, 0.3 fF} 800 3390 0 0 0.2 0.2 {}

@@ -158,3 +158,68 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l105 lab=db}
 C {lab_pin.sym} 1220 1230 0 1 {name=l106 lab=da}
 C {lab_pin.sym} 1180 1200 0 0 {name=l107 lab=short_b}
 C {lab_pin.sym} 1220 1200 0 1 {name=l108 lab=vdd}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 60 x 30 um: the two delay chains in a row, the switches at the drain end} 0 1480 0 0 0.3 0.3 {}
+C {capa.sym} 0 1600 0 0 {name=Cw_sel_int m=1 value=2f}
+C {lab_pin.sym} 0 1570 0 0 {name=lw_sel_int lab=sel_int}
+C {lab_pin.sym} 0 1630 0 0 {name=lw_sel_int_vss lab=vss}
+T {estimate, 20 um, 2 fF} 20 1590 0 0 0.2 0.2 {}
+C {capa.sym} 260 1600 0 0 {name=Cw_short_d m=1 value=2f}
+C {lab_pin.sym} 260 1570 0 0 {name=lw_short_d lab=short_d}
+C {lab_pin.sym} 260 1630 0 0 {name=lw_short_d_vss lab=vss}
+T {estimate, 20 um, 2 fF} 280 1590 0 0 0.2 0.2 {}
+C {capa.sym} 520 1600 0 0 {name=Cw_join_slow m=1 value=1f}
+C {lab_pin.sym} 520 1570 0 0 {name=lw_join_slow lab=join_slow}
+C {lab_pin.sym} 520 1630 0 0 {name=lw_join_slow_vss lab=vss}
+T {estimate, 10 um, 1 fF} 540 1590 0 0 0.2 0.2 {}
+C {capa.sym} 780 1600 0 0 {name=Cw_join_delayed m=1 value=1f}
+C {lab_pin.sym} 780 1570 0 0 {name=lw_join_delayed lab=join_delayed}
+C {lab_pin.sym} 780 1630 0 0 {name=lw_join_delayed_vss lab=vss}
+T {estimate, 10 um, 1 fF} 800 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1600 0 0 {name=Cw_join_m m=1 value=0.5f}
+C {lab_pin.sym} 1040 1570 0 0 {name=lw_join_m lab=join_m}
+C {lab_pin.sym} 1040 1630 0 0 {name=lw_join_m_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 1060 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1600 0 0 {name=Cw_join_b m=1 value=3f}
+C {lab_pin.sym} 1300 1570 0 0 {name=lw_join_b lab=join_b}
+C {lab_pin.sym} 1300 1630 0 0 {name=lw_join_b_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1320 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1600 0 0 {name=Cw_join m=1 value=3f}
+C {lab_pin.sym} 1560 1570 0 0 {name=lw_join lab=join}
+C {lab_pin.sym} 1560 1630 0 0 {name=lw_join_vss lab=vss}
+T {estimate, 30 um, 3 fF} 1580 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1600 0 0 {name=Cw_short_slow m=1 value=1f}
+C {lab_pin.sym} 1820 1570 0 0 {name=lw_short_slow lab=short_slow}
+C {lab_pin.sym} 1820 1630 0 0 {name=lw_short_slow_vss lab=vss}
+T {estimate, 10 um, 1 fF} 1840 1590 0 0 0.2 0.2 {}
+C {capa.sym} 0 1800 0 0 {name=Cw_short_delayed m=1 value=1f}
+C {lab_pin.sym} 0 1770 0 0 {name=lw_short_delayed lab=short_delayed}
+C {lab_pin.sym} 0 1830 0 0 {name=lw_short_delayed_vss lab=vss}
+T {estimate, 10 um, 1 fF} 20 1790 0 0 0.2 0.2 {}
+C {capa.sym} 260 1800 0 0 {name=Cw_short_m m=1 value=0.5f}
+C {lab_pin.sym} 260 1770 0 0 {name=lw_short_m lab=short_m}
+C {lab_pin.sym} 260 1830 0 0 {name=lw_short_m_vss lab=vss}
+T {estimate, 5 um, 0.5 fF} 280 1790 0 0 0.2 0.2 {}
+C {capa.sym} 520 1800 0 0 {name=Cw_short_b m=1 value=3f}
+C {lab_pin.sym} 520 1770 0 0 {name=lw_short_b lab=short_b}
+C {lab_pin.sym} 520 1830 0 0 {name=lw_short_b_vss lab=vss}
+T {estimate, 30 um, 3 fF} 540 1790 0 0 0.2 0.2 {}
+C {capa.sym} 780 1800 0 0 {name=Cw_short m=1 value=2f}
+C {lab_pin.sym} 780 1770 0 0 {name=lw_short lab=short}
+C {lab_pin.sym} 780 1830 0 0 {name=lw_short_vss lab=vss}
+T {estimate, 20 um, 2 fF} 800 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1040 1800 0 0 {name=Cw_da m=1 value=2f}
+C {lab_pin.sym} 1040 1770 0 0 {name=lw_da lab=da}
+C {lab_pin.sym} 1040 1830 0 0 {name=lw_da_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1060 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1300 1800 0 0 {name=Cw_db m=1 value=2f}
+C {lab_pin.sym} 1300 1770 0 0 {name=lw_db lab=db}
+C {lab_pin.sym} 1300 1830 0 0 {name=lw_db_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1320 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1800 0 0 {name=Cw_ip m=1 value=1.5f}
+C {lab_pin.sym} 1560 1770 0 0 {name=lw_ip lab=ip}
+C {lab_pin.sym} 1560 1830 0 0 {name=lw_ip_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1580 1790 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1800 0 0 {name=Cw_in m=1 value=1.5f}
+C {lab_pin.sym} 1820 1770 0 0 {name=lw_in lab=in}
+C {lab_pin.sym} 1820 1830 0 0 {name=lw_in_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 1840 1790 0 0 0.2 0.2 {}

@@ -52,3 +52,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -110 0 0 {name=Cc model=cap_mim_m3_1 W=30 
 N 500 -80 500 80 {lab=vss}
 N 200 80 500 80 {lab=vss}
 T {compensation, about 1.9 pF} 520 -100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -140 0 1 {name=l_bx lab=bx}
+C {lab_pin.sym} 200 -30 0 1 {name=l_bt lab=bt}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 30 x 30 um beside its 30 x 30 um capacitor} 0 280 0 0 0.3 0.3 {}
+C {capa.sym} 0 400 0 0 {name=Cw_bx m=1 value=1.5f}
+C {lab_pin.sym} 0 370 0 0 {name=lw_bx lab=bx}
+C {lab_pin.sym} 0 430 0 0 {name=lw_bx_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 20 390 0 0 0.2 0.2 {}
+C {capa.sym} 260 400 0 0 {name=Cw_bt m=1 value=1.5f}
+C {lab_pin.sym} 260 370 0 0 {name=lw_bt lab=bt}
+C {lab_pin.sym} 260 430 0 0 {name=lw_bt_vss lab=vss}
+T {estimate, 15 um, 1.5 fF} 280 390 0 0 0.2 0.2 {}

@@ -47,3 +47,14 @@ N 200 -30 200 -10 {lab=gt}
 N -80 -80 40 -80 {lab=in}
 N 360 -80 440 -80 {lab=fb}
 N -80 20 160 20 {lab=vbn}
+C {lab_pin.sym} 200 -140 0 1 {name=l_gx lab=gx}
+C {lab_pin.sym} 200 -30 0 1 {name=l_gt lab=gt}
+T {Wire estimates, 0.1 fF/um of metal 1 or 2, cell about 40 x 30 um} 0 280 0 0 0.3 0.3 {}
+C {capa.sym} 0 400 0 0 {name=Cw_gx m=1 value=3f}
+C {lab_pin.sym} 0 370 0 0 {name=lw_gx lab=gx}
+C {lab_pin.sym} 0 430 0 0 {name=lw_gx_vss lab=vss}
+T {estimate, 30 um, 3 fF} 20 390 0 0 0.2 0.2 {}
+C {capa.sym} 260 400 0 0 {name=Cw_gt m=1 value=2f}
+C {lab_pin.sym} 260 370 0 0 {name=lw_gt lab=gt}
+C {lab_pin.sym} 260 430 0 0 {name=lw_gt_vss lab=vss}
+T {estimate, 20 um, 2 fF} 280 390 0 0 0.2 0.2 {}
