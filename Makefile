@@ -40,3 +40,18 @@ build/rtl/kelmag_seq.vvp: rtl/kelmag_seq_cosim.sv rtl/kelmag_seq.sv
 
 clean:
 	rm -rf build
+
+.PHONY: crossings
+
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_ALL = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['corner']))")
+CROSSINGS_BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['bench']))")
+CROSSINGS ?= $(CROSSINGS_ALL)
+
+# Run the block benches at the crossings and record them, outside CI
+crossings: netlists rtl
+	@echo "crossings: $(CROSSINGS_BENCHES) at $(CROSSINGS)"
+	@status=0; \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings || status=$$?; \
+	python3 scripts/crossings_record.py $(CROSSINGS_CONFIG) build/signoff/crossings $(CROSSINGS) doc/crossings.md || status=$$?; \
+	exit $$status
