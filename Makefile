@@ -55,3 +55,20 @@ crossings: netlists rtl
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings || status=$$?; \
 	python3 scripts/crossings_record.py $(CROSSINGS_CONFIG) build/signoff/crossings $(CROSSINGS) doc/crossings.md || status=$$?; \
 	exit $$status
+
+.PHONY: linearity check-scripts
+
+LINEARITY_CORNERS ?= slow_cold,fast_hot
+LINEARITY_FIELDS ?= -0.05,-0.0375,-0.025,-0.0125,0,0.0125,0.025,0.0375,0.05
+
+# Convert nine fields at 512 clocks on transistors and record the INL, outside CI
+linearity: netlists rtl
+	@echo "linearity: fields $(LINEARITY_FIELDS) T at $(LINEARITY_CORNERS)"
+	@status=0; \
+	signoff sim linearity/linearity.toml linearity --corner $(LINEARITY_CORNERS) --at field=$(LINEARITY_FIELDS) -j 2 --out build/signoff/linearity || status=$$?; \
+	python3 scripts/linearity_record.py build/signoff/linearity $(LINEARITY_CORNERS) $(LINEARITY_FIELDS) doc/linearity.md || status=$$?; \
+	exit $$status
+
+# Test the project's own scripts
+check-scripts:
+	python3 tests/test_inl.py

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""INL script tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "inl.py"
+CASES = ROOT / "tests" / "cases"
+
+# Expected INL in counts and the field of the worst code, or None where the input must be refused
+EXPECTED = {
+    "straight.txt": (0.0, None),
+    "one_count.txt": (8 / 9, 0.0),
+    "slope_double.txt": (0.0, None),
+    "worst_negative.txt": (6.0, -12.5),
+    "worst_positive.txt": (6.0, -12.5),
+    "garbled.txt": None,
+    "too_few.txt": None,
+    "absent.txt": None,
+}
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def check(name, expected):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
+    if expected is None:
+        if result.returncode == 0:
+            return "accepted an input that it must refuse"
+        return None
+    if result.returncode != 0:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    found = figures(result.stdout)
+    counts, where = expected
+    if abs(found.get("inl_counts", float("nan")) - counts) > 1e-5:
+        return f"inl_counts {found.get('inl_counts')} instead of {counts:.6f}"
+    if where is not None and found.get("inl_field") != where:
+        return f"worst code at {found.get('inl_field')} instead of {where}"
+    return None
+
+
+def main():
+    passed = failed = 0
+    for name, expected in EXPECTED.items():
+        problem = check(name, expected)
+        if problem:
+            failed += 1
+            print(f"test_inl: {name} FAILED: {problem}")
+        else:
+            passed += 1
+            print(f"test_inl: {name} ok")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
