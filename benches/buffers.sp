@@ -2,14 +2,14 @@
 
 vdd vdd 0 {vdd}
 
-* Bias cell for the levels and currents
+* Take the levels and the tail current from a bias cell
 iref vdd iref 10u
 xbias vdd 0 iref tail vg_ref vcm_ref ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
 vibref ibref 0 0.6
 vibcmp ibcmp 0 0.6
 edrain drain 0 vcm_ref 0 1
 
-* vg buffer into the halves' gates, broken at its feedback gate
+* Break the vg buffer's loop at its feedback gate, loaded by the halves
 xvg vdd 0 vg_ref vbn vg vg_fb vg_buffer
 vprobe_vg vg_fb vg dc 0 ac 0
 xhalf_a drain vg ms 0 sky130_fd_pr__nfet_01v8 L=18 W=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -18,7 +18,7 @@ vsense ms tail 0
 * Estimate: about 200 um of metal 2 from bias to the halves, 20 fF
 cwire_vg vg 0 20f
 
-* vcm buffer into the drain CM amplifier and the CMFB, broken at its feedback gate
+* Break the vcm buffer's loop at its feedback gate
 xvcm vdd 0 vcm_ref vbn vcm vcm_fb vcm_buffer
 vprobe_vcm vcm_fb vcm dc 0 ac 0
 
@@ -33,6 +33,8 @@ cwire_vcm vcm 0 40f
 
 .control
 set num_threads=1
+
+* Check the levels
 op
 let vg_v = v(vg)
 let vcm_v = v(vcm)
