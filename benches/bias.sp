@@ -23,8 +23,10 @@ rdc_p ip outn 10g
 rdc_n in outp 10g
 
 xbias vddb 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
-xcore vdd 0 vg ms da db ip in outp outn vcm int_rst sel_int short_d vbn vbnc vbp_return vbpc_return
-+ vbp_ota vbpc_ota core
+xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return
++ vbn vbnc vbp_ota vbpc_ota core
+xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
+xsteer vdd 0 da db ip in sel_int short_d steer
 
 .control
 set num_threads=1
@@ -47,7 +49,7 @@ let margin_ota_top_mv = pmargin(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[
 let margin_ota_pcascode_mv = pmargin(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margin_ota_ncascode_mv = nmargin(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_ota_sink_mv = nmargin(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_dcm_tail_mv = nmargin(@m.xcore.xdcm.xmta.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xdcm.xmta.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_dcm_tail_mv = nmargin(@m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vds], @m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cmfb_tail_mv = nmargin(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat])
 print margin_half_a_mv margin_half_b_mv margin_tail_cascode_mv margin_tail_sink_mv
 print margin_return_a_mv margin_return_b_mv margin_return_cascode_a_mv margin_return_cascode_b_mv
@@ -62,7 +64,7 @@ let drain_cm_v = (v(da) + v(db))/2
 let output_cm_v = (v(outp) + v(outn))/2
 let return_gate_v = v(vbp_return)
 let return_cascode_gate_v = v(vbpc_return)
-let trim_gate_v = v(xcore.trim)
+let trim_gate_v = v(trim)
 let ota_top_gate_v = v(vbp_ota)
 let ota_cascode_gate_v = v(vbpc_ota)
 let ncascode_gate_v = v(vbnc)

@@ -14,8 +14,10 @@ rswing_n in_s outp_s 1g
 vint_rst_s int_rst_s 0 0
 vsel_int_s sel_int_s 0 {vdd}
 vshort_d_s short_d_s 0 0
-xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s outp_s outn_s vcm_s int_rst_s sel_int_s short_d_s
-+ vbn_s vbnc_s vbpr_s vbpcr_s vbpo_s vbpco_s core
+xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s ip_s in_s outp_s outn_s vcm_s int_rst_s
++ trim_s cmc_s cmc_s vbpr_s vbpcr_s vbn_s vbnc_s vbpo_s vbpco_s core
+xdcm_amp_s vdd 0 da_s db_s vcm_s trim_s vbn_s vbpr_s dcm_amp
+xsteer_s vdd 0 da_s db_s ip_s in_s sel_int_s short_d_s steer
 
 * Two cores for the de-integration lag, stepped with opposite reference currents
 * so that the drift after the reset release cancels in their difference
@@ -30,8 +32,10 @@ vibcmp_t ibcmp_t 0 0.6
 vsense_t ms_t tail_t 0
 irefp 0 ip_t pwl(0 0 12.5u 0 12.501u 0.162u)
 irefn in_t 0 pwl(0 0 12.5u 0 12.501u 0.162u)
-xcore_t vdd_t 0 vg_t ms_t da_t db_t ip_t in_t outp_t outn_t vcm_t int_rst_t sel_int_t short_d_t
-+ vbn_t vbnc_t vbpr_t vbpcr_t vbpo_t vbpco_t core
+xcore_t vdd_t 0 vg_t ms_t da_t db_t ip_t in_t ip_t in_t outp_t outn_t vcm_t int_rst_t
++ trim_t cmc_t cmc_t vbpr_t vbpcr_t vbn_t vbnc_t vbpo_t vbpco_t core
+xdcm_amp_t vdd_t 0 da_t db_t vcm_t trim_t vbn_t vbpr_t dcm_amp
+xsteer_t vdd_t 0 da_t db_t ip_t in_t sel_int_t short_d_t steer
 iref_z vdd_t iref_z dc 10u pwl(0 0 2u 10u)
 xbias_z vdd_t 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z bias
 vibref_z ibref_z 0 0.6
@@ -39,10 +43,12 @@ vibcmp_z ibcmp_z 0 0.6
 vsense_z ms_z tail_z 0
 irefp_z ip_z 0 pwl(0 0 12.5u 0 12.501u 0.162u)
 irefn_z 0 in_z pwl(0 0 12.5u 0 12.501u 0.162u)
-xcore_z vdd_t 0 vg_z ms_z da_z db_z ip_z in_z outp_z outn_z vcm_z int_rst_t sel_int_t short_d_t
-+ vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z core
+xcore_z vdd_t 0 vg_z ms_z da_z db_z ip_z in_z ip_z in_z outp_z outn_z vcm_z int_rst_t
++ trim_z cmc_z cmc_z vbpr_z vbpcr_z vbn_z vbnc_z vbpo_z vbpco_z core
+xdcm_amp_z vdd_t 0 da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
+xsteer_z vdd_t 0 da_z db_z ip_z in_z sel_int_t short_d_t steer
 
-* Core rebuilt from its sub-blocks with a probe in each loop
+* Core with a probe at each loop's break
 iref_l vdd iref_l 10u
 xbias_l vdd 0 iref_l tail_l vg_l vcm_l ibref_l ibcmp_l vbn_l vbnc_l vbpr_l vbpcr_l vbpo_l vbpco_l bias
 vibref_l ibref_l 0 0.6
@@ -51,13 +57,10 @@ vsense_l ms_l tail_l 0
 vint_rst int_rst 0 {vdd}
 vsel_int sel_int 0 0
 vshort_d short_d 0 {vdd}
-xhalves da db vg_l ms_l 0 magfet
-xreturns vdd 0 da db vbpr_l vbpcr_l trim_in returns
-xdcm vdd 0 da db vcm_l trim_out vbn_l vbpr_l dcm_amp
+xcore_l vdd 0 vg_l ms_l da db ip in ip_in in_in outp outn vcm_l int_rst trim_in cmc_out cmc_in vbpr_l vbpcr_l
++ vbn_l vbnc_l vbpo_l vbpco_l core
+xdcm_amp vdd 0 da db vcm_l trim_out vbn_l vbpr_l dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
-xota vdd 0 ip_in in_in outp outn vbn_l vbnc_l vbpo_l vbpco_l cmc_in ota
-xcmfb vdd 0 outp outn vcm_l cmc_out vbn_l cmfb
-xintcap vdd 0 ip in outp outn int_rst intcap
 vprobe_dcm trim_in trim_out dc 0 ac 0
 vprobe_cmc cmc_in cmc_out dc 0 ac 0
 vprobe_p ip_in ip dc 0 ac 0

@@ -14,8 +14,15 @@ xbuf_inj_on inj_on vss vss vdd vdd inj_on_b sky130_fd_sc_hd__buf_2
 * Bias the channel
 xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
 
-* Integrate the drain currents
-xcore vdd vss vg ms da db ip in outp outn vcm int_rst_b sel_int_b short_d_b vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota core
+* Integrate the drain currents, closing the loops at the core's gate ports
+xcore vdd vss vg ms da db ip in ip in outp outn vcm int_rst_b trim cmc cmc vbp_return vbpc_return
++ vbn vbnc vbp_ota vbpc_ota core
+
+* Hold the drains at vcm through the trim pair
+xdcm_amp vdd vss da db vcm trim vbn vbp_return dcm_amp
+
+* Steer the drains to the integrator or short them
+xsteer vdd vss da db ip in sel_int_b short_d_b steer
 
 * Steer the reference and the injector
 xrefgen vdd vss ibref ip in da db vcm ref_on_b ref_neg_b inj_on_b refgen
