@@ -23,8 +23,7 @@ rdc_p ip outn 10g
 rdc_n in outp 10g
 
 xbias vddb 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
-xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return
-+ vbn vbnc vbp_ota vbpc_ota core
+xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core
 xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 
@@ -32,29 +31,67 @@ xsteer vdd 0 da db ip in sel_int short_d steer
 set num_threads=1
 op
 
-* Print the stack margins above saturation
-define nmargin(vds, vdsat) 1000*(vds - vdsat)
-define pmargin(vds, vdsat) 1000*(abs(vds) - abs(vdsat))
-let margin_half_a_mv = nmargin(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_half_b_mv = nmargin(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_tail_cascode_mv = nmargin(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_tail_sink_mv = nmargin(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_return_a_mv = pmargin(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vds], @m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_return_b_mv = pmargin(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vds], @m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_return_cascode_a_mv = pmargin(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_return_cascode_b_mv = pmargin(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ota_tail_mv = nmargin(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ota_pair_mv = nmargin(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_ota_top_mv = pmargin(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ota_pcascode_mv = pmargin(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_ota_ncascode_mv = nmargin(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ota_sink_mv = nmargin(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_dcm_tail_mv = nmargin(@m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vds], @m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_cmfb_tail_mv = nmargin(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat])
-print margin_half_a_mv margin_half_b_mv margin_tail_cascode_mv margin_tail_sink_mv
-print margin_return_a_mv margin_return_b_mv margin_return_cascode_a_mv margin_return_cascode_b_mv
-print margin_ota_tail_mv margin_ota_pair_mv margin_ota_top_mv margin_ota_pcascode_mv margin_ota_ncascode_mv margin_ota_sink_mv
-print margin_dcm_tail_mv margin_cmfb_tail_mv
+* Find the smallest margin above saturation over the stacked devices of bias and core
+let margins = vector(37)
+let margins[0] = 1000*(abs(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[1] = 1000*(abs(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[2] = 1000*(abs(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[3] = 1000*(abs(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[4] = 1000*(abs(@m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[5] = 1000*(abs(@m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[6] = 1000*(abs(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[7] = 1000*(abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[8] = 1000*(abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[9] = 1000*(abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vdsat]))
+let margins[10] = 1000*(abs(@m.xbias.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmgt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[11] = 1000*(abs(@m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[12] = 1000*(abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vdsat]))
+let margins[13] = 1000*(abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vdsat]))
+let margins[14] = 1000*(abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[15] = 1000*(abs(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[16] = 1000*(abs(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[17] = 1000*(abs(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margins[18] = 1000*(abs(@m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margins[19] = 1000*(abs(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[20] = 1000*(abs(@m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[21] = 1000*(abs(@m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[22] = 1000*(abs(@m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[23] = 1000*(abs(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[24] = 1000*(abs(@m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[25] = 1000*(abs(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[26] = 1000*(abs(@m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[27] = 1000*(abs(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[28] = 1000*(abs(@m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[29] = 1000*(abs(@m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[30] = 1000*(abs(@m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[31] = 1000*(abs(@m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[32] = 1000*(abs(@m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margins[33] = 1000*(abs(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margins[34] = 1000*(abs(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[35] = 1000*(abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margins[36] = 1000*(abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let stack_margin_min_mv = vecmin(margins)
+let margin_half_mv = margins[0]
+let margin_tail_cascode_mv = margins[2]
+let margin_tail_sink_mv = margins[3]
+let margin_return_mv = margins[12]
+let margin_ota_top_mv = margins[19]
+let margin_ota_pcascode_mv = margins[23]
+let margin_ota_ncascode_mv = margins[25]
+let margin_ota_sink_mv = margins[27]
+let margin_dcm_tail_mv = 1000*(@m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vdsat])
+print stack_margin_min_mv margin_half_mv margin_tail_cascode_mv margin_tail_sink_mv margin_return_mv
+print margin_ota_top_mv margin_ota_pcascode_mv margin_ota_ncascode_mv margin_ota_sink_mv margin_dcm_tail_mv
+
+* Name the device with the smallest margin
+let k = 0
+while k < length(margins)
+  if margins[k] = stack_margin_min_mv
+    let stack_margin_index = k
+  end
+  let k = k + 1
+end
+print stack_margin_index
 
 * Print the levels
 let vcm_v = v(vcm)
@@ -65,11 +102,12 @@ let output_cm_v = (v(outp) + v(outn))/2
 let return_gate_v = v(vbp_return)
 let return_cascode_gate_v = v(vbpc_return)
 let trim_gate_v = v(trim)
-let ota_top_gate_v = v(vbp_ota)
-let ota_cascode_gate_v = v(vbpc_ota)
-let ncascode_gate_v = v(vbnc)
+let ota_top_gate_v = v(xcore.xota.vp)
+let ota_cascode_gate_v = v(xcore.xota.vbpc)
+let ncascode_gate_v = v(xcore.xota.vbnc)
+let halves_vds_v = (v(da) + v(db))/2 - v(ms)
 print vcm_v vg_v ms_v drain_cm_v output_cm_v return_gate_v return_cascode_gate_v trim_gate_v
-print ota_top_gate_v ota_cascode_gate_v ncascode_gate_v
+print ota_top_gate_v ota_cascode_gate_v ncascode_gate_v halves_vds_v
 
 * Print the currents
 let tail_ua = 1e6*i(vsense)
@@ -78,6 +116,7 @@ let ibcmp_ua = 1e6*i(vibcmp)
 let tail_ref_ratio = 4*tail_ua/abs(ibref_ua)
 let bias_supply_ua = -1e6*i(vddb)
 let core_supply_ua = -1e6*i(vdd)
-print tail_ua ibref_ua ibcmp_ua tail_ref_ratio bias_supply_ua core_supply_ua
+let ota_supply_ua = 1e6*(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xcgm.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xcgm.xmsu1.msky130_fd_pr__pfet_01v8[id] + @m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmb3d.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xcmfb.xmo.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xcore.xcmfb.xmd.msky130_fd_pr__pfet_01v8_lvt[id])
+print tail_ua ibref_ua ibcmp_ua tail_ref_ratio bias_supply_ua core_supply_ua ota_supply_ua
 .endc
 .end

@@ -1,8 +1,8 @@
-* Kelmag core loops, swing and lag
+* Kelmag core loops, gain and swing
 
 vdd vdd 0 {vdd}
 
-* Bias and core for the static error and the swing, integrate phase
+* Bias and core in the integrate phase, loops closed for DC and open for AC at the pair gates
 iref_s vdd iref_s 10u
 xbias_s vdd 0 iref_s tail_s vg_s vcm_s ibref_s ibcmp_s vbn_s vbnc_s vbpr_s vbpcr_s vbpo_s vbpco_s bias
 vibref_s ibref_s 0 0.6
@@ -14,39 +14,17 @@ rswing_n in_s outp_s 1g
 vint_rst_s int_rst_s 0 0
 vsel_int_s sel_int_s 0 {vdd}
 vshort_d_s short_d_s 0 0
-xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s ip_s in_s outp_s outn_s vcm_s int_rst_s
-+ trim_s cmc_s cmc_s vbpr_s vbpcr_s vbn_s vbnc_s vbpo_s vbpco_s core
+vshift vcm_o vcm_s 0
+xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s ip_gs in_gs outp_s outn_s vcm_o int_rst_s
++ trim_s cmc_s cmc_s vbpr_s vbpcr_s core
 xdcm_amp_s vdd 0 da_s db_s vcm_s trim_s vbn_s vbpr_s dcm_amp
 xsteer_s vdd 0 da_s db_s ip_s in_s sel_int_s short_d_s steer
-
-* Two cores for the de-integration lag, stepped with opposite reference currents
-* so that the drift after the reset release cancels in their difference
-vdd_t vdd_t 0 dc {vdd} pwl(0 0 2u {vdd})
-vint_rst_t int_rst_t 0 dc 0 pwl(0 0 2u {vdd} 12u {vdd} 12.002u 0)
-vsel_int_t sel_int_t 0 0
-vshort_d_t short_d_t 0 dc {vdd} pwl(0 0 2u {vdd})
-iref_t vdd_t iref_t dc 10u pwl(0 0 2u 10u)
-xbias_t vdd_t 0 iref_t tail_t vg_t vcm_t ibref_t ibcmp_t vbn_t vbnc_t vbpr_t vbpcr_t vbpo_t vbpco_t bias
-vibref_t ibref_t 0 0.6
-vibcmp_t ibcmp_t 0 0.6
-vsense_t ms_t tail_t 0
-irefp 0 ip_t pwl(0 0 12.5u 0 12.501u 0.162u)
-irefn in_t 0 pwl(0 0 12.5u 0 12.501u 0.162u)
-xcore_t vdd_t 0 vg_t ms_t da_t db_t ip_t in_t ip_t in_t outp_t outn_t vcm_t int_rst_t
-+ trim_t cmc_t cmc_t vbpr_t vbpcr_t vbn_t vbnc_t vbpo_t vbpco_t core
-xdcm_amp_t vdd_t 0 da_t db_t vcm_t trim_t vbn_t vbpr_t dcm_amp
-xsteer_t vdd_t 0 da_t db_t ip_t in_t sel_int_t short_d_t steer
-iref_z vdd_t iref_z dc 10u pwl(0 0 2u 10u)
-xbias_z vdd_t 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z bias
-vibref_z ibref_z 0 0.6
-vibcmp_z ibcmp_z 0 0.6
-vsense_z ms_z tail_z 0
-irefp_z ip_z 0 pwl(0 0 12.5u 0 12.501u 0.162u)
-irefn_z 0 in_z pwl(0 0 12.5u 0 12.501u 0.162u)
-xcore_z vdd_t 0 vg_z ms_z da_z db_z ip_z in_z ip_z in_z outp_z outn_z vcm_z int_rst_t
-+ trim_z cmc_z cmc_z vbpr_z vbpcr_z vbn_z vbnc_z vbpo_z vbpco_z core
-xdcm_amp_z vdd_t 0 da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
-xsteer_z vdd_t 0 da_z db_z ip_z in_z sel_int_t short_d_t steer
+lgate_p ip_gs ip_s 1e9
+lgate_n in_gs in_s 1e9
+vdrive_p drive_p 0 dc 0 ac 0.5
+vdrive_n drive_n 0 dc 0 ac -0.5
+cdrive_p drive_p ip_gs 1
+cdrive_n drive_n in_gs 1
 
 * Core with a probe at each loop's break
 iref_l vdd iref_l 10u
@@ -58,7 +36,7 @@ vint_rst int_rst 0 {vdd}
 vsel_int sel_int 0 0
 vshort_d short_d 0 {vdd}
 xcore_l vdd 0 vg_l ms_l da db ip in ip_in in_in outp outn vcm_l int_rst trim_in cmc_out cmc_in vbpr_l vbpcr_l
-+ vbn_l vbnc_l vbpo_l vbpco_l core
++ core
 xdcm_amp vdd 0 da db vcm_l trim_out vbn_l vbpr_l dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 vprobe_dcm trim_in trim_out dc 0 ac 0
@@ -71,7 +49,7 @@ rdc_n in outp 10g
 .control
 set num_threads=1
 
-* Measure the drain CM static error in the integrate phase
+* Measure the static errors with no swing
 op
 let vsupply = v(vdd)
 set vs = "$&vsupply"
@@ -79,28 +57,121 @@ let drain_cm_error_mv = 1000*((v(da_s) + v(db_s))/2 - v(vcm_s))
 let output_cm_error_mv = 1000*((v(outp_s) + v(outn_s))/2 - v(vcm_s))
 print drain_cm_error_mv output_cm_error_mv
 
-* Find the linear output range where the gain keeps half its peak
-dc iswing -40n 40n 0.5n
-let vod = v(outp_s) - v(outn_s)
-let vid = v(ip_s) - v(in_s)
-let gain = abs(deriv(vod)/deriv(vid))
-let peak = gain[length(gain)/2]
-let swing_low_v = $vs
+* Step the drain current apart and read the gain at each output level
+* The outputs are placed by a current through 1 GOhm, so each step is an op and
+* a 0.1 Hz point with the pair gates driven through 1 F. The first sweep keeps the
+* output CM at vcm. The other two move the CMFB reference up and down by 0.2 V so
+* that each output reaches its own limit before the other output does.
+setplot const
+let steps = 41
+let half_swing = vector(steps)
+let out_low = vector(steps)
+let out_high = vector(steps)
+let gain_db = vector(steps)
+let cm_mv = vector(steps)
+let swing_low_v = 0
 let swing_high_v = 0
-let k = 2
-while k < length(gain) - 2
-  if gain[k] >= peak/2
-    if v(outp_s)[k] < swing_low_v
-      let swing_low_v = v(outp_s)[k]
+foreach shift 0 0.2 -0.2
+  alter vshift dc = $shift
+  let k = 0
+  while k < steps
+    let iw = k*0.05n
+    alter iswing dc = $&iw
+    op
+    let vp = v(outp_s)
+    let vn = v(outn_s)
+    let vc = v(vcm_s)
+    set vp_s = "$&vp"
+    set vn_s = "$&vn"
+    set vc_s = "$&vc"
+    ac lin 1 0.1 0.1
+    let a = 20*log10(mag((v(outp_s) - v(outn_s))/(v(ip_gs) - v(in_gs))))
+    set a_s = "$&a"
+    setplot const
+    destroy all
+    let gain_db[k] = $a_s
+    let half_swing[k] = abs($vp_s - $vn_s)/2
+    let out_low[k] = $vp_s
+    let out_high[k] = $vn_s
+    if $vn_s < $vp_s
+      let out_low[k] = $vn_s
+      let out_high[k] = $vp_s
     end
-    if v(outp_s)[k] > swing_high_v
-      let swing_high_v = v(outp_s)[k]
+    let cm_mv[k] = 1000*(($vp_s + $vn_s)/2 - $vc_s)
+    let k = k + 1
+  end
+
+  * Take the range where the gain keeps half its value at rest
+  if $shift > 0.1
+    let k = 1
+    while k < steps
+      if gain_db[k] ge gain_db[0] - 6.02
+        let swing_high_v = out_high[k]
+      end
+      let k = k + 1
     end
   end
-  let k = k + 1
+  if $shift < -0.1
+    let k = 1
+    while k < steps
+      if gain_db[k] ge gain_db[0] - 6.02
+        let swing_low_v = out_low[k]
+      end
+      let k = k + 1
+    end
+  end
+
+  * Read the gain at 0.35 and 0.48 V of swing about the CM (0.45 to 1.15 V and
+  * 0.32 to 1.28 V at a CM of 0.8 V), the worst up to 0.35 V, and the CM error at 0.48 V
+  if $shift = 0
+    let ota_gain_rest_db = gain_db[0]
+    let ota_gain_mid_db = gain_db[0]
+    let found_mid = 0
+    let found_ends = 0
+    let k = 1
+    while k < steps
+      if found_mid = 0
+        if half_swing[k] < 0.35
+          if gain_db[k] < ota_gain_mid_db
+            let ota_gain_mid_db = gain_db[k]
+          end
+        else
+          let f = (0.35 - half_swing[k-1])/(half_swing[k] - half_swing[k-1])
+          let g_edge = gain_db[k-1] + f*(gain_db[k] - gain_db[k-1])
+          if g_edge < ota_gain_mid_db
+            let ota_gain_mid_db = g_edge
+          end
+          let mid_low_v = out_low[k-1] + f*(out_low[k] - out_low[k-1])
+          let mid_high_v = out_high[k-1] + f*(out_high[k] - out_high[k-1])
+          let found_mid = 1
+        end
+      end
+      if found_ends = 0
+        if half_swing[k] ge 0.48
+          let f = (0.48 - half_swing[k-1])/(half_swing[k] - half_swing[k-1])
+          let ota_gain_ends_db = gain_db[k-1] + f*(gain_db[k] - gain_db[k-1])
+          let output_cm_error_ends_mv = abs(cm_mv[k-1] + f*(cm_mv[k] - cm_mv[k-1]))
+          let ends_low_v = out_low[k-1] + f*(out_low[k] - out_low[k-1])
+          let ends_high_v = out_high[k-1] + f*(out_high[k] - out_high[k-1])
+          let found_ends = 1
+        end
+      end
+      let k = k + 1
+    end
+  end
 end
-let ota_gain_db = 20*log10(peak)
-print ota_gain_db swing_low_v swing_high_v
+alter vshift dc = 0
+print ota_gain_rest_db swing_low_v swing_high_v
+if found_mid = 1
+  print ota_gain_mid_db mid_low_v mid_high_v
+else
+  echo "outputs did not reach 0.35 V of swing"
+end
+if found_ends = 1
+  print ota_gain_ends_db output_cm_error_ends_mv ends_low_v ends_high_v
+else
+  echo "outputs did not reach 0.48 V of swing"
+end
 
 * Break each loop at its probe in the reset, integrate and de-integrate phases
 foreach phase 1 2 3
@@ -174,33 +245,24 @@ compose pm_drain_cm values $pm_drain_cm_reset $pm_drain_cm_integrate $pm_drain_c
 let pm_diff_deg = vecmin(pm_diff)
 let pm_output_cm_deg = vecmin(pm_output_cm)
 let pm_drain_cm_deg = vecmin(pm_drain_cm)
+let pm_diff_reset_deg = $pm_diff_reset
+let pm_diff_integrate_deg = $pm_diff_integrate
+let pm_diff_deintegrate_deg = $pm_diff_deintegrate
+let pm_output_cm_reset_deg = $pm_output_cm_reset
+let pm_output_cm_integrate_deg = $pm_output_cm_integrate
+let pm_output_cm_deintegrate_deg = $pm_output_cm_deintegrate
+let pm_drain_cm_short_deg = $pm_drain_cm_reset
 let pm_drain_cm_int_deg = $pm_drain_cm_integrate
-compose pm_drain_short values $pm_drain_cm_reset $pm_drain_cm_deintegrate
-let pm_drain_cm_short_deg = vecmin(pm_drain_short)
-print pm_diff_deg pm_output_cm_deg pm_drain_cm_deg pm_drain_cm_int_deg pm_drain_cm_short_deg
+print pm_diff_reset_deg pm_diff_integrate_deg pm_diff_deintegrate_deg
+print pm_output_cm_reset_deg pm_output_cm_integrate_deg pm_output_cm_deintegrate_deg
+print pm_drain_cm_short_deg pm_drain_cm_int_deg
+print pm_diff_deg pm_output_cm_deg pm_drain_cm_deg
 let fu_diff_reset_mhz = $fu_diff_reset/1e6
 let fu_diff_integrate_mhz = $fu_diff_integrate/1e6
 let fu_diff_deintegrate_mhz = $fu_diff_deintegrate/1e6
-let fu_output_cm_reset_mhz = $fu_output_cm_reset/1e6
 let fu_output_cm_integrate_mhz = $fu_output_cm_integrate/1e6
-let fu_output_cm_deintegrate_mhz = $fu_output_cm_deintegrate/1e6
 let fu_drain_cm_short_mhz = $fu_drain_cm_reset/1e6
 let fu_drain_cm_int_mhz = $fu_drain_cm_integrate/1e6
-print fu_diff_reset_mhz fu_diff_integrate_mhz fu_diff_deintegrate_mhz fu_output_cm_reset_mhz fu_output_cm_integrate_mhz fu_output_cm_deintegrate_mhz fu_drain_cm_short_mhz fu_drain_cm_int_mhz
-
-* Measure the lag of a de-integration ramp against the ideal, from a supply ramp
-alter vdd_t dc = 0
-alter iref_t dc = 0
-alter iref_z dc = 0
-alter vshort_d_t dc = 0
-tran 2n 15.5u 11u
-let vodt = ((v(outp_t) - v(outn_t)) - (v(outp_z) - v(outn_z)))/2
-meas tran v0 find vodt at=12.49u
-meas tran v1 find vodt at=13.5u
-meas tran v2 find vodt at=15.5u
-let slope = (v2 - v1)/2u
-let ota_lag_ns = 1e9*(13.5u - (v1 - v0)/slope - 12.5u)
-let ramp_mv_per_us = slope/1000
-print ota_lag_ns ramp_mv_per_us
+print fu_diff_reset_mhz fu_diff_integrate_mhz fu_diff_deintegrate_mhz fu_output_cm_integrate_mhz fu_drain_cm_short_mhz fu_drain_cm_int_mhz
 .endc
 .end

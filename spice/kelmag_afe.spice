@@ -12,11 +12,11 @@ xbuf_ref_neg ref_neg vss vss vdd vdd ref_neg_b sky130_fd_sc_hd__buf_2
 xbuf_inj_on inj_on vss vss vdd vdd inj_on_b sky130_fd_sc_hd__buf_2
 
 * Bias the channel
+* The OTA biases itself, so vbp_ota and vbpc_ota stay open
 xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
 
 * Integrate the drain currents, closing the loops at the core's gate ports
-xcore vdd vss vg ms da db ip in ip in outp outn vcm int_rst_b trim cmc cmc vbp_return vbpc_return
-+ vbn vbnc vbp_ota vbpc_ota core
+xcore vdd vss vg ms da db ip in ip in outp outn vcm int_rst_b trim cmc cmc vbp_return vbpc_return core
 
 * Hold the drains at vcm through the trim pair
 xdcm_amp vdd vss da db vcm trim vbn vbp_return dcm_amp
@@ -33,5 +33,23 @@ xgate_clk int_rst_b sel_int_b clk vss vss vdd vdd clk_cmp sky130_fd_sc_hd__nor3b
 * Decide on the falling clock edge
 xcomparator vdd vss ibcmp outp outn clk_cmp cmp_a comparator
 xbuf_cmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
+
+* Estimated wire capacitance between the cells, from the planned placement
+cw_da da vss 150f
+cw_db db vss 150f
+cw_ip ip vss 100f
+cw_in in vss 100f
+cw_outp outp vss 150f
+cw_outn outn vss 150f
+cw_vcm vcm vss 200f
+cw_vg vg vss 100f
+cw_trim trim vss 50f
+cw_cmc cmc vss 20f
+cw_vbn vbn vss 100f
+cw_vbnc vbnc vss 100f
+cw_vbp_return vbp_return vss 100f
+cw_vbpc_return vbpc_return vss 100f
+cw_ibref ibref vss 50f
+cw_ibcmp ibcmp vss 50f
 
 .ends

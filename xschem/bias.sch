@@ -190,12 +190,12 @@ C {lab_pin.sym} 20 1530 0 1 {name=l118 lab=msr}
 C {lab_pin.sym} -20 1500 0 0 {name=l119 lab=vgr}
 C {lab_pin.sym} 20 1500 0 1 {name=l120 lab=vss}
 T {replica half, 1/8 at 2.5 uA} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=Mmsr L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=Mmsr L=0.5 W=200 nf=1 mult=1 ad=58 pd=400.58 as=58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l121 lab=msr}
 C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=msr}
 C {lab_pin.sym} 420 1500 0 1 {name=l124 lab=vss}
-T {replica sink, holds the common source near 0.45 V} 460 1440 0 0 0.2 0.2 {}
+T {replica sink, holds the common source near 0.38 V so the halves keep 0.4 V} 460 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1500 0 0 {name=Mg1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l125 lab=gx}
 C {lab_pin.sym} 820 1530 0 1 {name=l126 lab=gt}
@@ -228,11 +228,11 @@ C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=vcmr}
 C {lab_pin.sym} 380 1800 0 0 {name=l147 lab=pdiode}
 C {lab_pin.sym} 420 1800 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rov L=129 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rov L=152 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=vcmr}
 C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=msr}
 C {lab_pin.sym} 780 1800 0 0 {name=l151 lab=vss}
-T {drain overdrive above the common source} 860 1740 0 0 0.2 0.2 {}
+T {drain overdrive above the common source, vcm near 0.78 V at tt} 860 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=Mb1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l152 lab=bx}
 C {lab_pin.sym} 1220 1830 0 1 {name=l153 lab=bt}

@@ -23,10 +23,6 @@ C {iopin.sym} -600 -100 0 0 {name=p16 lab=cmc}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=cmc_g}
 C {iopin.sym} -600 -60 0 0 {name=p18 lab=vbp_return}
 C {iopin.sym} -600 -40 0 0 {name=p19 lab=vbpc_return}
-C {iopin.sym} -600 -20 0 0 {name=p20 lab=vbn}
-C {iopin.sym} -600 0 0 0 {name=p21 lab=vbnc}
-C {iopin.sym} -600 20 0 0 {name=p22 lab=vbp_ota}
-C {iopin.sym} -600 40 0 0 {name=p23 lab=vbpc_ota}
 C {magfet.sym} 0 0 0 0 {name=xhalves}
 C {lab_pin.sym} -40 0 0 0 {name=l1 lab=da}
 C {lab_pin.sym} -40 20 0 0 {name=l2 lab=db}
@@ -48,19 +44,19 @@ C {lab_pin.sym} 760 40 0 0 {name=l15 lab=ip_g}
 C {lab_pin.sym} 760 60 0 0 {name=l16 lab=in_g}
 C {lab_pin.sym} 760 80 0 0 {name=l17 lab=outp}
 C {lab_pin.sym} 760 100 0 0 {name=l18 lab=outn}
-C {lab_pin.sym} 760 120 0 0 {name=l19 lab=vbn}
-C {lab_pin.sym} 760 140 0 0 {name=l20 lab=vbnc}
-C {lab_pin.sym} 760 160 0 0 {name=l21 lab=vbp_ota}
-C {lab_pin.sym} 760 180 0 0 {name=l22 lab=vbpc_ota}
-C {lab_pin.sym} 760 200 0 0 {name=l23 lab=cmc_g}
+C {lab_pin.sym} 760 120 0 0 {name=l19 lab=cmc_g}
+C {lab_pin.sym} 760 140 0 0 {name=l20 lab=vbn}
+C {lab_pin.sym} 760 160 0 0 {name=l21 lab=cgm_vn}
+C {lab_pin.sym} 760 180 0 0 {name=l22 lab=cgm_vn}
 C {cmfb.sym} 1200 0 0 0 {name=xcmfb}
-C {lab_pin.sym} 1160 0 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 1160 20 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 1160 40 0 0 {name=l26 lab=outp}
-C {lab_pin.sym} 1160 60 0 0 {name=l27 lab=outn}
-C {lab_pin.sym} 1160 80 0 0 {name=l28 lab=vcm}
-C {lab_pin.sym} 1160 100 0 0 {name=l29 lab=cmc}
-C {lab_pin.sym} 1160 120 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 1160 0 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1160 20 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1160 40 0 0 {name=l25 lab=outp}
+C {lab_pin.sym} 1160 60 0 0 {name=l26 lab=outn}
+C {lab_pin.sym} 1160 80 0 0 {name=l27 lab=vcm}
+C {lab_pin.sym} 1160 100 0 0 {name=l28 lab=cmc}
+C {lab_pin.sym} 1160 120 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 1160 140 0 0 {name=l30 lab=int_rst}
 C {intcap.sym} 1600 0 0 0 {name=xintcap}
 C {lab_pin.sym} 1560 0 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1560 20 0 0 {name=l32 lab=vss}
@@ -69,4 +65,17 @@ C {lab_pin.sym} 1560 60 0 0 {name=l34 lab=in}
 C {lab_pin.sym} 1560 80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1560 100 0 0 {name=l36 lab=outn}
 C {lab_pin.sym} 1560 120 0 0 {name=l37 lab=int_rst}
-T {The OTA biases vbn, vbnc, vbp_ota and vbpc_ota come from the bias cell until the OTA has its own constant-gm cell.} -600 100 0 0 0.2 0.2 {}
+C {core_wires.sym} 2000 0 0 0 {name=xwires}
+C {lab_pin.sym} 1960 0 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1960 20 0 0 {name=l39 lab=da}
+C {lab_pin.sym} 1960 40 0 0 {name=l40 lab=db}
+C {lab_pin.sym} 1960 60 0 0 {name=l41 lab=ip}
+C {lab_pin.sym} 1960 80 0 0 {name=l42 lab=in}
+C {lab_pin.sym} 1960 100 0 0 {name=l43 lab=ip_g}
+C {lab_pin.sym} 1960 120 0 0 {name=l44 lab=in_g}
+C {lab_pin.sym} 1960 140 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 1960 160 0 0 {name=l46 lab=outn}
+C {lab_pin.sym} 1960 180 0 0 {name=l47 lab=cmc_g}
+C {lab_pin.sym} 1960 200 0 0 {name=l48 lab=trim}
+T {xwires holds the estimated wire loads inside the core and goes when the core is drawn} 2000 -60 0 0 0.2 0.2 {}
+T {The constant-gm loop closes here (cgm_vn on both pins), so a testbench can open it on the ota cell alone.} 800 240 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 460 40 460 {}
-L 4 -40 -20 -40 460 {}
-L 4 40 -20 40 460 {}
+L 4 -40 380 40 380 {}
+L 4 -40 -20 -40 380 {}
+L 4 40 -20 40 380 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
 T {vdd} -35 -6 0 0 0.15 0.15 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=vss dir=inout}
@@ -49,13 +49,5 @@ B 5 -42.5 337.5 -37.5 342.5 {name=vbp_return dir=inout}
 T {vbp_return} -35 334 0 0 0.15 0.15 {}
 B 5 -42.5 357.5 -37.5 362.5 {name=vbpc_return dir=inout}
 T {vbpc_return} -35 354 0 0 0.15 0.15 {}
-B 5 -42.5 377.5 -37.5 382.5 {name=vbn dir=inout}
-T {vbn} -35 374 0 0 0.15 0.15 {}
-B 5 -42.5 397.5 -37.5 402.5 {name=vbnc dir=inout}
-T {vbnc} -35 394 0 0 0.15 0.15 {}
-B 5 -42.5 417.5 -37.5 422.5 {name=vbp_ota dir=inout}
-T {vbp_ota} -35 414 0 0 0.15 0.15 {}
-B 5 -42.5 437.5 -37.5 442.5 {name=vbpc_ota dir=inout}
-T {vbpc_ota} -35 434 0 0 0.15 0.15 {}
-T {@symname} -30 465 0 0 0.2 0.2 {}
+T {@symname} -30 385 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}
