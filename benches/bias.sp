@@ -71,6 +71,16 @@ let margins[34] = 1000*(abs(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds]) - 
 let margins[35] = 1000*(abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margins[36] = 1000*(abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let stack_margin_min_mv = vecmin(margins)
+let stack_margin_core_min_mv = margins[0]
+let k = 1
+while k < length(margins)
+  if k < 2 or k > 11
+    if margins[k] < stack_margin_core_min_mv
+      let stack_margin_core_min_mv = margins[k]
+    end
+  end
+  let k = k + 1
+end
 let margin_half_mv = margins[0]
 let margin_tail_cascode_mv = margins[2]
 let margin_tail_sink_mv = margins[3]
@@ -80,7 +90,7 @@ let margin_ota_pcascode_mv = margins[23]
 let margin_ota_ncascode_mv = margins[25]
 let margin_ota_sink_mv = margins[27]
 let margin_dcm_tail_mv = 1000*(@m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vds] - @m.xdcm_amp.xmta.msky130_fd_pr__nfet_01v8[vdsat])
-print stack_margin_min_mv margin_half_mv margin_tail_cascode_mv margin_tail_sink_mv margin_return_mv
+print stack_margin_min_mv stack_margin_core_min_mv margin_half_mv margin_tail_cascode_mv margin_tail_sink_mv margin_return_mv
 print margin_ota_top_mv margin_ota_pcascode_mv margin_ota_ncascode_mv margin_ota_sink_mv margin_dcm_tail_mv
 
 * Name the device with the smallest margin
