@@ -43,8 +43,8 @@ let margins[6] = 1000*(abs(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let margins[7] = 1000*(abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat]))
 let margins[8] = 1000*(abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margins[9] = 1000*(abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vdsat]))
-let margins[10] = 1000*(abs(@m.xbias.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmgt.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[11] = 1000*(abs(@m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[10] = 1000*(abs(@m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margins[11] = 1000*(abs(@m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vdsat]))
 let margins[12] = 1000*(abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vdsat]))
 let margins[13] = 1000*(abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vdsat]))
 let margins[14] = 1000*(abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

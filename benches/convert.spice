@@ -18,7 +18,7 @@ meas tran t90 when v(vdd)=$&v90 rise=1
 * Take the final common modes in the idle phase at the end of the run
 let dcm = (v(da)+v(db))/2
 let ocm = (v(outp)+v(outn))/2
-let tend = time[length(time)-1]
+let tend = time[length(time)-1] - 1n
 meas tran dcm_final find dcm at=$&tend
 meas tran ocm_final find ocm at=$&tend
 let dcm_err = abs(dcm - dcm_final)
