@@ -101,21 +101,27 @@ foreach shift 0 0.2 -0.2
     let k = k + 1
   end
 
-  * Take the range where the gain keeps half its value at rest
+  * Take the range where the gain keeps half its value at rest, interpolating at the edge
   if $shift > 0.1
+    let swing_high_v = out_high[steps-1]
     let k = 1
     while k < steps
-      if gain_db[k] ge gain_db[0] - 6.02
-        let swing_high_v = out_high[k]
+      if gain_db[k] < gain_db[0] - 6.02
+        let f = (gain_db[k-1] - gain_db[0] + 6.02)/(gain_db[k-1] - gain_db[k])
+        let swing_high_v = out_high[k-1] + f*(out_high[k] - out_high[k-1])
+        break
       end
       let k = k + 1
     end
   end
   if $shift < -0.1
+    let swing_low_v = out_low[steps-1]
     let k = 1
     while k < steps
-      if gain_db[k] ge gain_db[0] - 6.02
-        let swing_low_v = out_low[k]
+      if gain_db[k] < gain_db[0] - 6.02
+        let f = (gain_db[k-1] - gain_db[0] + 6.02)/(gain_db[k-1] - gain_db[k])
+        let swing_low_v = out_low[k-1] + f*(out_low[k] - out_low[k-1])
+        break
       end
       let k = k + 1
     end
