@@ -126,23 +126,23 @@ C {lab_pin.sym} 1220 870 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1220 930 0 1 {name=l82 lab=short}
 C {lab_pin.sym} 1180 900 0 0 {name=l83 lab=short_b}
 C {lab_pin.sym} 1220 900 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=Msia L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 900 0 0 {name=Msia L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l85 lab=da}
 C {lab_pin.sym} 1620 930 0 1 {name=l86 lab=ip}
 C {lab_pin.sym} 1580 900 0 0 {name=l87 lab=join}
 C {lab_pin.sym} 1620 900 0 1 {name=l88 lab=vss}
-T {lvt gates, a few kOhm at 0.8 V even at 1.62 V and -10 C, so the drains track the virtual ground} 1660 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=Mpia L=0.35 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt and eight times the drain short, because the halves turn the join resistance into lost current} 1660 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=Mpia L=0.35 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l89 lab=ip}
 C {lab_pin.sym} 2020 930 0 1 {name=l90 lab=da}
 C {lab_pin.sym} 1980 900 0 0 {name=l91 lab=join_b}
 C {lab_pin.sym} 2020 900 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=Msib L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=Msib L=0.5 W=32 nf=1 mult=1 ad=9.28 pd=64.58 as=9.28 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l93 lab=db}
 C {lab_pin.sym} 20 1230 0 1 {name=l94 lab=in}
 C {lab_pin.sym} -20 1200 0 0 {name=l95 lab=join}
 C {lab_pin.sym} 20 1200 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mpib L=0.35 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mpib L=0.35 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l97 lab=in}
 C {lab_pin.sym} 420 1230 0 1 {name=l98 lab=db}
 C {lab_pin.sym} 380 1200 0 0 {name=l99 lab=join_b}
