@@ -89,7 +89,7 @@ specification added S1, again found by reading, with nothing simulated.
      - The 12 ns delay budget omitted the OTA's lag in de-integration.
      - minor
      - The budget covers comparator, switches and OTA together.
-     - ``loops`` bench prints ``ota_lag_ns`` (project row ``ota_lag``);
+     - ``lag`` bench prints ``ota_lag_ns`` (project row ``ota_lag``);
        the model's delay parameter (not built yet)
    * - R11
      - No allowance was kept for the tail-to-reference current ratio,
@@ -107,7 +107,185 @@ specification added S1, again found by reading, with nothing simulated.
      - A kit resistor of about 1/gm in series with each integrating
        capacitor cancels the lag. The residue is measured at every corner
        and becomes a parameter of the model.
-     - ``loops`` bench prints ``ota_lag_ns`` at every corner (project row
+     - ``lag`` bench prints ``ota_lag_ns`` at every corner (project row
        ``ota_lag``, within 6 ns); the model (not built yet) takes it. The
-       resistor cancels the lag at tt, but the residue at slow_cold and
-       fast_hot is still about 30 ns and is listed as open.
+       resistor now tracks 1/gm through the constant-gm bias (V2).
+
+Review of the first channel
+---------------------------
+
+The landed first channel was reviewed from its netlists, a clean-clone CI
+run and the waveforms of single conversions on the schematic. The rows it
+already met stay met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The OTA's DC gain was 35 to 38 dB, because its top pfets sat 0.4 to
+       34 mV above saturation and 900 kOhm sense resistors loaded the
+       outputs. The virtual ground then moved by 1 to 2 mV at 25 mT, and
+       the halves' drain conductance (1.5 uS each) took 2 to 7% of the
+       difference current: +25 mT read 62 to 63 against an ideal 64.2, and
+       a 512-clock conversion near 40 mT at fast_hot read 6.7% low.
+     - serious
+     - A new folded cascode with every stacked device at least 50 mV above
+       saturation and a sense load of tens of MOhm, for at least 66 dB
+       from 0.45 to 1.15 V and 60 dB at 0.32 and 1.28 V. The loss that
+       does not depend on swing is held to 0.5% by more drain-source room
+       for the halves (X1).
+     - ``loops`` rows ``ota_gain_mid`` and ``ota_gain_ends``, ``bias`` row
+       ``stack_margin``, ``loss`` row ``integrator_loss``
+   * - V2
+     - The lag residue was -29.7, +0.6 and +34.8 ns at slow_cold, tt and
+       fast_hot, because a fixed poly resistor and a weak-inversion pair's
+       1/gm move apart over the corners.
+     - serious
+     - The OTA biases itself from a constant-gm cell built around the same
+       kit resistor as the lag-cancelling resistors, so R tracks 1/gm.
+       The cell has its own start-up.
+     - ``lag`` row ``ota_lag`` at every corner; ``cgm_start`` rows
+       ``cgm_startup``, ``cgm_return_ratio_dc`` and ``cgm_return_ratio_peak``
+   * - V3
+     - The tail sink gave 38.7 uA, not the 40 uA that biases the halves.
+     - moderate
+     - 40 uA in the tail, with the tail-to-reference ratio kept within
+       1.5% of 123.5.
+     - ``bias`` rows ``tail_current`` and ``tail_ref_ratio``, ``refgen``
+       row ``tail_ref_ratio_refgen``
+   * - V4
+     - No schematic carried estimated wire loads.
+     - serious
+     - An estimated wire capacitance on each net between and inside the
+       schematic blocks, commented as an estimate. The drawn core drops
+       its own, because its extraction gives the real ones.
+     - the netlists; the extracted core
+   * - V5
+     - Each 24 pF capacitor was one 109.5 um MIM cell, while the kit's cell
+       ends at 30 um.
+     - moderate
+     - Arrays of 14 units of 29 um, interleaved common-centroid with a ring
+       of dummies, shown unit for unit in the schematic.
+     - LVS of the drawn core
+   * - V6
+     - The schematics are grids of devices joined by labels.
+     - minor
+     - New cells are drawn with wires. The older cells are redrawn later,
+       with a netlist comparison.
+     - not covered yet (listed in the open items)
+   * - V7
+     - A CI run took up to 2,500 s on a shared machine, and the lag
+       transient inside ``loops`` ran 8 to 10 minutes a corner.
+     - moderate
+     - The lag transient is its own bench, so it runs beside the AC loops.
+     - CI's wall time, printed by the CI script
+
+Review of the revised integrator
+--------------------------------
+
+The revised integrator plan was reviewed twice before it was built, each
+time by a reviewer that saw only the customer's requirements and the plan.
+The first review (W) worked the changes through by hand. The second (X)
+used ngspice on single kit devices and a differential half circuit, so its
+figures are device-level evidence, not sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The pair holds ΔI/gm at its input for the whole integration, so the
+       halves' 1.5 uS against 0.22 mS loses 0.7% of ΔI at any DC gain.
+     - serious
+     - The loss is budgeted as gds/gm plus the swing part, at most 0.5% in
+       all, and is a gain term of the model.
+     - ``loss`` row ``integrator_loss``
+   * - W2
+     - A constant-gm pair under fixed fold currents leaves only 1.6 uA in
+       each output branch at fast_hot, and the fold pole costs 20 to 36
+       degrees.
+     - serious
+     - Every OTA current comes from the constant-gm cell in fixed ratios.
+     - ``loops`` margins and ``bias`` row ``stack_margin``
+   * - W3
+     - A common-mode sense of one lvt pair per output, or of followers, is
+       cut off somewhere between 0.32 and 1.28 V at 1.62 V.
+     - serious
+     - Resistive average sense, large enough to keep the gain rows.
+     - ``loops`` row ``output_cm_error_ends`` at slow_cold
+   * - W4
+     - Two arrays of 14 units with a dummy ring take about 0.051 mm²,
+       the whole planned core.
+     - minor
+     - Core budget of about 0.08 mm², or the arrays over the devices.
+     - area of the drawn core
+   * - X1
+     - At 10 uA a side the pair's gm is 209 to 248 uS, and the halves at
+       0.35 V have 1.25 to 2.52 uS, so gds/gm alone is 0.60 to 1.02%.
+     - moderate
+     - About 0.40 V across the halves, from a lower replica of the common
+       source, with the pair at about 20 uA a side (0.39 to 0.53 mS) and
+       steering switches eight times wider, because the halves turn their
+       resistance into lost current too. The 0.46 V that the reviewer
+       proposed needs a wider tail sink and was not built.
+     - ``loss`` row ``integrator_loss``; ``bias`` margins
+   * - X2
+     - With the first fold sizes and 10 to 40 MOhm of sense load the gain
+       at ff, 1.62 V and 85 C is 60 to 64.5 dB mid-range and 57 to 60 dB
+       at the ends.
+     - serious
+     - Top sources of 4 x 80/4 um, cascodes of 160/4 um and 20 MOhm of
+       sense resistance per side. The gain at ff, 1.62 V and 85 C is
+       recorded with the crossings.
+     - ``loops`` gain rows; the crossing record
+   * - X3
+     - The larger fold puts its pole at 16 to 18 MHz, and with 0.3 pF of
+       load the differential margin is -20 to +5 degrees.
+     - serious
+     - Four 29 um MIM units on each output, folded into the lag resistor
+       as R = (1 + Co/Cf)/gm and sized from the simulated lag.
+     - ``loops`` row ``pm_differential``, ``core_loop`` on the extracted
+       core
+   * - X4
+     - Tens of MOhm of res_high_po are tens of millimetres of poly, with
+       0.35 pF per 10 MOhm that the kit model lumps at the ends.
+     - moderate
+     - res_high_po of 20 MOhm per side (about 0.02 mm² for both), drawn
+       as eight segments so that the distributed capacitance is
+       simulated, with a 1.7 pF MIM capacitor across each.
+     - ``loops`` row ``pm_output_cm``; area of the drawn core
+   * - X5
+     - The constant-gm cell's return ratio is about 0.52 and never reaches
+       0 dB, so a phase-margin row has nothing to read.
+     - minor
+     - Its row bounds the return ratio's largest magnitude over frequency,
+       beside a start-up row.
+     - ``cgm_start`` rows ``cgm_return_ratio_dc`` (at most 0.7) and
+       ``cgm_return_ratio_peak`` (at most 0.9), and ``cgm_startup``
+   * - X6
+     - The 40 to 60 uA OTA window cannot hold at every corner, because the
+       cell's current scales by 0.83 and 1.27.
+     - minor
+     - The window is a tt figure.
+     - row 7
+   * - X7
+     - A floating 0.324 uA between the drains is 100 mT, not 50 mT,
+       because the sensor model's floating source is ΔI/2.
+     - minor
+     - The loss bench drives ΔI/2.
+     - ``loss`` bench
+
+The bias cell's ``vg`` and ``vcm`` buffers are feedback amplifiers too, and
+are shown by the ``buffers`` bench (rows ``pm_vg_buffer`` and
+``pm_vcm_buffer``).

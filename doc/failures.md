@@ -36,6 +36,38 @@ A 128-clock conversion took 223 s of CPU against a 60 s aim. The clock edges thr
 
 Four of 30 mismatch samples of `offset` at tt reported "time reversal in Icarus Shim VPI", which voids the run. When ngspice rejects a time point just after a clock edge, it steps back a few picoseconds behind the time that Icarus has already reached, and at 1 ps precision the shim reports that as an error. The sequencer's co-simulation wrapper now has a 1 ns precision, so such step-backs stay within one tick. The RTL has no delays, and the control edges move by less than 1 ns, which is under 0.02 count. All 90 samples then ran (`offset`, CI run on commit 5b9a4c7).
 
-## OTA lag residue over the corners (open)
+## OTA lag residue over the corners
 
-The de-integration ramp lags the reference step by C(1/gm - R), where R is the resistor in series with each 24 pF capacitor and gm that of one input transistor. With R = 5.2 kOhm the lag was -12.3, +14.9 and +46.4 ns at slow_cold, tt and fast_hot, and with R = 6.0 kOhm, centred at tt, it is -29.7, +0.6 and +34.8 ns (`loops`). The input pair sits near weak inversion, so its 1/gm rises with temperature, while the poly resistor falls at the low-resistance corner, which the locked corners pair with 85 C. The spread is about 2.7 kOhm, or 65 ns, against the 6 ns that the project's `ota_lag` row allows. A series device whose conductance tracks gm, or a second stage that carries the capacitor current so that the lag becomes Cc/gm, is the next step. The row stays in `signoff/pending`.
+The de-integration ramp lags the reference step by C(1/gm - R), where R is the resistor in series with each 24 pF capacitor and gm that of one input transistor. With a fixed 6.0 kOhm poly resistor the lag was -29.7, +0.6 and +34.8 ns at slow_cold, tt and fast_hot (`loops`), because the weak-inversion pair's 1/gm rises with temperature while the resistor falls at the low-resistance corner. The OTA now biases itself from a constant-gm cell whose resistor is the same res_high_po type and width as the series resistors, so R tracks 1/gm. The resistor was sized from the simulated lag, which reads -3.1, +5.4 and -5.4 ns (`lag`, merge of the integrator repair).
+
+## Returns starved after the 40 uA tail
+
+With only the tail raised to 40 uA, the drain CM error went from +1.4 to -20.3 mV at tt and the fast_hot output range fell to 0.36 to 1.15 V (`loops`). The returns were biased from a replica sized for the old 38.75 uA tail, and the 1 uA trim ran out of range. The replica sink is now made of tail units, so the returns follow the tail. The error is -1.5, -1.9 and -2.6 mV at tt, slow_cold and fast_hot.
+
+## Output common mode stuck after power-up
+
+With 20 MOhm sense resistors the output CM was still at 1.47 V at 7.9 us (`convert_pos`, tt), because the sense node settles through the resistors and their own substrate capacitance in tens of microseconds. Each sense resistor now has a 1.7 pF MIM capacitor across it, and small switches short the sense node to the outputs during the integrator reset. Start-up settles in 3.1 to 4.8 us.
+
+## Constant-gm return ratio read above one
+
+The first return-ratio measurement of the constant-gm cell drove only a voltage at a gate that is capacitive at high frequency, and read 1.55. The `cgm_start` bench now injects a voltage and a current and combines them, and reads a peak of 0.81.
+
+## Gain sweep read AC values
+
+The first `loops` gain sweep read the outputs' levels from the AC plot. Each step now takes its own operating point.
+
+## Wider cascodes cost the differential margin
+
+Widening the OTA's pfet cascodes from 160/4 to 240/4 um to hold the top of the output range at slow_cold dropped the fast_hot differential margin to 54.7 degrees, under the 55 of the specification. They are back at 160/4 um, and a 1 um shorter CMFB resistor keeps the top of the range at 1.30 V.
+
+## Loss over 0.5% at the corners
+
+With the pair at 20 uA a side and the halves at 0.40 V, the loss between the drains and the capacitors was 0.54 and 0.57% at slow_cold and fast_hot (`loss`). The halves turn the steering switches' resistance into lost current as they do the OTA's input voltage. Four times wider switches gave 0.50% at fast_hot, and eight times wider switches give 0.36, 0.45 and 0.49% at tt, slow_cold and fast_hot.
+
+## Return replica out of room at slow_cold (open)
+
+The nfet cascode of the return replica's sink has 9 to 14 mV above saturation at slow_cold (`bias`, `stack_margin`), because its drain is the return gate at 0.23 V. Removing the cascode gave the sink room, but the replica current then followed the gate voltage, the drain CM error rose to 28 mV at tt and the fast_hot loop bench failed, so the change was reverted. The row stays open.
+
+## Final common modes read outside the run
+
+`convert_pos` failed at tt after the merge with "measure dcm_final find(AT): out of interval", because the last time point fell a rounding step short of the requested time. The bench now reads the final common modes 1 ns inside the end of the run.
