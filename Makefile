@@ -40,3 +40,19 @@ build/rtl/kelmag_seq.vvp: rtl/kelmag_seq_cosim.sv rtl/kelmag_seq.sv
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-png
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/core.gds
+
+# Draw the core from the kit's devices
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/core.tcl < /dev/null
+	@test -s $@
+
+# Picture of the drawn core
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png 1200

@@ -1,0 +1,407 @@
+# Kelmag core layout
+
+# Device sizes: kind, kit device, w, l
+set sizes {
+  half        nfet_01v8          25    18
+  source      pfet_01v8          55    17
+  cascode     pfet_01v8_lvt      20    1
+  trim        pfet_01v8_lvt      5     10
+  kick_pull   pfet_01v8          1     20
+  kick_sense  nfet_01v8_lvt      1     1
+  kick        nfet_01v8          2     0.5
+  drive_n     nfet_01v8          0.42  0.15
+  drive_p     pfet_01v8          0.84  0.15
+  reset_n     nfet_01v8_lvt      4     0.5
+  reset_p     pfet_01v8_lvt      10    0.35
+  series      res_high_po_0p35   0.35  4.9
+  drain_cap   cap_mim_m3_1       30    30
+  unit        cap_mim_m3_1       29    29
+}
+
+# Rows from the bottom up: kind and nets (gate source drain body; resistor and
+# capacitor: top bottom body)
+set rows {
+  {
+    {series rp ip vss}
+    {drive_n int_rst vss reset_b vss}
+    {drive_p int_rst vdd reset_b vdd}
+    {reset_n reset ip outn vss}
+    {reset_p reset_b ip outn vdd}
+    {drive_n reset_b vss reset vss}
+    {drive_p reset_b vdd reset vdd}
+    {reset_p reset_b in outp vdd}
+    {reset_n reset in outp vss}
+    {series rn in vss}
+  }
+  {
+    {drain_cap da vss}
+    {kick_sense da vss kick vss}
+    {half vg ms da vss}
+    {half vg ms db vss}
+    {half vg ms db vss}
+    {half vg ms da vss}
+    {kick vss vbp_return kick vss}
+    {kick_sense db vss kick vss}
+    {drain_cap db vss}
+  }
+  {
+    {trim trim vdd sa vdd}
+    {cascode vbpc_return sa da vdd}
+    {cascode vbpc_return sb db vdd}
+    {cascode vbpc_return sb db vdd}
+    {cascode vbpc_return sa da vdd}
+    {trim trim vdd sb vdd}
+    {kick_pull vss vdd kick vdd}
+  }
+  {
+    {source vbp_return vdd sa vdd}
+    {source vbp_return vdd sb vdd}
+    {source vbp_return vdd sb vdd}
+    {source vbp_return vdd sa vdd}
+  }
+}
+
+# Trunk order, innermost first
+set left_nets  {vss outn rp da ip sa reset int_rst vg vbp_return trim}
+set right_nets {vdd outp rn db in sb reset_b ms kick vbpc_return}
+
+# Array of integrating capacitor units: rows of A (rp to outn) and B (rn to outp)
+set array_rows {ABBA BAAB ABBA BAAB ABBA BAAB ABBA}
+set array_pitch_x 32.6
+set array_pitch_y 31.8
+
+set lane_pitch 1.0
+set trunk_pitch 1.4
+set device_gap 2.5
+set scale 200
+
+# Paint a rectangle in microns
+proc rect {layer x0 y0 x1 y1} {
+  box values [format %.3fum [expr {min($x0,$x1)}]] [format %.3fum [expr {min($y0,$y1)}]] \
+             [format %.3fum [expr {max($x0,$x1)}]] [format %.3fum [expr {max($y0,$y1)}]]
+  paint $layer
+}
+
+proc square {layer x y size} {
+  set h [expr {$size/2.0}]
+  rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+}
+
+# Place a via with its metals, wide enough for every enclosure rule
+proc via {cut x y} {
+  set layers {via1 {metal1 metal2 0.3 0.12 0.12} via2 {metal2 metal3 0.32 0.12 0.12}
+              via3 {metal3 metal4 0.4 0.12 0.12} via4 {metal4 metal5 1.2 0.24 0.4}}
+  lassign [dict get $layers $cut] lower upper size below above
+  square $lower $x $y [expr {$size+$below}]
+  square $upper $x $y [expr {$size+$above}]
+  square $cut $x $y $size
+}
+
+# Read the metal1 rectangles of a saved cell, in microns
+proc metal1_rects {file} {
+  global scale
+  set rects {}
+  set layer ""
+  set f [open $file]
+  foreach line [split [read $f] \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {$layer eq "metal1" && [lindex $line 0] eq "rect"} {
+      lappend rects [lmap v [lrange $line 1 4] {expr {double($v)/$scale}}]
+    }
+  }
+  close $f
+  return $rects
+}
+
+proc bounds {rects} {
+  set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+  foreach r $rects {
+    lassign $r a b c d
+    set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]
+    set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]
+  }
+  return [list $x0 $y0 $x1 $y1]
+}
+
+# Generate each device kind once
+cellname create scratch
+load scratch
+foreach {kind device w l} $sizes {
+  set name sky130_fd_pr__$device
+  switch -glob $device {
+    cap* {set own [list w $w l $l]}
+    res* {set own [list w $w l $l viagb 100]}
+    default {set own [list w $w l $l nf 1 topc 1 botc 0 viagb 100]}
+  }
+  box values 0 0 0 0
+  set before [cellname list children scratch]
+  magic::gencell sky130::$name $kind {*}[dict merge [sky130::${name}_defaults] $own]
+  foreach child [cellname list children scratch] {
+    if {$child ni $before} {set cell($kind) $child}
+  }
+  set type($kind) [lindex [split $device _] 0]
+  set length($kind) $l
+}
+writeall force
+
+puts "core: generated [llength [array names cell]] device kinds"
+
+# Find each kind's pins, its outline and its terminal rectangles
+foreach {kind device w l} $sizes {
+  set fixed [cellname property $cell($kind) FIXED_BBOX]
+  set outline($kind) [lmap v $fixed {expr {double($v)/$scale}}]
+
+  # Widen a capacitor to its bottom plate, and keep other metal3 off its top plate (capm.11)
+  if {$type($kind) eq "cap"} {
+    lassign $outline($kind) a b c d
+    set outline($kind) [list [expr {-$c-2.8}] $b [expr {$c+1.6}] $d]
+    continue
+  }
+  set rects [metal1_rects $cell($kind).mag]
+  set bottom [lindex [bounds $rects] 1]
+  set bar {}; set left {}; set right {}; set middle {}
+  foreach r $rects {
+    lassign $r a b c d
+    set xc [expr {($a+$c)/2}]
+    if {$d < $bottom + 0.3} {lappend bar $r} \
+    elseif {$type($kind) eq "res"} {lappend middle $r} \
+    elseif {$xc < -$l/2.0} {lappend left $r} \
+    elseif {$xc > $l/2.0} {lappend right $r} \
+    else {lappend middle $r}
+  }
+  set pins($kind,bar) [bounds $bar]
+  if {$type($kind) eq "res"} {
+    set upper {}; set lower {}
+    foreach r $middle {
+      if {[lindex $r 1] + [lindex $r 3] > 0} {lappend upper $r} else {lappend lower $r}
+    }
+    set pins($kind,top) [bounds $upper]
+    set pins($kind,bottom) [bounds $lower]
+  } else {
+    set pins($kind,gate) [bounds $middle]
+    set pins($kind,source) [bounds $left]
+    set pins($kind,drain) [bounds $right]
+  }
+}
+
+puts "core: read the pins"
+cellname create core
+load core
+
+# Stack m1 to m3 at a pad, with the m3 end offset toward the column
+proc stack {x y dir} {
+  set v [expr {$dir eq "up" ? 0.5 : -0.5}]
+  via via1 $x $y
+  rect metal2 [expr {$x-0.22}] $y [expr {$x+0.22}] [expr {$y+$v}]
+  via via2 $x [expr {$y+$v}]
+  return [expr {$y+$v}]
+}
+
+# Place one device and return its columns: net x y direction
+proc place {kind nets x0 base} {
+  global cell outline pins type length
+  lassign $outline($kind) ox0 oy0 ox1 oy1
+  set x [expr {$x0 - $ox0}]
+  set y [expr {$base - $oy0}]
+  getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+  set columns {}
+  switch $type($kind) {
+    cap {
+      lassign $nets top bottom
+      set top_y [expr {$y + $oy1 + 2.0}]
+      rect metal4 [expr {$x-1.0}] [expr {$y+$oy1-2.0}] [expr {$x+1.0}] [expr {$top_y+0.4}]
+      via via3 $x $top_y
+      lappend columns [list $top $x $top_y up]
+      rect metal3 [expr {$x-0.26}] [expr {$y+$oy0-1.0}] [expr {$x+0.26}] [expr {$y+$oy0+1.0}]
+      lappend columns [list $bottom $x [expr {$y+$oy0+0.5}] down]
+    }
+    res {
+      lassign $nets top bottom body
+      lassign $pins($kind,top) a b c d
+      lappend columns [list $top $x [stack $x [expr {$y+$d-0.2}] up] up]
+      lassign $pins($kind,bottom) a b c d
+      lappend columns [list $bottom $x [stack $x [expr {$y+$b+0.2}] down] down]
+      lassign $pins($kind,bar) a b c d
+      set bx [expr {$x+$ox0-0.6}]
+      set by [expr {$y+($b+$d)/2}]
+      rect metal1 [expr {$bx-0.2}] [expr {$by-0.2}] [expr {$x+$a+0.3}] [expr {$by+0.2}]
+      lappend columns [list $body $bx [stack $bx $by down] down]
+    }
+    default {
+      lassign $nets gate source drain body
+      lassign $pins($kind,gate) a b c d
+      lappend columns [list $gate [expr {$x+($a+$c)/2}] [stack [expr {$x+($a+$c)/2}] [expr {$y+$b+0.25}] up] up]
+      foreach side {source drain} net [list $source $drain] sign {-1 1} {
+        lassign $pins($kind,$side) a b c d
+        set px [expr {$x + $sign*($length($kind)/2.0 + 0.8)}]
+        set py [expr {$y + $b + 0.2}]
+        rect metal1 [expr {$x+$a}] [expr {$py-0.2}] [expr {$px+0.2*$sign}] [expr {$py+0.2}]
+        lappend columns [list $net $px [stack $px $py down] down]
+      }
+      lassign $pins($kind,bar) a b c d
+      set by [expr {$y+($b+$d)/2}]
+      lappend columns [list $body $x [stack $x $by down] down]
+    }
+  }
+  return $columns
+}
+
+# Lay out the rows of devices, each centred on x = 0
+set widths {}
+foreach row $rows {
+  set width [expr {-$device_gap}]
+  foreach device $row {
+    lassign $outline([lindex $device 0]) a b c d
+    set width [expr {$width + $c - $a + $device_gap}]
+  }
+  lappend widths $width
+}
+set area_width [expr {max([tcl::mathfunc::max {*}$widths], 6*$array_pitch_x)}]
+set area_left [expr {-$area_width/2 - 1.0}]
+set area_right [expr {$area_width/2 + 1.0}]
+
+set index 0
+foreach net $left_nets {
+  set trunk($net) [expr {$area_left - 1.5 - $index*$trunk_pitch}]
+  incr index
+}
+set index 0
+foreach net $right_nets {
+  set trunk($net) [expr {$area_right + 1.5 + $index*$trunk_pitch}]
+  incr index
+}
+set net_order [concat {*}[lmap a $left_nets b $right_nets {list $a $b}]]
+
+# Draw one channel of lanes above or below a row, returning its far edge
+proc channel {columns edge dir} {
+  global trunk net_order lane_pitch lanes
+  set nets [lsort -unique [lmap c $columns {lindex $c 0}]]
+  set nets [lsort -command [list apply {{order a b} {expr {[lsearch $order $a] - [lsearch $order $b]}}} $net_order] $nets]
+  set step [expr {$dir eq "up" ? $lane_pitch : -$lane_pitch}]
+  set y [expr {$edge + 1.5*$step}]
+  foreach net $nets {
+    set xs [list $trunk($net)]
+    foreach c $columns {
+      lassign $c n x top
+      if {$n ne $net} continue
+      lappend xs $x
+      rect metal3 [expr {$x-0.26}] $top [expr {$x+0.26}] $y
+      via via2 $x $y
+    }
+    rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y-0.22}] [tcl::mathfunc::max {*}$xs] [expr {$y+0.22}]
+    via via2 $trunk($net) $y
+    lappend lanes($net) $y
+    set y [expr {$y + $step}]
+  }
+  return [expr {$y + 0.5*$step}]
+}
+
+set base 0.0
+foreach row $rows width $widths {
+  set columns {}
+  set x [expr {-$width/2}]
+  set height 0
+  set placed {}
+  foreach device $row {
+    lassign $outline([lindex $device 0]) a b c d
+    lappend placed [list [lindex $device 0] [lrange $device 1 end] $x]
+    set x [expr {$x + $c - $a + $device_gap}]
+    set height [expr {max($height, $d - $b)}]
+  }
+  # Count the lanes below first, so that the row sits above its channel
+  set down_nets {}
+  foreach p $placed {
+    lassign $p kind nets
+    switch $type($kind) {
+      cap {lappend down_nets [lindex $nets 1]}
+      res {lappend down_nets {*}[lrange $nets 1 2]}
+      default {lappend down_nets {*}[lrange $nets 1 3]}
+    }
+  }
+  set base [expr {$base + ([llength [lsort -unique $down_nets]] + 2)*$lane_pitch}]
+  foreach p $placed {
+    lassign $p kind nets x
+    lappend columns {*}[place $kind $nets $x $base]
+  }
+  channel [lmap c $columns {if {[lindex $c 3] ne "down"} continue; set c}] $base down
+  set base [channel [lmap c $columns {if {[lindex $c 3] ne "up"} continue; set c}] [expr {$base+$height}] up]
+}
+set device_top $base
+puts "core: placed [llength $rows] rows of devices, top at $device_top um"
+
+# Place the capacitor array above the devices, with a ring of dummy units
+set columns [expr {[string length [lindex $array_rows 0]] + 2}]
+set array_base [expr {$device_top + 3.0 - [lindex $outline(unit) 1]}]
+set dummies {}
+for {set j 0} {$j < [llength $array_rows] + 2} {incr j} {
+  set y [expr {$array_base + $j*$array_pitch_y}]
+  set pattern [lindex $array_rows [expr {$j-1}]]
+  for {set i 0} {$i < $columns} {incr i} {
+    set x [expr {($i - ($columns-1)/2.0)*$array_pitch_x}]
+    getcell $cell(unit) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    set role [string index $pattern [expr {$i-1}]]
+    if {$j == 0 || $j > [llength $array_rows] || $i == 0 || $i == $columns-1} {set role D}
+    set unit($i,$j) [list $role $x $y]
+  }
+}
+
+# Wire bottom plates through metal2 lanes under the units and top plates through metal5
+foreach key [array names unit] {
+  lassign $unit($key) role x y
+  switch $role {
+    A {set side 1; set bottom_net outn; set top_net rp}
+    B {set side -1; set bottom_net outp; set top_net rn}
+    D {
+      # Short a dummy's plates to each other, and tie it to its ring
+      rect metal4 [expr {$x+13.0}] [expr {$y-5.0}] [expr {$x+15.2}] [expr {$y+5.0}]
+      lassign [split $key ,] i j
+      foreach {di dj} {1 0 0 1} {
+        set next [expr {$i+$di}],[expr {$j+$dj}]
+        if {![info exists unit($next)] || [lindex $unit($next) 0] ne "D"} continue
+        lassign $unit($next) - nx ny
+        rect metal3 [expr {$x-3.0}] [expr {$y-3.0}] [expr {$nx+3.0}] [expr {$ny+3.0}]
+      }
+      continue
+    }
+  }
+  set stub_x [expr {$x - 8.0*$side}]
+  set stub_y [expr {$y + $side*15.2}]
+  rect metal3 [expr {$stub_x-0.26}] [expr {$y+$side*14.0}] [expr {$stub_x+0.26}] [expr {$stub_y+$side*0.26}]
+  via via2 $stub_x $stub_y
+  set lane_y [expr {$y + $side*10.0}]
+  rect metal2 [expr {$stub_x-0.22}] $stub_y [expr {$stub_x+0.22}] $lane_y
+  rect metal2 $trunk($bottom_net) [expr {$lane_y-0.22}] $stub_x [expr {$lane_y+0.22}]
+  via via2 $trunk($bottom_net) $lane_y
+  lappend lanes($bottom_net) $lane_y
+
+  # Bring the top plate out into the gap, because via4 may not sit on the plate's contact
+  set top_x [expr {$x - 0.73 - 5.0*$side}]
+  set gap_y [expr {$y + $side*15.9}]
+  set top_y [expr {$y + $side*6.0}]
+  rect metal4 [expr {$top_x-0.72}] [expr {$y+$side*13.5}] [expr {$top_x+0.72}] $gap_y
+  via via4 $top_x $gap_y
+  rect metal5 [expr {$top_x-0.8}] $gap_y [expr {$top_x+0.8}] [expr {$top_y-0.8*$side}]
+  rect metal5 $trunk($top_net) [expr {$top_y-0.8}] [expr {$top_x+0.8*$side}] [expr {$top_y+0.8}]
+  via via4 $trunk($top_net) $top_y
+  rect metal4 [expr {$trunk($top_net)-0.26}] [expr {$top_y-1.2}] [expr {$trunk($top_net)+0.26}] $top_y
+  via via3 $trunk($top_net) [expr {$top_y-1.2}]
+  lappend lanes($top_net) [expr {$top_y-1.2}]
+}
+
+# Tie the dummy ring to ground
+lassign $unit(0,0) - x y
+rect metal3 $trunk(vss) [expr {$y-3.0}] $x [expr {$y+3.0}]
+lappend lanes(vss) $y
+puts "core: placed [llength [array names unit]] capacitor units"
+
+# Join each net's lanes with its trunk
+foreach net [array names lanes] {
+  set ys $lanes($net)
+  rect metal3 [expr {$trunk($net)-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] \
+              [expr {$trunk($net)+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+}
+
+# Write the cell
+save core
+gds write core.gds
+quit -noprompt
