@@ -40,7 +40,7 @@ set rows {
     {half vg ms db vss}
     {half vg ms db vss}
     {half vg ms da vss}
-    {kick vss vbp_return kick vss}
+    {kick kick vss vbp_return vss}
     {kick_sense db vss kick vss}
     {drain_cap db vss}
   }
@@ -399,6 +399,17 @@ foreach net [array names lanes] {
   set ys $lanes($net)
   rect metal3 [expr {$trunk($net)-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] \
               [expr {$trunk($net)+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+}
+
+# Label the ports on their trunks
+set ports {vdd vss vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc_g vbp_return vbpc_return}
+foreach net $ports {
+  if {![info exists lanes($net)]} continue
+  set y [expr {[tcl::mathfunc::min {*}$lanes($net)] - 0.1}]
+  box values [format %.3fum [expr {$trunk($net)-0.1}]] [format %.3fum $y] \
+             [format %.3fum [expr {$trunk($net)+0.1}]] [format %.3fum [expr {$y+0.2}]]
+  label $net c metal3
+  port make
 }
 
 # Write the cell
