@@ -1,0 +1,90 @@
+* Kelmag drawn core, differential loop
+
+vdd vdd 0 {vdd}
+
+* Bias from the 10 uA bench reference
+iref vdd iref 10u
+xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbpr vbpcr vbpo vbpco bias
+vibref ibref 0 0.6
+vibcmp ibcmp 0 0.6
+vsense ms tail 0
+
+* Phase controls, set in the control block
+vint_rst int_rst 0 {vdd}
+vsel_int sel_int 0 0
+vshort_d short_d 0 {vdd}
+
+* Core with its differential loop broken at the gate ports
+xcore vdd 0 vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc vbpr vbpcr
++ vbn vbnc vbpo vbpco core
+xdcm_amp vdd 0 da db vcm trim vbn vbpr dcm_amp
+xsteer vdd 0 da db ip in sel_int short_d steer
+vprobe_p ip_g ip dc 0 ac 0
+vprobe_n in_g in dc 0 ac 0
+rdc_p ip outn 10g
+rdc_n in outp 10g
+
+.control
+set num_threads=1
+op
+let vsupply = v(vdd)
+set vs = "$&vsupply"
+set missing = 0
+
+* Break the loop in the reset, integrate and de-integrate phases
+foreach phase 1 2 3
+
+  * Set the phase's switches
+  if $phase = 1
+    set name = reset
+    alter vint_rst dc = $vs
+    alter vsel_int dc = 0
+    alter vshort_d dc = $vs
+  end
+  if $phase = 2
+    set name = integrate
+    alter vint_rst dc = 0
+    alter vsel_int dc = $vs
+    alter vshort_d dc = 0
+  end
+  if $phase = 3
+    set name = deintegrate
+    alter vint_rst dc = 0
+    alter vsel_int dc = 0
+    alter vshort_d dc = $vs
+  end
+
+  * Drive the break differentially and read the returned difference
+  alter vprobe_p acmag = 0.5
+  alter vprobe_n acmag = -0.5
+  ac dec 20 1 1g
+  let t = -(v(ip) - v(in))/(v(ip_g) - v(in_g))
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+
+  * Clear the crossing first, because a failed meas keeps its old value
+  let fu = -1
+  meas ac fu when tdb=0 fall=last
+  if fu > 0
+    meas ac pu find tph at=fu
+    let pmv = 180 + pu
+    set pm_$name = "$&pmv"
+    let fu_mhz = fu/1e6
+    echo "core_loop: $name crosses unity at $&fu_mhz MHz with $&pmv degrees"
+  else
+    let count = $missing + 1
+    set missing = "$&count"
+    echo "core_loop: no unity-gain crossing in $name"
+  end
+  alter vprobe_p acmag = 0
+  alter vprobe_n acmag = 0
+end
+
+* Report the worst phase only when every phase crossed unity gain
+if $missing = 0
+  compose pm_diff values $pm_reset $pm_integrate $pm_deintegrate
+  let pm_diff_deg = vecmin(pm_diff)
+  print pm_diff_deg
+end
+.endc
+.end
