@@ -34,7 +34,6 @@ set rows {
     {series rn in vss}
   }
   {
-    {drain_cap da vss}
     {kick_sense da vss kick vss}
     {half vg ms da vss}
     {half vg ms db vss}
@@ -42,7 +41,6 @@ set rows {
     {half vg ms da vss}
     {kick kick vss vbp_return vss}
     {kick_sense db vss kick vss}
-    {drain_cap db vss}
   }
   {
     {trim trim vdd sa vdd}
@@ -65,10 +63,13 @@ set rows {
 set left_nets  {vss outn rp da ip sa reset int_rst vg vbp_return trim}
 set right_nets {vdd outp rn db in sb reset_b ms kick vbpc_return}
 
-# Array of integrating capacitor units: rows of A (rp to outn) and B (rn to outp)
-set array_rows {ABBA BAAB ABBA BAAB ABBA BAAB ABBA}
+# Capacitor array over the devices: columns of A (rp to outn) and B (rn to outp)
+# units, a ring of dummies, and the drain capacitors at the bottom corners
+set array_columns ABBA
+set array_rows 7
 set array_pitch_x 32.6
 set array_pitch_y 31.8
+set array_pitch_end 33.6
 
 set lane_pitch 1.0
 set trunk_pitch 1.4
@@ -188,15 +189,6 @@ puts "core: read the pins"
 cellname create core
 load core
 
-# Stack m1 to m3 at a pad, with the m3 end offset toward the column
-proc stack {x y dir} {
-  set v [expr {$dir eq "up" ? 0.5 : -0.5}]
-  via via1 $x $y
-  rect metal2 [expr {$x-0.22}] $y [expr {$x+0.22}] [expr {$y+$v}]
-  via via2 $x [expr {$y+$v}]
-  return [expr {$y+$v}]
-}
-
 # Place one device and return its columns: net x y direction
 proc place {kind nets x0 base} {
   global cell outline pins type length
@@ -205,48 +197,46 @@ proc place {kind nets x0 base} {
   set y [expr {$base - $oy0}]
   getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
   set columns {}
-  switch $type($kind) {
-    cap {
-      lassign $nets top bottom
-      set top_y [expr {$y + $oy1 + 2.0}]
-      rect metal4 [expr {$x-1.0}] [expr {$y+$oy1-2.0}] [expr {$x+1.0}] [expr {$top_y+0.4}]
-      via via3 $x $top_y
-      lappend columns [list $top $x $top_y up]
-      rect metal3 [expr {$x-0.26}] [expr {$y+$oy0-1.0}] [expr {$x+0.26}] [expr {$y+$oy0+1.0}]
-      lappend columns [list $bottom $x [expr {$y+$oy0+0.5}] down]
-    }
-    res {
-      lassign $nets top bottom body
-      lassign $pins($kind,top) a b c d
-      lappend columns [list $top $x [stack $x [expr {$y+$d-0.2}] up] up]
-      lassign $pins($kind,bottom) a b c d
-      lappend columns [list $bottom $x [stack $x [expr {$y+$b+0.2}] down] down]
-      lassign $pins($kind,bar) a b c d
-      set bx [expr {$x+$ox0-0.6}]
-      set by [expr {$y+($b+$d)/2}]
-      rect metal1 [expr {$bx-0.2}] [expr {$by-0.2}] [expr {$x+$a+0.3}] [expr {$by+0.2}]
-      lappend columns [list $body $bx [stack $bx $by down] down]
-    }
-    default {
-      lassign $nets gate source drain body
-      lassign $pins($kind,gate) a b c d
-      lappend columns [list $gate [expr {$x+($a+$c)/2}] [stack [expr {$x+($a+$c)/2}] [expr {$y+$b+0.25}] up] up]
-      foreach side {source drain} net [list $source $drain] sign {-1 1} {
-        lassign $pins($kind,$side) a b c d
-        set px [expr {$x + $sign*($length($kind)/2.0 + 0.8)}]
-        set py [expr {$y + $b + 0.2}]
-        rect metal1 [expr {$x+$a}] [expr {$py-0.2}] [expr {$px+0.2*$sign}] [expr {$py+0.2}]
-        lappend columns [list $net $px [stack $px $py down] down]
-      }
-      lassign $pins($kind,bar) a b c d
-      set by [expr {$y+($b+$d)/2}]
-      lappend columns [list $body $x [stack $x $by down] down]
-    }
+  if {$type($kind) eq "res"} {
+    lassign $nets top bottom body
+    lassign $pins($kind,top) a b c d
+    via via1 $x [expr {$y+$d-0.2}]
+    lappend columns [list $top $x [expr {$y+$d-0.2}] up]
+    lassign $pins($kind,bottom) a b c d
+    via via1 $x [expr {$y+$b+0.2}]
+    lappend columns [list $bottom $x [expr {$y+$b+0.2}] down]
+    lassign $pins($kind,bar) a b c d
+    set bx [expr {$x+$ox0-0.6}]
+    set by [expr {$y+($b+$d)/2}]
+    rect metal1 [expr {$bx-0.2}] [expr {$by-0.2}] [expr {$x+$a+0.3}] [expr {$by+0.2}]
+    via via1 $bx $by
+    lappend columns [list $body $bx $by down]
+    return $columns
   }
+
+  # Gate up, source and drain down from jogs beside the device, body down
+  lassign $nets gate source drain body
+  lassign $pins($kind,gate) a b c d
+  set gx [expr {$x+($a+$c)/2}]
+  set gy [expr {$y+$b+0.25}]
+  via via1 $gx $gy
+  lappend columns [list $gate $gx $gy up]
+  foreach side {source drain} net [list $source $drain] sign {-1 1} {
+    lassign $pins($kind,$side) a b c d
+    set px [expr {$x + $sign*($length($kind)/2.0 + 0.8)}]
+    set py [expr {$y + $b + 0.2}]
+    rect metal1 [expr {$x+$a}] [expr {$py-0.2}] [expr {$px+0.2*$sign}] [expr {$py+0.2}]
+    via via1 $px $py
+    lappend columns [list $net $px $py down]
+  }
+  lassign $pins($kind,bar) a b c d
+  set by [expr {$y+($b+$d)/2}]
+  via via1 $x $by
+  lappend columns [list $body $x $by down]
   return $columns
 }
 
-# Lay out the rows of devices, each centred on x = 0
+# Size the device area and the array over it
 set widths {}
 foreach row $rows {
   set width [expr {-$device_gap}]
@@ -256,10 +246,12 @@ foreach row $rows {
   }
   lappend widths $width
 }
-set area_width [expr {max([tcl::mathfunc::max {*}$widths], 6*$array_pitch_x)}]
+set array_width [expr {([string length $array_columns] + 2)*$array_pitch_x}]
+set area_width [expr {max([tcl::mathfunc::max {*}$widths], $array_width)}]
 set area_left [expr {-$area_width/2 - 1.0}]
 set area_right [expr {$area_width/2 + 1.0}]
 
+# Give each net a metal2 trunk beside the area
 set index 0
 foreach net $left_nets {
   set trunk($net) [expr {$area_left - 1.5 - $index*$trunk_pitch}]
@@ -272,7 +264,8 @@ foreach net $right_nets {
 }
 set net_order [concat {*}[lmap a $left_nets b $right_nets {list $a $b}]]
 
-# Draw one channel of lanes above or below a row, returning its far edge
+# Draw one channel of metal1 lanes above or below a row, with metal2 columns
+# down to them, and return its far edge
 proc channel {columns edge dir} {
   global trunk net_order lane_pitch lanes
   set nets [lsort -unique [lmap c $columns {lindex $c 0}]]
@@ -285,17 +278,18 @@ proc channel {columns edge dir} {
       lassign $c n x top
       if {$n ne $net} continue
       lappend xs $x
-      rect metal3 [expr {$x-0.26}] $top [expr {$x+0.26}] $y
-      via via2 $x $y
+      rect metal2 [expr {$x-0.21}] $top [expr {$x+0.21}] $y
+      via via1 $x $y
     }
-    rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y-0.22}] [tcl::mathfunc::max {*}$xs] [expr {$y+0.22}]
-    via via2 $trunk($net) $y
+    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$y-0.21}] [tcl::mathfunc::max {*}$xs] [expr {$y+0.21}]
+    via via1 $trunk($net) $y
     lappend lanes($net) $y
     set y [expr {$y + $step}]
   }
   return [expr {$y + 0.5*$step}]
 }
 
+# Lay out the rows from the bottom, each centred on x = 0
 set base 0.0
 foreach row $rows width $widths {
   set columns {}
@@ -308,14 +302,15 @@ foreach row $rows width $widths {
     set x [expr {$x + $c - $a + $device_gap}]
     set height [expr {max($height, $d - $b)}]
   }
-  # Count the lanes below first, so that the row sits above its channel
+
+  # Leave room below the row for its lanes
   set down_nets {}
   foreach p $placed {
     lassign $p kind nets
-    switch $type($kind) {
-      cap {lappend down_nets [lindex $nets 1]}
-      res {lappend down_nets {*}[lrange $nets 1 2]}
-      default {lappend down_nets {*}[lrange $nets 1 3]}
+    if {$type($kind) eq "res"} {
+      lappend down_nets {*}[lrange $nets 1 2]
+    } else {
+      lappend down_nets {*}[lrange $nets 1 3]
     }
   }
   set base [expr {$base + ([llength [lsort -unique $down_nets]] + 2)*$lane_pitch}]
@@ -329,76 +324,116 @@ foreach row $rows width $widths {
 set device_top $base
 puts "core: placed [llength $rows] rows of devices, top at $device_top um"
 
-# Place the capacitor array above the devices, with a ring of dummy units
-set columns [expr {[string length [lindex $array_rows 0]] + 2}]
-set array_base [expr {$device_top + 3.0 - [lindex $outline(unit) 1]}]
-set dummies {}
-for {set j 0} {$j < [llength $array_rows] + 2} {incr j} {
-  set y [expr {$array_base + $j*$array_pitch_y}]
-  set pattern [lindex $array_rows [expr {$j-1}]]
+# Step down from metal4 or metal3 to a metal2 trunk
+proc drop {layer x y} {
+  if {$layer eq "metal4"} {
+    via via3 $x $y
+    rect metal3 [expr {$x-0.3}] [expr {$y-0.8}] [expr {$x+0.3}] $y
+    set y [expr {$y-0.8}]
+  }
+  via via2 $x $y
+  return $y
+}
+
+# Place the array: dummy ring, drain capacitors at the bottom corners, active units inside
+set columns [expr {[string length $array_columns] + 2}]
+set last [expr {$array_rows + 1}]
+set y [expr {-2.0 - [lindex $outline(drain_cap) 1]}]
+for {set j 0} {$j <= $last} {incr j} {
+  if {$j == 1 || $j == $last} {
+    set y [expr {$y + $array_pitch_end}]
+  } elseif {$j > 1} {
+    set y [expr {$y + $array_pitch_y}]
+  }
   for {set i 0} {$i < $columns} {incr i} {
     set x [expr {($i - ($columns-1)/2.0)*$array_pitch_x}]
-    getcell $cell(unit) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    set role [string index $pattern [expr {$i-1}]]
-    if {$j == 0 || $j > [llength $array_rows] || $i == 0 || $i == $columns-1} {set role D}
+    set role D
+    if {$j > 0 && $j < $last && $i > 0 && $i < $columns-1} {
+      set role [string index $array_columns [expr {$i-1}]]
+    }
+    if {$j == 0 && $i == 0} {set role Ca}
+    if {$j == 0 && $i == $columns-1} {set role Cb}
+    set kind [expr {$role in {Ca Cb} ? "drain_cap" : "unit"}]
+    getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     set unit($i,$j) [list $role $x $y]
   }
 }
+lassign $unit(1,1) - - bottom_row
+lassign $unit(1,$array_rows) - - top_row
+lassign $unit(1,0) - - corner_row
+set bottom_gap [expr {($corner_row + 15.0 + $bottom_row - 14.5)/2}]
+set top_gap [expr {$top_row + 14.5 + ($array_pitch_end - 29.0)/2}]
 
-# Wire bottom plates through metal2 lanes under the units and top plates through metal5
+# Join each active column's units, bottom plates in metal3 and top plates in metal4
 foreach key [array names unit] {
+  lassign [split $key ,] i j
   lassign $unit($key) role x y
-  switch $role {
-    A {set side 1; set bottom_net outn; set top_net rp}
-    B {set side -1; set bottom_net outp; set top_net rn}
-    D {
-      # Short a dummy's plates to each other, and tie it to its ring
-      rect metal4 [expr {$x+13.0}] [expr {$y-5.0}] [expr {$x+15.2}] [expr {$y+5.0}]
-      lassign [split $key ,] i j
-      foreach {di dj} {1 0 0 1} {
-        set next [expr {$i+$di}],[expr {$j+$dj}]
-        if {![info exists unit($next)] || [lindex $unit($next) 0] ne "D"} continue
-        lassign $unit($next) - nx ny
-        rect metal3 [expr {$x-3.0}] [expr {$y-3.0}] [expr {$nx+3.0}] [expr {$ny+3.0}]
-      }
-      continue
-    }
+  if {$role ni {A B}} continue
+  if {$j < $array_rows} {
+    lassign $unit($i,[expr {$j+1}]) - - next
+    rect metal3 [expr {$x-2.0}] $y [expr {$x+2.0}] $next
+    rect metal4 [expr {$x-2.73}] $y [expr {$x+1.27}] $next
   }
-  set stub_x [expr {$x - 8.0*$side}]
-  set stub_y [expr {$y + $side*15.2}]
-  rect metal3 [expr {$stub_x-0.26}] [expr {$y+$side*14.0}] [expr {$stub_x+0.26}] [expr {$stub_y+$side*0.26}]
-  via via2 $stub_x $stub_y
-  set lane_y [expr {$y + $side*10.0}]
-  rect metal2 [expr {$stub_x-0.22}] $stub_y [expr {$stub_x+0.22}] $lane_y
-  rect metal2 $trunk($bottom_net) [expr {$lane_y-0.22}] $stub_x [expr {$lane_y+0.22}]
-  via via2 $trunk($bottom_net) $lane_y
-  lappend lanes($bottom_net) $lane_y
-
-  # Bring the top plate out into the gap, because via4 may not sit on the plate's contact
-  set top_x [expr {$x - 0.73 - 5.0*$side}]
-  set gap_y [expr {$y + $side*15.9}]
-  set top_y [expr {$y + $side*6.0}]
-  rect metal4 [expr {$top_x-0.72}] [expr {$y+$side*13.5}] [expr {$top_x+0.72}] $gap_y
-  via via4 $top_x $gap_y
-  rect metal5 [expr {$top_x-0.8}] $gap_y [expr {$top_x+0.8}] [expr {$top_y-0.8*$side}]
-  rect metal5 $trunk($top_net) [expr {$top_y-0.8}] [expr {$top_x+0.8*$side}] [expr {$top_y+0.8}]
-  via via4 $trunk($top_net) $top_y
-  rect metal4 [expr {$trunk($top_net)-0.26}] [expr {$top_y-1.2}] [expr {$trunk($top_net)+0.26}] $top_y
-  via via3 $trunk($top_net) [expr {$top_y-1.2}]
-  lappend lanes($top_net) [expr {$top_y-1.2}]
 }
 
-# Tie the dummy ring to ground
-lassign $unit(0,0) - x y
+# Gather the columns in the end gaps: A bottoms and B tops below, B bottoms and A tops above
+foreach {role layer gap net} {A metal3 bottom outn B metal4 bottom rn B metal3 top outp A metal4 top rp} {
+  set lane [set ${gap}_gap]
+  set xs [list $trunk($net)]
+  for {set i 1} {$i < $columns-1} {incr i} {
+    set j [expr {$gap eq "bottom" ? 1 : $array_rows}]
+    lassign $unit($i,$j) r x y
+    if {$r ne $role} continue
+    set cx [expr {$layer eq "metal4" ? $x-0.73 : $x}]
+    rect $layer [expr {$cx-1.0}] $y [expr {$cx+1.0}] $lane
+    lappend xs $cx
+  }
+  rect $layer [tcl::mathfunc::min {*}$xs] [expr {$lane-0.3}] [tcl::mathfunc::max {*}$xs] [expr {$lane+0.3}]
+  lappend lanes($net) [drop $layer $trunk($net) $lane]
+}
+
+# Tie the dummy ring together and to ground, shorting each dummy's plates
+foreach key [array names unit] {
+  lassign [split $key ,] i j
+  lassign $unit($key) role x y
+  if {$role eq "D"} {
+    rect metal4 [expr {$x+13.0}] [expr {$y-5.0}] [expr {$x+15.2}] [expr {$y+5.0}]
+  }
+  if {$role ni {D Ca Cb}} continue
+  foreach {di dj} {1 0 0 1} {
+    set next [expr {$i+$di}],[expr {$j+$dj}]
+    if {![info exists unit($next)] || [lindex $unit($next) 0] ni {D Ca Cb}} continue
+    lassign $unit($next) - nx ny
+
+    # Cross the end gaps on the layer that the lanes leave free
+    set layer metal3
+    if {$dj == 1 && ($j == 0 || $j == $array_rows)} {
+      if {$i == 0 && $j == 0} continue
+      if {$i == $columns-1 && $j == $array_rows} {set layer metal4}
+    }
+    rect $layer [expr {$x-3.0}] [expr {$y-3.0}] [expr {$nx+3.0}] [expr {$ny+3.0}]
+  }
+}
+lassign $unit(0,[expr {$last/2}]) - x y
 rect metal3 $trunk(vss) [expr {$y-3.0}] $x [expr {$y+3.0}]
-lappend lanes(vss) $y
+lappend lanes(vss) [drop metal3 $trunk(vss) $y]
+
+# Take the drain capacitors' top plates out below the array, clear of the
+# bottom plate's metal4 strip on each unit's right edge
+foreach key [list 0,0 [expr {$columns-1}],0] net {da db} {
+  lassign $unit($key) - x y
+  set lane [expr {$y - [lindex $outline(drain_cap) 3] - 1.5}]
+  rect metal4 [expr {$x-1.5}] $lane [expr {$x+0.5}] $y
+  rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.5}] [expr {$lane+0.5}]
+  lappend lanes($net) [drop metal4 $trunk($net) $lane]
+}
 puts "core: placed [llength [array names unit]] capacitor units"
 
 # Join each net's lanes with its trunk
 foreach net [array names lanes] {
   set ys $lanes($net)
-  rect metal3 [expr {$trunk($net)-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] \
-              [expr {$trunk($net)+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+  rect metal2 [expr {$trunk($net)-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] \
+              [expr {$trunk($net)+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
 }
 
 # Label the ports on their trunks
@@ -408,7 +443,7 @@ foreach net $ports {
   set y [expr {[tcl::mathfunc::min {*}$lanes($net)] - 0.1}]
   box values [format %.3fum [expr {$trunk($net)-0.1}]] [format %.3fum $y] \
              [format %.3fum [expr {$trunk($net)+0.1}]] [format %.3fum [expr {$y+0.2}]]
-  label $net c metal3
+  label $net c metal2
   port make
 }
 
