@@ -200,11 +200,13 @@ proc place {kind nets x0 base} {
   if {$type($kind) eq "res"} {
     lassign $nets top bottom body
     lassign $pins($kind,top) a b c d
-    via via1 $x [expr {$y+$d-0.2}]
-    lappend columns [list $top $x [expr {$y+$d-0.2}] up]
+    set tx [expr {$x+($a+$c)/2}]
+    via via1 $tx [expr {$y+$d-0.2}]
+    lappend columns [list $top $tx [expr {$y+$d-0.2}] up]
     lassign $pins($kind,bottom) a b c d
-    via via1 $x [expr {$y+$b+0.2}]
-    lappend columns [list $bottom $x [expr {$y+$b+0.2}] down]
+    set tx [expr {$x+($a+$c)/2}]
+    via via1 $tx [expr {$y+$b+0.2}]
+    lappend columns [list $bottom $tx [expr {$y+$b+0.2}] down]
     lassign $pins($kind,bar) a b c d
     set bx [expr {$x+$ox0-0.6}]
     set by [expr {$y+($b+$d)/2}]
