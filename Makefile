@@ -50,6 +50,7 @@ layout: build/layout/core.gds
 # Draw the core from the kit's devices
 build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/core.tcl < /dev/null
 	@test -s $@
 

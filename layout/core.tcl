@@ -18,8 +18,11 @@ set sizes {
   unit        cap_mim_m3_1       29    29
 }
 
-# Rows from the bottom up: kind and nets (gate source drain body; resistor and
-# capacitor: top bottom body)
+# Resistors drawn as an odd number of equal segments in series, with l the total length
+set segments {}
+
+# Rows from the bottom up: kind and nets (gate source drain body, or for a
+# resistor top bottom body)
 set rows {
   {
     {series rp ip vss}
@@ -131,7 +134,10 @@ foreach {kind device w l} $sizes {
   set name sky130_fd_pr__$device
   switch -glob $device {
     cap* {set own [list w $w l $l]}
-    res* {set own [list w $w l $l viagb 100]}
+    res* {
+      set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
+      set own [list w $w l [expr {$l/double($count)}] viagb 100]
+    }
     default {set own [list w $w l $l nf 1 topc 1 botc 0 viagb 100]}
   }
   box values 0 0 0 0
@@ -151,13 +157,7 @@ puts "core: generated [llength [array names cell]] device kinds"
 foreach {kind device w l} $sizes {
   set fixed [cellname property $cell($kind) FIXED_BBOX]
   set outline($kind) [lmap v $fixed {expr {double($v)/$scale}}]
-
-  # Widen a capacitor to its bottom plate, and keep other metal3 off its top plate (capm.11)
-  if {$type($kind) eq "cap"} {
-    lassign $outline($kind) a b c d
-    set outline($kind) [list [expr {-$c-2.8}] $b [expr {$c+1.6}] $d]
-    continue
-  }
+  if {$type($kind) eq "cap"} continue
   set rects [metal1_rects $cell($kind).mag]
   set bottom [lindex [bounds $rects] 1]
   set bar {}; set left {}; set right {}; set middle {}
@@ -172,6 +172,13 @@ foreach {kind device w l} $sizes {
   }
   set pins($kind,bar) [bounds $bar]
   if {$type($kind) eq "res"} {
+
+    # Widen the outline to the row of segments
+    set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
+    lassign $outline($kind) a b c d
+    set pitch($kind) [expr {$c - $a + 1.0}]
+    set outline($kind) [list $a $b [expr {$c + ($count-1)*$pitch($kind)}] $d]
+    set segment_count($kind) $count
     set upper {}; set lower {}
     foreach r $middle {
       if {[lindex $r 1] + [lindex $r 3] > 0} {lappend upper $r} else {lappend lower $r}
@@ -191,7 +198,7 @@ load core
 
 # Place one device and return its columns: net x y direction
 proc place {kind nets x0 base} {
-  global cell outline pins type length
+  global cell outline pins type length pitch segment_count
   lassign $outline($kind) ox0 oy0 ox1 oy1
   set x [expr {$x0 - $ox0}]
   set y [expr {$base - $oy0}]
@@ -199,18 +206,35 @@ proc place {kind nets x0 base} {
   set columns {}
   if {$type($kind) eq "res"} {
     lassign $nets top bottom body
-    lassign $pins($kind,top) a b c d
-    set tx [expr {$x+($a+$c)/2}]
-    via via1 $tx [expr {$y+$d-0.2}]
-    lappend columns [list $top $tx [expr {$y+$d-0.2}] up]
-    lassign $pins($kind,bottom) a b c d
-    set tx [expr {$x+($a+$c)/2}]
-    via via1 $tx [expr {$y+$b+0.2}]
-    lappend columns [list $bottom $tx [expr {$y+$b+0.2}] down]
+
+    # Place the segments, joining tops and bottoms in turn
+    set last [expr {$segment_count($kind) - 1}]
+    lassign $pins($kind,top) ta tb tc td
+    lassign $pins($kind,bottom) ba bb bc bd
+    for {set k 0} {$k <= $last} {incr k} {
+      set sx [expr {$x + $k*$pitch($kind)}]
+      if {$k > 0} {
+        getcell $cell($kind) child 0 0 parent [format %.3fum $sx] [format %.3fum $y]
+      }
+      if {$k == $last} continue
+      if {$k % 2 == 0} {
+        rect metal1 [expr {$sx+$ta}] [expr {$y+$td-0.4}] [expr {$sx+$pitch($kind)+$tc}] [expr {$y+$td}]
+      } else {
+        rect metal1 [expr {$sx+$ba}] [expr {$y+$bb}] [expr {$sx+$pitch($kind)+$bc}] [expr {$y+$bb+0.4}]
+      }
+    }
+    set tx [expr {$x + $last*$pitch($kind) + ($ta+$tc)/2}]
+    via via1 $tx [expr {$y+$td-0.2}]
+    lappend columns [list $top $tx [expr {$y+$td-0.2}] up]
+    set tx [expr {$x+($ba+$bc)/2}]
+    via via1 $tx [expr {$y+$bb+0.2}]
+    lappend columns [list $bottom $tx [expr {$y+$bb+0.2}] down]
+
+    # Join the guard rings' bottom bars and take them out on the left
     lassign $pins($kind,bar) a b c d
     set bx [expr {$x+$ox0-0.6}]
     set by [expr {$y+($b+$d)/2}]
-    rect metal1 [expr {$bx-0.2}] [expr {$by-0.2}] [expr {$x+$a+0.3}] [expr {$by+0.2}]
+    rect metal1 [expr {$bx-0.2}] [expr {$by-0.2}] [expr {$x+$last*$pitch($kind)+$c}] [expr {$by+0.2}]
     via via1 $bx $by
     lappend columns [list $body $bx $by down]
     return $columns
