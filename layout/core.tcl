@@ -18,8 +18,10 @@ set sizes {
   unit        cap_mim_m3_1       29    29
 }
 
-# Resistors drawn as an odd number of equal segments in series, with l the total length
+# Resistors drawn as an odd number of equal segments in series, with l the total
+# length: separate devices, or the kit's folded device for the high-value ones
 set segments {}
+set folded {}
 
 # Rows from the bottom up: kind and nets (gate source drain body, or for a
 # resistor top bottom body)
@@ -101,15 +103,15 @@ proc via {cut x y} {
   square $cut $x $y $size
 }
 
-# Read the metal1 rectangles of a saved cell, in microns
-proc metal1_rects {file} {
+# Read the rectangles of one layer, or of every layer, from a saved cell, in microns
+proc layer_rects {file want} {
   global scale
   set rects {}
   set layer ""
   set f [open $file]
   foreach line [split [read $f] \n] {
     if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-    if {$layer eq "metal1" && [lindex $line 0] eq "rect"} {
+    if {$layer ne "checkpaint" && $want in [list $layer any] && [lindex $line 0] eq "rect"} {
       lappend rects [lmap v [lrange $line 1 4] {expr {double($v)/$scale}}]
     }
   }
@@ -137,6 +139,9 @@ foreach {kind device w l} $sizes {
     res* {
       set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
       set own [list w $w l [expr {$l/double($count)}] viagb 100]
+      if {$kind in $folded} {
+        set own [list w $w l [expr {$l/double($count)}] nx $count snake 1 guard 0]
+      }
     }
     default {set own [list w $w l $l nf 1 topc 1 botc 0 viagb 100]}
   }
@@ -155,10 +160,19 @@ puts "core: generated [llength [array names cell]] device kinds"
 
 # Find each kind's pins, its outline and its terminal rectangles
 foreach {kind device w l} $sizes {
+  # Take a folded resistor's pins from its poly contacts, which carry no metal1
+  if {$kind in $folded} {
+    lassign [bounds [layer_rects $cell($kind).mag any]] a b c d
+    set outline($kind) [list [expr {$a-0.5}] [expr {$b-1.8}] [expr {$c+0.5}] [expr {$d+1.8}]]
+    foreach r [layer_rects $cell($kind).mag xpolycontact] {
+      set pins($kind,[expr {[lindex $r 1] > 0 ? "top" : "bottom"}]) $r
+    }
+    continue
+  }
   set fixed [cellname property $cell($kind) FIXED_BBOX]
   set outline($kind) [lmap v $fixed {expr {double($v)/$scale}}]
   if {$type($kind) eq "cap"} continue
-  set rects [metal1_rects $cell($kind).mag]
+  set rects [layer_rects $cell($kind).mag metal1]
   set bottom [lindex [bounds $rects] 1]
   set bar {}; set left {}; set right {}; set middle {}
   foreach r $rects {
@@ -198,12 +212,28 @@ load core
 
 # Place one device and return its columns: net x y direction
 proc place {kind nets x0 base} {
-  global cell outline pins type length pitch segment_count
+  global cell outline pins type length pitch segment_count folded
   lassign $outline($kind) ox0 oy0 ox1 oy1
   set x [expr {$x0 - $ox0}]
   set y [expr {$base - $oy0}]
   getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
   set columns {}
+  if {$kind in $folded} {
+    lassign $nets top bottom
+
+    # Bring each end from its poly contact through locali and mcon to metal1
+    foreach end {top bottom} net [list $top $bottom] sign {1 -1} {
+      lassign $pins($kind,$end) a b c d
+      set ex [expr {$x+($a+$c)/2}]
+      set ey [expr {$y + ($sign > 0 ? $d : $b)}]
+      rect locali [expr {$x+$a}] [expr {$ey-0.1*$sign}] [expr {$x+$c}] [expr {$ey+0.5*$sign}]
+      square mcon $ex [expr {$ey+0.3*$sign}] 0.17
+      rect metal1 [expr {$ex-0.18}] [expr {$ey+0.1*$sign}] [expr {$ex+0.18}] [expr {$ey+1.4*$sign}]
+      via via1 $ex [expr {$ey+1.2*$sign}]
+      lappend columns [list $net $ex [expr {$ey+1.2*$sign}] [expr {$sign > 0 ? "up" : "down"}]]
+    }
+    return $columns
+  }
   if {$type($kind) eq "res"} {
     lassign $nets top bottom body
 
@@ -333,7 +363,9 @@ foreach row $rows width $widths {
   set down_nets {}
   foreach p $placed {
     lassign $p kind nets
-    if {$type($kind) eq "res"} {
+    if {$kind in $folded} {
+      lappend down_nets [lindex $nets 1]
+    } elseif {$type($kind) eq "res"} {
       lappend down_nets {*}[lrange $nets 1 2]
     } else {
       lappend down_nets {*}[lrange $nets 1 3]
