@@ -76,6 +76,9 @@ set array_pitch_x 32.6
 set array_pitch_y 31.8
 set array_pitch_end 33.6
 
+# Ring units that are capacitors to ground: column, row, top plate net
+set ring_caps {}
+
 set lane_pitch 1.0
 set trunk_pitch 1.4
 set device_gap 2.5
@@ -411,6 +414,9 @@ for {set j 0} {$j <= $last} {incr j} {
     }
     if {$j == 0 && $i == 0} {set role Ca}
     if {$j == 0 && $i == $columns-1} {set role Cb}
+    foreach {ci cj net} $ring_caps {
+      if {$ci == $i && $cj == $j} {set role R}
+    }
     set kind [expr {$role in {Ca Cb} ? "drain_cap" : "unit"}]
     getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
     set unit($i,$j) [list $role $x $y]
@@ -457,10 +463,10 @@ foreach key [array names unit] {
   if {$role eq "D"} {
     rect metal4 [expr {$x+13.0}] [expr {$y-5.0}] [expr {$x+15.2}] [expr {$y+5.0}]
   }
-  if {$role ni {D Ca Cb}} continue
+  if {$role ni {D Ca Cb R}} continue
   foreach {di dj} {1 0 0 1} {
     set next [expr {$i+$di}],[expr {$j+$dj}]
-    if {![info exists unit($next)] || [lindex $unit($next) 0] ni {D Ca Cb}} continue
+    if {![info exists unit($next)] || [lindex $unit($next) 0] ni {D Ca Cb R}} continue
     lassign $unit($next) - nx ny
 
     # Cross the end gaps on the layer that the lanes leave free
@@ -483,6 +489,14 @@ foreach key [list 0,0 [expr {$columns-1}],0] net {da db} {
   set lane [expr {$y - [lindex $outline(drain_cap) 3] - 1.5}]
   rect metal4 [expr {$x-1.5}] $lane [expr {$x+0.5}] $y
   rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.5}] [expr {$lane+0.5}]
+  lappend lanes($net) [drop metal4 $trunk($net) $lane]
+}
+# Take the ring capacitors' top plates up into the gap above and out to their trunks
+foreach {i j net} $ring_caps {
+  lassign $unit($i,$j) - x y
+  set lane [expr {$y + $array_pitch_y/2}]
+  rect metal4 [expr {$x-1.73}] [expr {$y+10.0}] [expr {$x+0.27}] [expr {$lane+0.5}]
+  rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.27}] [expr {$lane+0.5}]
   lappend lanes($net) [drop metal4 $trunk($net) $lane]
 }
 puts "core: placed [llength [array names unit]] capacitor units"
