@@ -18,10 +18,10 @@ set sizes {
   unit        cap_mim_m3_1       29    29
 }
 
-# Resistors drawn as an odd number of equal segments in series, with l the total
-# length: separate devices, or the kit's folded device for the high-value ones
+# Resistors drawn as equal segments in series, with l the total length, and the
+# high-value ones as the kit's folded device with this many folds per segment
 set segments {}
-set folded {}
+set folds {}
 
 # Rows from the bottom up: kind and nets (gate source drain body, or for a
 # resistor top bottom body)
@@ -142,8 +142,9 @@ foreach {kind device w l} $sizes {
     res* {
       set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
       set own [list w $w l [expr {$l/double($count)}] viagb 100]
-      if {$kind in $folded} {
-        set own [list w $w l [expr {$l/double($count)}] nx $count snake 1 guard 0]
+      if {[dict exists $folds $kind]} {
+        set nx [dict get $folds $kind]
+        set own [list w $w l [expr {$l/double($count*$nx)}] nx $nx snake 1 guard 0]
       }
     }
     default {set own [list w $w l $l nf 1 topc 1 botc 0 viagb 100]}
@@ -164,9 +165,12 @@ puts "core: generated [llength [array names cell]] device kinds"
 # Find each kind's pins, its outline and its terminal rectangles
 foreach {kind device w l} $sizes {
   # Take a folded resistor's pins from its poly contacts, which carry no metal1
-  if {$kind in $folded} {
+  set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
+  set segment_count($kind) $count
+  if {[dict exists $folds $kind]} {
     lassign [bounds [layer_rects $cell($kind).mag any]] a b c d
-    set outline($kind) [list [expr {$a-0.5}] [expr {$b-1.8}] [expr {$c+0.5}] [expr {$d+1.8}]]
+    set pitch($kind) [expr {$c - $a + 1.0}]
+    set outline($kind) [list [expr {$a-0.5}] [expr {$b-1.8}] [expr {$c+0.5+($count-1)*$pitch($kind)}] [expr {$d+1.8}]]
     foreach r [layer_rects $cell($kind).mag xpolycontact] {
       set pins($kind,[expr {[lindex $r 1] > 0 ? "top" : "bottom"}]) $r
     }
@@ -191,11 +195,9 @@ foreach {kind device w l} $sizes {
   if {$type($kind) eq "res"} {
 
     # Widen the outline to the row of segments
-    set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
     lassign $outline($kind) a b c d
     set pitch($kind) [expr {$c - $a + 1.0}]
     set outline($kind) [list $a $b [expr {$c + ($count-1)*$pitch($kind)}] $d]
-    set segment_count($kind) $count
     set upper {}; set lower {}
     foreach r $middle {
       if {[lindex $r 1] + [lindex $r 3] > 0} {lappend upper $r} else {lappend lower $r}
@@ -215,25 +217,42 @@ load core
 
 # Place one device and return its columns: net x y direction
 proc place {kind nets x0 base} {
-  global cell outline pins type length pitch segment_count folded
+  global cell outline pins type length pitch segment_count folds
   lassign $outline($kind) ox0 oy0 ox1 oy1
   set x [expr {$x0 - $ox0}]
   set y [expr {$base - $oy0}]
   getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
   set columns {}
-  if {$kind in $folded} {
+  if {[dict exists $folds $kind]} {
     lassign $nets top bottom
 
-    # Bring each end from its poly contact through locali and mcon to metal1
-    foreach end {top bottom} net [list $top $bottom] sign {1 -1} {
-      lassign $pins($kind,$end) a b c d
-      set ex [expr {$x+($a+$c)/2}]
-      set ey [expr {$y + ($sign > 0 ? $d : $b)}]
-      rect locali [expr {$x+$a}] [expr {$ey-0.1*$sign}] [expr {$x+$c}] [expr {$ey+0.5*$sign}]
-      square mcon $ex [expr {$ey+0.3*$sign}] 0.17
-      rect metal1 [expr {$ex-0.18}] [expr {$ey+0.1*$sign}] [expr {$ex+0.18}] [expr {$ey+1.4*$sign}]
-      via via1 $ex [expr {$ey+1.2*$sign}]
-      lappend columns [list $net $ex [expr {$ey+1.2*$sign}] [expr {$sign > 0 ? "up" : "down"}]]
+    # Bring each end from its poly contact through locali and mcon to metal1,
+    # then join the segments' ends in turn
+    set last [expr {$segment_count($kind) - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+      set sx [expr {$x + $k*$pitch($kind)}]
+      if {$k > 0} {
+        getcell $cell($kind) child 0 0 parent [format %.3fum $sx] [format %.3fum $y]
+      }
+      foreach end {top bottom} sign {1 -1} {
+        lassign $pins($kind,$end) a b c d
+        set ex [expr {$sx+($a+$c)/2}]
+        set ey [expr {$y + ($sign > 0 ? $d : $b)}]
+        rect locali [expr {$sx+$a}] [expr {$ey-0.1*$sign}] [expr {$sx+$c}] [expr {$ey+0.5*$sign}]
+        square mcon $ex [expr {$ey+0.3*$sign}] 0.17
+        rect metal1 [expr {$ex-0.18}] [expr {$ey+0.1*$sign}] [expr {$ex+0.18}] [expr {$ey+1.4*$sign}]
+        set end_x($k,$end) $ex
+        set end_y($k,$end) [expr {$ey+1.2*$sign}]
+      }
+    }
+    for {set k 0} {$k < $last} {incr k} {
+      set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
+      rect metal1 $end_x($k,$end) [expr {$end_y($k,$end)-0.2}] $end_x([expr {$k+1}],$end) [expr {$end_y($k,$end)+0.2}]
+    }
+    set free [expr {$last % 2 == 0 ? "top" : "bottom"}]
+    foreach k [list $last 0] end [list $free bottom] net [list $top $bottom] {
+      via via1 $end_x($k,$end) $end_y($k,$end)
+      lappend columns [list $net $end_x($k,$end) $end_y($k,$end) [expr {$end eq "top" ? "up" : "down"}]]
     }
     return $columns
   }
@@ -256,9 +275,16 @@ proc place {kind nets x0 base} {
         rect metal1 [expr {$sx+$ba}] [expr {$y+$bb}] [expr {$sx+$pitch($kind)+$bc}] [expr {$y+$bb+0.4}]
       }
     }
-    set tx [expr {$x + $last*$pitch($kind) + ($ta+$tc)/2}]
-    via via1 $tx [expr {$y+$td-0.2}]
-    lappend columns [list $top $tx [expr {$y+$td-0.2}] up]
+    set lx [expr {$x + $last*$pitch($kind)}]
+    if {$last % 2 == 0} {
+      set tx [expr {$lx+($ta+$tc)/2}]
+      via via1 $tx [expr {$y+$td-0.2}]
+      lappend columns [list $top $tx [expr {$y+$td-0.2}] up]
+    } else {
+      set tx [expr {$lx+($ba+$bc)/2}]
+      via via1 $tx [expr {$y+$bb+0.2}]
+      lappend columns [list $top $tx [expr {$y+$bb+0.2}] down]
+    }
     set tx [expr {$x+($ba+$bc)/2}]
     via via1 $tx [expr {$y+$bb+0.2}]
     lappend columns [list $bottom $tx [expr {$y+$bb+0.2}] down]
@@ -366,10 +392,12 @@ foreach row $rows width $widths {
   set down_nets {}
   foreach p $placed {
     lassign $p kind nets
-    if {$kind in $folded} {
+    if {[dict exists $folds $kind]} {
       lappend down_nets [lindex $nets 1]
+      if {$segment_count($kind) % 2 == 0} {lappend down_nets [lindex $nets 0]}
     } elseif {$type($kind) eq "res"} {
       lappend down_nets {*}[lrange $nets 1 2]
+      if {$segment_count($kind) % 2 == 0} {lappend down_nets [lindex $nets 0]}
     } else {
       lappend down_nets {*}[lrange $nets 1 3]
     }
