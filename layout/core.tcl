@@ -13,60 +13,79 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p35   0.35  4.9
+  series      res_high_po_0p69   0.69  6.7
+  pair        nfet_01v8_lvt      40    2
+  sink        nfet_01v8          40    2
+  sink_cas    nfet_01v8          40    1
+  top         pfet_01v8_lvt      40    4
+  start_pull  pfet_01v8          0.42  20
+  start_sense nfet_01v8_lvt      10    1
+  start_kick  nfet_01v8          1     1
+  gm_res      res_high_po_0p69   0.69  22
+  cas_n_res   res_high_po_0p35   0.35  30
+  cas_p_res   res_high_po_0p35   0.35  42
+  cm_pair     nfet_01v8_lvt      20    1
+  cm_sense    res_high_po_0p35   0.35  18000
+  cm_cap      cap_mim_m3_1       10    10
   drain_cap   cap_mim_m3_1       30    30
   unit        cap_mim_m3_1       29    29
 }
 
 # Resistors drawn as equal segments in series, with l the total length, and the
 # high-value ones as the kit's folded device with this many folds per segment
-set segments {}
-set folds {}
+set segments {cm_sense 8 gm_res 3 cas_n_res 3 cas_p_res 3}
+set folds {cm_sense 25}
 
-# Rows from the bottom up: kind and nets (gate source drain body, or for a
-# resistor top bottom body)
-set rows {
-  {
-    {series rp ip vss}
-    {drive_n int_rst vss reset_b vss}
-    {drive_p int_rst vdd reset_b vdd}
-    {reset_n reset ip outn vss}
-    {reset_p reset_b ip outn vdd}
-    {drive_n reset_b vss reset vss}
-    {drive_p reset_b vdd reset vdd}
-    {reset_p reset_b in outp vdd}
-    {reset_n reset in outp vss}
-    {series rn in vss}
-  }
-  {
-    {kick_sense da vss kick vss}
-    {half vg ms da vss}
-    {half vg ms db vss}
-    {half vg ms db vss}
-    {half vg ms da vss}
-    {kick kick vss vbp_return vss}
-    {kick_sense db vss kick vss}
-  }
-  {
-    {trim trim vdd sa vdd}
-    {cascode vbpc_return sa da vdd}
-    {cascode vbpc_return sb db vdd}
-    {cascode vbpc_return sb db vdd}
-    {cascode vbpc_return sa da vdd}
-    {trim trim vdd sb vdd}
-    {kick_pull vss vdd kick vdd}
-  }
-  {
-    {source vbp_return vdd sa vdd}
-    {source vbp_return vdd sb vdd}
-    {source vbp_return vdd sb vdd}
-    {source vbp_return vdd sa vdd}
-  }
+# Repeat devices in the order of a pattern, for example ABBA
+proc pattern {order devices} {
+  lmap letter [split $order ""] {dict get $devices $letter}
 }
 
+# Rows from the bottom up: kind and nets (gate source drain body, a resistor's
+# top bottom body, or a capacitor's top bottom)
+set rows {}
+lappend rows [concat \
+  {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {start_pull vss vdd su vdd}} \
+  {{start_sense vn vss su vss} {start_kick su vn vp vss} {gm_res vss rb vss}} \
+  {{trim trim vdd sa vdd}} \
+  [pattern ABBA {A {cascode vbpc_return sa da vdd} B {cascode vbpc_return sb db vdd}}] \
+  {{trim trim vdd sb vdd}} \
+  {{series rp ip vss} {drive_n int_rst vss reset_b vss} {drive_p int_rst vdd reset_b vdd}} \
+  {{reset_n reset ip outn vss} {reset_p reset_b ip outn vdd} {drive_n reset_b vss reset vss}} \
+  {{drive_p reset_b vdd reset vdd} {reset_p reset_b in outp vdd} {reset_n reset in outp vss}} \
+  {{series rn in vss} {cas_n_res vbnc vbncd vss} {cas_p_res vbpc vbpcd vss}} \
+  {{cm_pair sense ctail other vss} {cm_pair vcm ctail cmc vss}}]
+lappend rows [concat \
+  [pattern ABBA {A {source vbp_return vdd sa vdd} B {source vbp_return vdd sb vdd}}] \
+  {{kick_sense da vss kick vss}} \
+  [pattern ABBA {A {half vg ms da vss} B {half vg ms db vss}}] \
+  {{kick_sense db vss kick vss}}]
+lappend rows [concat \
+  {{sink vbn vss vbn vss} {sink vbn vss vbpc vss} {sink_cas vbncd vss vbncd vss}} \
+  {{pair vn vss vn vss} {pair vn rb vp vss} {pair vn rb vp vss}} \
+  {{sink vbn vss kn vss} {sink_cas vbnc kn outn vss}} \
+  [lrepeat 4 {sink vbn vss tail vss}] \
+  [pattern ABBABAAB {A {pair ip_g tail fn vss} B {pair in_g tail fp vss}}] \
+  [lrepeat 4 {sink vbn vss tail vss}] \
+  {{sink_cas vbnc kp outp vss} {sink vbn vss kp vss}} \
+  {{pair vn rb vp vss} {pair vn rb vp vss}} \
+  [lrepeat 2 {sink vbn vss ctail vss}]]
+lappend rows [concat \
+  [pattern CD {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
+  [pattern ABBABAABABBABAAB {A {top vp vdd fn vdd} B {top vp vdd fp vdd}}] \
+  [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}]]
+lappend rows [concat \
+  [lrepeat 2 {top vp vdd vbn vdd}] [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
+  [lrepeat 2 {top other vdd other vdd}] \
+  [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
+  [lrepeat 2 {top cmc vdd cmc vdd}] \
+  [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vn vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
+lappend rows {{cm_sense outp sense vss}}
+lappend rows {{cm_cap outp sense} {cm_sense outn sense vss} {cm_cap outn sense}}
+
 # Trunk order, innermost first
-set left_nets  {vss outn rp da ip sa reset int_rst vg vbp_return trim}
-set right_nets {vdd outp rn db in sb reset_b ms kick vbpc_return}
+set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su}
+set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail}
 
 # Capacitor array over the devices: columns of A (rp to outn) and B (rn to outp)
 # units, a ring of dummies, and the drain capacitors at the bottom corners
@@ -77,11 +96,12 @@ set array_pitch_y 31.8
 set array_pitch_end 33.6
 
 # Ring units that are capacitors to ground: column, row, top plate net
-set ring_caps {}
+set ring_caps {0 2 outn 0 3 outn 0 4 outn 0 5 outn 0 6 outn 5 2 outp 5 3 outp 5 4 outp 5 5 outp 5 6 outp}
 
-set lane_pitch 1.0
-set trunk_pitch 1.4
+set lane_pitch 0.6
+set trunk_pitch 0.8
 set device_gap 2.5
+set same_gap {nfet 1.2 pfet 1.8}
 set scale 200
 
 # Paint a rectangle in microns
@@ -178,7 +198,15 @@ foreach {kind device w l} $sizes {
   }
   set fixed [cellname property $cell($kind) FIXED_BBOX]
   set outline($kind) [lmap v $fixed {expr {double($v)/$scale}}]
-  if {$type($kind) eq "cap"} continue
+
+  # Keep a capacitor in a row clear of other metal3 (capm.11), with room for its stacks
+  if {$type($kind) eq "cap"} {
+    lassign [bounds [layer_rects $cell($kind).mag metal3]] a b c d
+    set pins($kind,plate) [list $a $b $c $d]
+    set pins($kind,top) [bounds [layer_rects $cell($kind).mag mimcapcontact]]
+    set outline($kind) [list [expr {$a-1.5}] [expr {$b-2.0}] [expr {$c+1.5}] [expr {$d+3.0}]]
+    continue
+  }
   set rects [layer_rects $cell($kind).mag metal1]
   set bottom [lindex [bounds $rects] 1]
   set bar {}; set left {}; set right {}; set middle {}
@@ -223,6 +251,25 @@ proc place {kind nets x0 base} {
   set y [expr {$base - $oy0}]
   getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
   set columns {}
+  if {$type($kind) eq "cap"} {
+    lassign $nets top bottom
+
+    # Take the top plate up through metal4 and the bottom plate down through metal3
+    lassign $pins($kind,plate) a b c d
+    lassign $pins($kind,top) ta tb tc td
+    set tx [expr {$x+($ta+$tc)/2}]
+    set ty [expr {$y+$d+2.2}]
+    rect metal4 [expr {$tx-0.5}] [expr {$y+$td-1.0}] [expr {$tx+0.5}] $ty
+    via via3 $tx $ty
+    rect metal3 [expr {$tx-0.3}] $ty [expr {$tx+0.3}] [expr {$ty+0.6}]
+    via via2 $tx [expr {$ty+0.6}]
+    lappend columns [list $top $tx [expr {$ty+0.6}] up]
+    set by [expr {$y+$b-1.0}]
+    rect metal3 [expr {$tx-0.3}] $by [expr {$tx+0.3}] [expr {$y+$b+0.5}]
+    via via2 $tx $by
+    lappend columns [list $bottom $tx $by down]
+    return $columns
+  }
   if {[dict exists $folds $kind]} {
     lassign $nets top bottom
 
@@ -323,11 +370,21 @@ proc place {kind nets x0 base} {
 
 # Size the device area and the array over it
 set widths {}
+proc gap {left right} {
+  global type device_gap same_gap
+  if {$left eq ""} {return 0.0}
+  set a $type($left)
+  set b $type($right)
+  expr {$a eq $b && [dict exists $same_gap $a] ? [dict get $same_gap $a] : $device_gap}
+}
 foreach row $rows {
-  set width [expr {-$device_gap}]
+  set width 0.0
+  set previous ""
   foreach device $row {
-    lassign $outline([lindex $device 0]) a b c d
-    set width [expr {$width + $c - $a + $device_gap}]
+    set kind [lindex $device 0]
+    lassign $outline($kind) a b c d
+    set width [expr {$width + [gap $previous $kind] + $c - $a}]
+    set previous $kind
   }
   lappend widths $width
 }
@@ -381,18 +438,24 @@ foreach row $rows width $widths {
   set x [expr {-$width/2}]
   set height 0
   set placed {}
+  set previous ""
   foreach device $row {
-    lassign $outline([lindex $device 0]) a b c d
-    lappend placed [list [lindex $device 0] [lrange $device 1 end] $x]
-    set x [expr {$x + $c - $a + $device_gap}]
+    set kind [lindex $device 0]
+    lassign $outline($kind) a b c d
+    set x [expr {$x + [gap $previous $kind]}]
+    lappend placed [list $kind [lrange $device 1 end] $x]
+    set x [expr {$x + $c - $a}]
     set height [expr {max($height, $d - $b)}]
+    set previous $kind
   }
 
   # Leave room below the row for its lanes
   set down_nets {}
   foreach p $placed {
     lassign $p kind nets
-    if {[dict exists $folds $kind]} {
+    if {$type($kind) eq "cap"} {
+      lappend down_nets [lindex $nets 1]
+    } elseif {[dict exists $folds $kind]} {
       lappend down_nets [lindex $nets 1]
       if {$segment_count($kind) % 2 == 0} {lappend down_nets [lindex $nets 0]}
     } elseif {$type($kind) eq "res"} {
@@ -407,6 +470,7 @@ foreach row $rows width $widths {
     lassign $p kind nets x
     lappend columns {*}[place $kind $nets $x $base]
   }
+  puts "core: row of [llength $placed] devices, $width um wide, at $base um"
   channel [lmap c $columns {if {[lindex $c 3] ne "down"} continue; set c}] $base down
   set base [channel [lmap c $columns {if {[lindex $c 3] ne "up"} continue; set c}] [expr {$base+$height}] up]
 }
@@ -532,8 +596,8 @@ puts "core: placed [llength [array names unit]] capacitor units"
 # Join each net's lanes with its trunk
 foreach net [array names lanes] {
   set ys $lanes($net)
-  rect metal2 [expr {$trunk($net)-0.3}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] \
-              [expr {$trunk($net)+0.3}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
+  rect metal2 [expr {$trunk($net)-0.22}] [expr {[tcl::mathfunc::min {*}$ys]-0.3}] \
+              [expr {$trunk($net)+0.22}] [expr {[tcl::mathfunc::max {*}$ys]+0.3}]
 }
 
 # Label the ports on their trunks
