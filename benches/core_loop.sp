@@ -15,8 +15,7 @@ vsel_int sel_int 0 0
 vshort_d short_d 0 {vdd}
 
 * Core with its differential loop broken at the gate ports
-xcore vdd 0 vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc vbpr vbpcr
-+ vbn vbnc vbpo vbpco core
+xcore vdd 0 vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc vbpr vbpcr core
 xdcm_amp vdd 0 da db vcm trim vbn vbpr dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 vprobe_p ip_g ip dc 0 ac 0
