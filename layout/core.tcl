@@ -13,7 +13,7 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  6.7
+  series      res_high_po_0p69   0.69  7.1
   pair        nfet_01v8_lvt      40    2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
@@ -26,7 +26,8 @@ set sizes {
   cas_p_res   res_high_po_0p35   0.35  42
   cm_pair     nfet_01v8_lvt      20    1
   cm_sense    res_high_po_0p35   0.35  18000
-  cm_cap      cap_mim_m3_1       10    10
+  cm_cap      cap_mim_m3_1       29    29
+  cm_reset    nfet_01v8_lvt      1     0.5
   drain_cap   cap_mim_m3_1       30    30
   unit        cap_mim_m3_1       29    29
 }
@@ -50,11 +51,9 @@ lappend rows [concat \
   {{trim trim vdd sa vdd}} \
   [pattern ABBA {A {cascode vbpc_return sa da vdd} B {cascode vbpc_return sb db vdd}}] \
   {{trim trim vdd sb vdd}} \
-  {{series rp ip vss} {drive_n int_rst vss reset_b vss} {drive_p int_rst vdd reset_b vdd}} \
-  {{reset_n reset ip outn vss} {reset_p reset_b ip outn vdd} {drive_n reset_b vss reset vss}} \
-  {{drive_p reset_b vdd reset vdd} {reset_p reset_b in outp vdd} {reset_n reset in outp vss}} \
-  {{series rn in vss} {cas_n_res vbnc vbncd vss} {cas_p_res vbpc vbpcd vss}} \
-  {{cm_pair sense ctail other vss} {cm_pair vcm ctail cmc vss}}]
+  {{cas_n_res vbnc vbncd vss} {cas_p_res vbpc vbpcd vss}} \
+  {{cm_pair sense ctail other vss} {cm_pair vcm ctail cmc vss}} \
+  {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}}]
 lappend rows [concat \
   [pattern ABBA {A {source vbp_return vdd sa vdd} B {source vbp_return vdd sb vdd}}] \
   {{kick_sense da vss kick vss}} \
@@ -81,7 +80,21 @@ lappend rows [concat \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
   [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vn vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
 lappend rows {{cm_sense outp sense vss}}
-lappend rows {{cm_cap outp sense} {cm_sense outn sense vss} {cm_cap outn sense}}
+lappend rows {{cm_sense outn sense vss}}
+lappend rows {
+  {cm_cap outp sense}
+  {series rp ip vss}
+  {drive_n int_rst vss reset_b vss}
+  {drive_p int_rst vdd reset_b vdd}
+  {reset_n reset ip outn vss}
+  {reset_p reset_b ip outn vdd}
+  {drive_n reset_b vss reset vss}
+  {drive_p reset_b vdd reset vdd}
+  {reset_p reset_b in outp vdd}
+  {reset_n reset in outp vss}
+  {series rn in vss}
+  {cm_cap outn sense}
+}
 
 # Trunk order, innermost first
 set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su}
@@ -96,7 +109,7 @@ set array_pitch_y 31.8
 set array_pitch_end 33.6
 
 # Ring units that are capacitors to ground: column, row, top plate net
-set ring_caps {0 2 outn 0 3 outn 0 4 outn 0 5 outn 0 6 outn 5 2 outp 5 3 outp 5 4 outp 5 5 outp 5 6 outp}
+set ring_caps {0 2 outn 0 3 outn 0 5 outn 0 6 outn 5 2 outp 5 3 outp 5 5 outp 5 6 outp}
 
 set lane_pitch 0.6
 set trunk_pitch 0.8
@@ -169,14 +182,22 @@ foreach {kind device w l} $sizes {
     }
     default {set own [list w $w l $l nf 1 topc 1 botc 0 viagb 100]}
   }
+  set type($kind) [lindex [split $device _] 0]
+  set length($kind) $l
+
+  # Reuse the cell of an earlier kind with the same parameters, which the kit would not draw again
+  set key [list $name $own]
+  if {[info exists drawn($key)]} {
+    set cell($kind) $drawn($key)
+    continue
+  }
   box values 0 0 0 0
   set before [cellname list children scratch]
   magic::gencell sky130::$name $kind {*}[dict merge [sky130::${name}_defaults] $own]
   foreach child [cellname list children scratch] {
     if {$child ni $before} {set cell($kind) $child}
   }
-  set type($kind) [lindex [split $device _] 0]
-  set length($kind) $l
+  set drawn($key) $cell($kind)
 }
 writeall force
 
