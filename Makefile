@@ -45,7 +45,7 @@ clean:
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/xschem/core_drawn.spice
 
 # Draw the core from the kit's devices
 build/layout/core.gds: layout/core.tcl
@@ -53,6 +53,10 @@ build/layout/core.gds: layout/core.tcl
 	@rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/core.tcl < /dev/null
 	@test -s $@
+
+# Compare the drawing without the estimated wire loads, which the extraction replaces
+build/xschem/core_drawn.spice: build/xschem/core.spice
+	sed '/^xwires /d' $< > $@
 
 # Picture of the drawn core
 layout-png: build/layout/core.gds

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 140 40 140 {}
-L 4 -40 -20 -40 140 {}
-L 4 40 -20 40 140 {}
+L 4 -40 160 40 160 {}
+L 4 -40 -20 -40 160 {}
+L 4 40 -20 40 160 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
 T {vdd} -35 -6 0 0 0.15 0.15 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=vss dir=inout}
@@ -25,5 +25,7 @@ B 5 -42.5 97.5 -37.5 102.5 {name=cmc dir=inout}
 T {cmc} -35 94 0 0 0.15 0.15 {}
 B 5 -42.5 117.5 -37.5 122.5 {name=vbn dir=inout}
 T {vbn} -35 114 0 0 0.15 0.15 {}
-T {@symname} -30 145 0 0 0.2 0.2 {}
+B 5 -42.5 137.5 -37.5 142.5 {name=int_rst dir=in}
+T {int_rst} -35 134 0 0 0.15 0.15 {}
+T {@symname} -30 165 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}

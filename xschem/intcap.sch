@@ -11,24 +11,16 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=in}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=int_rst}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rp L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=Rp L=7.1 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ip}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {about 1/gm of the OTA at tt, 6 kOhm, cancels most of its lag} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cp model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=rp}
-C {lab_pin.sym} 400 30 0 1 {name=l5 lab=outn}
-T {24 pF integrating capacitor} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=Rn L=4.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {(1 + Co/Cf)/gm, sized from the simulated lag; same width as Rb, so it tracks 1/gm} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=Rn L=7.1 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 800 30 0 1 {name=l7 lab=rn}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vss}
-T {about 1/gm of the OTA at tt, 6 kOhm, cancels most of its lag} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cn model=cap_mim_m3_1 W=109.5 L=109.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l9 lab=rn}
-C {lab_pin.sym} 1200 30 0 1 {name=l10 lab=outp}
-T {24 pF integrating capacitor} 1260 -60 0 0 0.2 0.2 {}
+T {(1 + Co/Cf)/gm, sized from the simulated lag; same width as Rb, so it tracks 1/gm} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mi1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l11 lab=reset_b}
 C {lab_pin.sym} 1620 30 0 1 {name=l12 lab=vss}
@@ -71,3 +63,89 @@ C {lab_pin.sym} 2020 270 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 2020 330 0 1 {name=l40 lab=in}
 C {lab_pin.sym} 1980 300 0 0 {name=l41 lab=reset_b}
 C {lab_pin.sym} 2020 300 0 1 {name=l42 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Cp1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 1 {name=lap1 lab=rp}
+C {lab_pin.sym} 0 930 0 1 {name=lbp1 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 900 0 0 {name=Cp2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 870 0 1 {name=lap2 lab=rp}
+C {lab_pin.sym} 140 930 0 1 {name=lbp2 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 900 0 0 {name=Cp3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 870 0 1 {name=lap3 lab=rp}
+C {lab_pin.sym} 280 930 0 1 {name=lbp3 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 900 0 0 {name=Cp4 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=lap4 lab=rp}
+C {lab_pin.sym} 420 930 0 1 {name=lbp4 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 900 0 0 {name=Cp5 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 870 0 1 {name=lap5 lab=rp}
+C {lab_pin.sym} 560 930 0 1 {name=lbp5 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=Cp6 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 1 {name=lap6 lab=rp}
+C {lab_pin.sym} 700 930 0 1 {name=lbp6 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 900 0 0 {name=Cp7 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 870 0 1 {name=lap7 lab=rp}
+C {lab_pin.sym} 840 930 0 1 {name=lbp7 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 900 0 0 {name=Cp8 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 870 0 1 {name=lap8 lab=rp}
+C {lab_pin.sym} 980 930 0 1 {name=lbp8 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 900 0 0 {name=Cp9 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 1 {name=lap9 lab=rp}
+C {lab_pin.sym} 1120 930 0 1 {name=lbp9 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 900 0 0 {name=Cp10 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 870 0 1 {name=lap10 lab=rp}
+C {lab_pin.sym} 1260 930 0 1 {name=lbp10 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=Cp11 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 1 {name=lap11 lab=rp}
+C {lab_pin.sym} 1400 930 0 1 {name=lbp11 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 900 0 0 {name=Cp12 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 870 0 1 {name=lap12 lab=rp}
+C {lab_pin.sym} 1540 930 0 1 {name=lbp12 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 900 0 0 {name=Cp13 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 870 0 1 {name=lap13 lab=rp}
+C {lab_pin.sym} 1680 930 0 1 {name=lbp13 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 900 0 0 {name=Cp14 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 1 {name=lap14 lab=rp}
+C {lab_pin.sym} 1820 930 0 1 {name=lbp14 lab=outn}
+T {24 pF as 14 units of 29 x 29 um, inside the kit cell's 30 um limit} 0 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=Cn1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=lan1 lab=rn}
+C {lab_pin.sym} 0 1230 0 1 {name=lbn1 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1200 0 0 {name=Cn2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 140 1170 0 1 {name=lan2 lab=rn}
+C {lab_pin.sym} 140 1230 0 1 {name=lbn2 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1200 0 0 {name=Cn3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 1 {name=lan3 lab=rn}
+C {lab_pin.sym} 280 1230 0 1 {name=lbn3 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1200 0 0 {name=Cn4 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=lan4 lab=rn}
+C {lab_pin.sym} 420 1230 0 1 {name=lbn4 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 1200 0 0 {name=Cn5 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 560 1170 0 1 {name=lan5 lab=rn}
+C {lab_pin.sym} 560 1230 0 1 {name=lbn5 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1200 0 0 {name=Cn6 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 1 {name=lan6 lab=rn}
+C {lab_pin.sym} 700 1230 0 1 {name=lbn6 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1200 0 0 {name=Cn7 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 1 {name=lan7 lab=rn}
+C {lab_pin.sym} 840 1230 0 1 {name=lbn7 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1200 0 0 {name=Cn8 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 1 {name=lan8 lab=rn}
+C {lab_pin.sym} 980 1230 0 1 {name=lbn8 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 1200 0 0 {name=Cn9 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=lan9 lab=rn}
+C {lab_pin.sym} 1120 1230 0 1 {name=lbn9 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1200 0 0 {name=Cn10 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=lan10 lab=rn}
+C {lab_pin.sym} 1260 1230 0 1 {name=lbn10 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=Cn11 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 1 {name=lan11 lab=rn}
+C {lab_pin.sym} 1400 1230 0 1 {name=lbn11 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1200 0 0 {name=Cn12 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 1170 0 1 {name=lan12 lab=rn}
+C {lab_pin.sym} 1540 1230 0 1 {name=lbn12 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1200 0 0 {name=Cn13 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 1170 0 1 {name=lan13 lab=rn}
+C {lab_pin.sym} 1680 1230 0 1 {name=lbn13 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 1200 0 0 {name=Cn14 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=lan14 lab=rn}
+C {lab_pin.sym} 1820 1230 0 1 {name=lbn14 lab=outp}
+T {24 pF as 14 units of 29 x 29 um, inside the kit cell's 30 um limit} 0 1110 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 220 40 220 {}
-L 4 -40 -20 -40 220 {}
-L 4 40 -20 40 220 {}
+L 4 -40 200 40 200 {}
+L 4 -40 -20 -40 200 {}
+L 4 40 -20 40 200 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
 T {vdd} -35 -6 0 0 0.15 0.15 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=vss dir=inout}
@@ -23,15 +23,13 @@ B 5 -42.5 77.5 -37.5 82.5 {name=outp dir=inout}
 T {outp} -35 74 0 0 0.15 0.15 {}
 B 5 -42.5 97.5 -37.5 102.5 {name=outn dir=inout}
 T {outn} -35 94 0 0 0.15 0.15 {}
-B 5 -42.5 117.5 -37.5 122.5 {name=vbn dir=inout}
-T {vbn} -35 114 0 0 0.15 0.15 {}
-B 5 -42.5 137.5 -37.5 142.5 {name=vbnc dir=inout}
-T {vbnc} -35 134 0 0 0.15 0.15 {}
-B 5 -42.5 157.5 -37.5 162.5 {name=vbp_ota dir=inout}
-T {vbp_ota} -35 154 0 0 0.15 0.15 {}
-B 5 -42.5 177.5 -37.5 182.5 {name=vbpc_ota dir=inout}
-T {vbpc_ota} -35 174 0 0 0.15 0.15 {}
-B 5 -42.5 197.5 -37.5 202.5 {name=cmc dir=inout}
-T {cmc} -35 194 0 0 0.15 0.15 {}
-T {@symname} -30 225 0 0 0.2 0.2 {}
+B 5 -42.5 117.5 -37.5 122.5 {name=cmc_g dir=inout}
+T {cmc_g} -35 114 0 0 0.15 0.15 {}
+B 5 -42.5 137.5 -37.5 142.5 {name=vbn dir=inout}
+T {vbn} -35 134 0 0 0.15 0.15 {}
+B 5 -42.5 157.5 -37.5 162.5 {name=vn dir=inout}
+T {vn} -35 154 0 0 0.15 0.15 {}
+B 5 -42.5 177.5 -37.5 182.5 {name=vn_g dir=inout}
+T {vn_g} -35 174 0 0 0.15 0.15 {}
+T {@symname} -30 205 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}
