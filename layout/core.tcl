@@ -106,6 +106,9 @@ set array_columns ABBA
 set array_rows 7
 set array_pitch_x 32.6
 set array_pitch_y 31.8
+
+# Widen the two end gaps, because the lanes there must stay 1.34 um from every
+# unit's top plate (capm.11)
 set array_pitch_end 33.6
 
 # Ring units that are capacitors to ground: column, row, top plate net
@@ -115,6 +118,8 @@ set lane_pitch 0.6
 set trunk_pitch 0.8
 set device_gap 2.5
 set same_gap {nfet 1.2 pfet 1.8}
+
+# Magic's internal units per micron
 set scale 200
 
 # Paint a rectangle in microns
@@ -205,9 +210,10 @@ puts "core: generated [llength [array names cell]] device kinds"
 
 # Find each kind's pins, its outline and its terminal rectangles
 foreach {kind device w l} $sizes {
-  # Take a folded resistor's pins from its poly contacts, which carry no metal1
   set count [expr {[dict exists $segments $kind] ? [dict get $segments $kind] : 1}]
   set segment_count($kind) $count
+
+  # Take a folded resistor's pins from its poly contacts, which carry no metal1
   if {[dict exists $folds $kind]} {
     lassign [bounds [layer_rects $cell($kind).mag any]] a b c d
     set pitch($kind) [expr {$c - $a + 1.0}]
