@@ -13,7 +13,7 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  7.1
+  series      res_high_po_0p69   0.69  7.05
   pair        nfet_01v8_lvt      40    2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
@@ -70,15 +70,17 @@ lappend rows [concat \
   {{pair vn rb vp vss} {pair vn rb vp vss}} \
   [lrepeat 2 {sink vbn vss ctail vss}]]
 lappend rows [concat \
+  [lrepeat 2 {top vp vdd vbn vdd}] \
   [pattern CD {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
   [pattern ABBABAABABBABAAB {A {top vp vdd fn vdd} B {top vp vdd fp vdd}}] \
-  [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}]]
+  [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
+  [lrepeat 2 {top vp vdd vn vdd}]]
 lappend rows [concat \
-  [lrepeat 2 {top vp vdd vbn vdd}] [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
+  [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 3 {top vbpcd vdd vbpcd vdd}] \
   [lrepeat 2 {top other vdd other vdd}] \
-  [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
+  [pattern ABBABAABABBA {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
-  [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vn vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
+  [lrepeat 3 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
 lappend rows {{cm_sense outp sense vss}}
 lappend rows {{cm_sense outn sense vss}}
 lappend rows {
