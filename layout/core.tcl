@@ -13,7 +13,7 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  7.05
+  series      res_high_po_0p69   0.69  7.18
   pair        nfet_01v8_lvt      40    2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
@@ -23,7 +23,7 @@ set sizes {
   start_kick  nfet_01v8          1     1
   gm_res      res_high_po_0p69   0.69  22
   cas_n_res   res_high_po_0p35   0.35  30
-  cas_p_res   res_high_po_0p35   0.35  42
+  cas_p_res   res_high_po_0p35   0.35  41
   cm_pair     nfet_01v8_lvt      20    1
   cm_sense    res_high_po_0p35   0.35  18000
   cm_cap      cap_mim_m3_1       29    29
@@ -34,7 +34,7 @@ set sizes {
 
 # Resistors drawn as equal segments in series, with l the total length, and the
 # high-value ones as the kit's folded device with this many folds per segment
-set segments {cm_sense 8 gm_res 3 cas_n_res 3 cas_p_res 3}
+set segments {cm_sense 8 gm_res 2 cas_n_res 3 cas_p_res 2}
 set folds {cm_sense 25}
 
 # Repeat devices in the order of a pattern, for example ABBA
@@ -76,11 +76,11 @@ lappend rows [concat \
   [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
   [lrepeat 2 {top vp vdd vn vdd}]]
 lappend rows [concat \
-  [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 3 {top vbpcd vdd vbpcd vdd}] \
+  [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
   [lrepeat 2 {top other vdd other vdd}] \
-  [pattern ABBABAABABBA {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
+  [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
-  [lrepeat 3 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
+  [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
 lappend rows {{cm_sense outp sense vss}}
 lappend rows {{cm_sense outn sense vss}}
 lappend rows {

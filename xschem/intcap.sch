@@ -11,12 +11,12 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=in}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=int_rst}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=Rp L=7.05 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=Rp L=7.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ip}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=rp}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {(1 + Co/Cf)/gm, sized from the simulated lag; same width as Rb, so it tracks 1/gm} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=Rn L=7.05 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=Rn L=7.18 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l6 lab=in}
 C {lab_pin.sym} 800 30 0 1 {name=l7 lab=rn}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vss}

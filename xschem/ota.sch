@@ -54,15 +54,15 @@ N 420 30 420 80 {}
 N 420 80 420 130 {}
 C {lab_pin.sym} 420 80 0 1 {name=l15 lab=vbncd}
 N 420 190 420 420 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mb3d L=4 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -160 0 0 {name=Mb3d L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -160 0 1 {name=l16 lab=vdd}
 N 780 -160 780 -80 {}
 N 780 -80 820 -80 {}
 T {replica of the pfet cascodes} 850 -180 0 0 0.2 0.2 {}
 N 820 -190 820 -420 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 0 0 0 {name=Rcp L=42 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 0 0 0 {name=Rcp L=41 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 0 0 0 {name=l17 lab=vss}
-T {unit current times Rcp leaves the tops about 0.22 V} 850 -20 0 0 0.2 0.2 {}
+T {unit current times Rcp leaves the tops about 0.2 V} 850 -20 0 0 0.2 0.2 {}
 N 820 -130 820 -80 {}
 N 820 -80 820 -30 {}
 C {lab_pin.sym} 820 -80 0 1 {name=l18 lab=vbpcd}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1720 -240 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 1680 -240 0 0 {name=l26 lab=vp}
 T {four units, pair current} 1750 -260 0 0 0.2 0.2 {}
 N 1720 -270 1720 -420 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -80 0 0 {name=Mqn L=4 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -80 0 0 {name=Mqn L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -80 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1680 -80 0 0 {name=l28 lab=vbpc}
-T {pfet cascode, long for output resistance, wide for the top output end} 1750 -100 0 0 0.2 0.2 {}
+T {pfet cascode, long for output resistance} 1750 -100 0 0 0.2 0.2 {}
 N 1720 -210 1720 -160 {}
 N 1720 -160 1720 -110 {}
 C {lab_pin.sym} 1720 -160 0 1 {name=l29 lab=fn}
@@ -128,10 +128,10 @@ C {lab_pin.sym} 2920 -240 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 2880 -240 0 0 {name=l44 lab=vp}
 T {four units, pair current} 2950 -260 0 0 0.2 0.2 {}
 N 2920 -270 2920 -420 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -80 0 0 {name=Mqp L=4 W=240 nf=1 mult=1 ad=69.6 pd=480.58 as=69.6 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -80 0 0 {name=Mqp L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 -80 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 2880 -80 0 0 {name=l46 lab=vbpc}
-T {pfet cascode, long for output resistance, wide for the top output end} 2950 -100 0 0 0.2 0.2 {}
+T {pfet cascode, long for output resistance} 2950 -100 0 0 0.2 0.2 {}
 N 2920 -210 2920 -160 {}
 N 2920 -160 2920 -110 {}
 C {lab_pin.sym} 2920 -160 0 1 {name=l47 lab=fp}
