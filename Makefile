@@ -24,9 +24,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@test -s $@
 
 # Run the whole sign-off, as CI does
-test: netlists rtl
-	@echo "test: signoff run signoff/kelmag.toml"
-	@status=0; signoff run signoff/kelmag.toml || status=$$?; \
+test: netlists rtl layout
+	@status=0; \
+	echo "test: scripts"; $(MAKE) --no-print-directory check-scripts || status=1; \
+	echo "test: signoff run signoff/kelmag.toml"; signoff run signoff/kelmag.toml || status=1; \
+	echo "test: signoff run signoff/core.toml"; signoff run signoff/core.toml || status=1; \
 	echo "test: open items in signoff/pending"; cat signoff/pending; exit $$status
 
 .PHONY: rtl
@@ -72,3 +74,20 @@ linearity: netlists rtl
 # Test the project's own scripts
 check-scripts:
 	python3 tests/test_inl.py
+
+.PHONY: layout layout-png
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/core.gds
+
+# Draw the core from the kit's devices
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/core.tcl < /dev/null
+	@test -s $@
+
+# Picture of the drawn core
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png 1200

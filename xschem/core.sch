@@ -65,17 +65,4 @@ C {lab_pin.sym} 1560 60 0 0 {name=l34 lab=in}
 C {lab_pin.sym} 1560 80 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1560 100 0 0 {name=l36 lab=outn}
 C {lab_pin.sym} 1560 120 0 0 {name=l37 lab=int_rst}
-C {core_wires.sym} 2000 0 0 0 {name=xwires}
-C {lab_pin.sym} 1960 0 0 0 {name=l38 lab=vss}
-C {lab_pin.sym} 1960 20 0 0 {name=l39 lab=da}
-C {lab_pin.sym} 1960 40 0 0 {name=l40 lab=db}
-C {lab_pin.sym} 1960 60 0 0 {name=l41 lab=ip}
-C {lab_pin.sym} 1960 80 0 0 {name=l42 lab=in}
-C {lab_pin.sym} 1960 100 0 0 {name=l43 lab=ip_g}
-C {lab_pin.sym} 1960 120 0 0 {name=l44 lab=in_g}
-C {lab_pin.sym} 1960 140 0 0 {name=l45 lab=outp}
-C {lab_pin.sym} 1960 160 0 0 {name=l46 lab=outn}
-C {lab_pin.sym} 1960 180 0 0 {name=l47 lab=cmc_g}
-C {lab_pin.sym} 1960 200 0 0 {name=l48 lab=trim}
-T {xwires holds the estimated wire loads inside the core and goes when the core is drawn} 2000 -60 0 0 0.2 0.2 {}
 T {The constant-gm loop closes here (cgm_vn on both pins), so a testbench can open it on the ota cell alone.} 800 240 0 0 0.2 0.2 {}
