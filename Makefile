@@ -3,7 +3,7 @@
 export PDK ?= sky130A
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := bias core steer dcm_amp refgen comparator
+CELLS := bias core steer dcm_amp refgen comparator magfet returns ota cmfb intcap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 

@@ -23,7 +23,15 @@ rdc_p ip outn 10g
 rdc_n in outp 10g
 
 xbias vddb 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
-xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core
+* Rebuild the core from its sub-blocks, because the extracted core has no device names to read
+.subckt core_schematic vdd vss vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc_g vbp_return vbpc_return
+xhalves da db vg ms vss magfet
+xreturns vdd vss da db vbp_return vbpc_return trim returns
+xota vdd vss ip_g in_g outp outn cmc_g vbn cgm_vn cgm_vn ota
+xcmfb vdd vss outp outn vcm cmc vbn int_rst cmfb
+xintcap vdd vss ip in outp outn int_rst intcap
+.ends
+xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core_schematic
 xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 
