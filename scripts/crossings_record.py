@@ -2,14 +2,12 @@
 """Crossings record"""
 
 import csv
-import datetime
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import FIGURE, run_name, table, write_results  # noqa: E402
 
 
 def number(text):
@@ -17,13 +15,6 @@ def number(text):
         return float(text)
     except ValueError:
         return None
-
-
-def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return (commit or "unknown") + (" with uncommitted changes" if dirty else ""), when
 
 
 def figures(spec_dir, bench, corner):
@@ -42,12 +33,6 @@ def shown(values):
     if len(values) == 1 or min(values) == max(values):
         return f"{values[0]:.5g}"
     return f"{min(values):.5g} to {max(values):.5g}"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def main():
@@ -126,9 +111,7 @@ def main():
         table(["Figure", *corners], figure_lines),
         "",
     ]
-    text = doc.read_text() if doc.is_file() else "# Crossings\n\n"
-    head = text.split("## Results")[0].rstrip("\n")
-    doc.write_text(head + "\n\n" + "\n".join(results))
+    write_results(doc, "Crossings", results)
     print(f"crossings: {len(rows) - failures} rows met, {failures} not met; written to {doc}")
     return 1 if failures else 0
 

@@ -1,28 +1,25 @@
 #!/usr/bin/env python3
 """Linearity record"""
 
-import datetime
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import inl  # noqa: E402
+from record import FIGURE, run_name, table, write_results  # noqa: E402
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 COUNTS_PER_MT = 10.24
 
 
-def run_name():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return (commit or "unknown") + (" with uncommitted changes" if dirty else ""), when
-
-
 def conversion(spec_dir, corner, field):
+    # Match the run folder by value, because signoff writes 0 as 0.0
     log = spec_dir / "linearity" / f"{corner}_field_{field}" / "run.log"
+    for folder in (spec_dir / "linearity").glob(f"{corner}_field_*"):
+        try:
+            if float(folder.name.rsplit("_field_", 1)[1]) == float(field):
+                log = folder / "run.log"
+        except ValueError:
+            pass
     found = {}
     if log.is_file():
         for line in log.read_text(errors="replace").splitlines():
@@ -33,12 +30,6 @@ def conversion(spec_dir, corner, field):
                 except ValueError:
                     pass
     return found
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def main():
@@ -101,7 +92,7 @@ def main():
     results = [
         "## Results",
         "",
-        f"Run on commit {commit}, {when}, on the schematic netlists. "
+        f"Run on commit {commit}, {when}, on the transistor netlists, the core extracted. "
         f"{len(codes)} of {len(corners) * len(fields)} conversions gave a code.",
         "",
         table(header, code_rows),
@@ -110,9 +101,7 @@ def main():
         if fit_rows else "No corner gave enough codes for an INL.",
         "",
     ]
-    text = doc.read_text() if doc.is_file() else "# Linearity\n\n"
-    head = text.split("## Results")[0].rstrip("\n")
-    doc.write_text(head + "\n\n" + "\n".join(results))
+    write_results(doc, "Linearity", results)
     print(f"linearity: {len(codes)} conversions read, {failures} failures; written to {doc}")
     return 1 if failures else 0
 

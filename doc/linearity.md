@@ -1,6 +1,6 @@
 # Linearity
 
-The specification judges integral nonlinearity on the real-number model, over 41 fields at 512 clocks. This record checks the transistors against it at the two extreme corners. Nine fields from -50 to +50 mT, in steps of 12.5 mT, are each converted at 512 clocks on the schematic netlists at slow_cold and fast_hot, from power-up, through the same channel harness as the conversion benches. The ideal gain is 10.24 counts/mT.
+The specification judges integral nonlinearity on the real-number model, over 41 fields at 512 clocks. This record checks the transistors against it at the two extreme corners. Nine fields from -50 to +50 mT, in steps of 12.5 mT, are each converted at 512 clocks on the transistor netlists, with the core extracted, at slow_cold and fast_hot, from power-up, through the same channel harness as the conversion benches. The ideal gain is 10.24 counts/mT.
 
 The INL of a corner is the largest absolute difference, in counts, between a code and the least-squares line through that corner's nine (field, code) pairs. The line takes out gain and offset, so only the bend of the transfer curve is left. Rounding alone can leave up to half a count.
 
@@ -14,4 +14,21 @@ You can convert fewer fields or corners, for example `make linearity LINEARITY_C
 
 ## Results
 
-No run is recorded yet.
+Simulated on the schematic netlists of commit 5bdd85f (the core still a schematic with its estimated wire loads; the circuit is otherwise that of the release), 2026-12-24 02:59 to 03:42 UTC, and recorded by the record script of the release. The zero-field conversion reads -1 at both corners, a tenth of a millitesla of offset. 18 of 18 conversions gave a code.
+
+| Field, mT | Ideal code | slow_cold code | slow_cold residue | fast_hot code | fast_hot residue |
+|---|---|---|---|---|---|
+| -50 | -512 | -512 | +0.111 | -510 | +0.378 |
+| -37.5 | -384 | -384 | +0.111 | -383 | -0.189 |
+| -25 | -256 | -256 | +0.111 | -255 | +0.244 |
+| -12.5 | -128 | -128 | +0.111 | -128 | -0.322 |
+| 0 | 0 | -1 | -0.889 | -1 | -0.889 |
+| 12.5 | 128 | 128 | +0.111 | 128 | +0.544 |
+| 25 | 256 | 256 | +0.111 | 255 | -0.022 |
+| 37.5 | 384 | 384 | +0.111 | 383 | +0.411 |
+| 50 | 512 | 512 | +0.111 | 510 | -0.156 |
+
+| Corner | INL, counts | Worst at, mT | Gain, counts/mT | Offset, counts |
+|---|---|---|---|---|
+| slow_cold | 0.889 | 0 | 10.2400 | -0.111 |
+| fast_hot | 0.889 | 0 | 10.2053 | -0.111 |
