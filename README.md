@@ -1,6 +1,6 @@
 # Kelmag
 
-Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET is read in current mode: its two drains sit at the virtual ground of a fully differential folded-cascode integrator, so the drain difference current is integrated directly. A dual-slope sequence then measures the integrated charge against a switched reference current and gives a signed 11-bit code, 2.56 counts/mT at 128 clocks and 10.24 counts/mT at 512 clocks, across ±50 mT. A test mode adds the differential current of +25 mT from an on-chip injector, so a production tester can check the gain without a magnet.
+Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET is read in current mode: its two drains sit at the virtual ground of a fully differential folded-cascode integrator, so the drain difference current is integrated directly. A dual-slope sequence then measures the integrated charge against a switched reference current and gives a signed 11-bit code, 2.56 counts/mT at 128 clocks and 10.24 counts/mT at 512 clocks, across ±50 mT. A test mode adds the differential current of +25 mT from an on-chip injector, so a production tester can check the gain without a magnet. The integrator's core (halves, returns, OTA and capacitors) is drawn in Magic and simulated from its extraction.
 
 ```
         vdd ──┬─────────────────────┬─────────────────────────────┐
@@ -10,62 +10,96 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
               ├── si ──> ip     in <── si ──┤
               │   MAGFET halves (gate vg)   │     ip ──R──||24p── outn ─┐
               └───────── ms ────────────────┘     in ──R──||24p── outp ─┴─ comparator ── cmp ──> logic
-                    tail sink 40 uA               OTA, lvt pair, output CMFB   (latched on clk fall)
+                    tail sink 40 uA               OTA, lvt pair, constant-gm bias, CMFB (latched on clk fall)
  reference: 2 p-units into ip or in, 2 n-units out of the other (sign select), dumped to vcm when off
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in the CI run of `make test`, which is `signoff run signoff/kelmag.toml`, on commit df67216 (2026-12-23, 15 minutes on 8 cores; the run on commit 5b9a4c7 gave the same figures). The run ended in SIGNOFF OPEN, which is not a sign-off. The bench that made each figure is named in the last column.
+The figures below come from the CI run of `make test` on commit 2e3c2ea (2026-12-24, 1,634 s on 8 cores, with a linearity record running beside it for its first 12 minutes). `signoff run signoff/kelmag.toml` ended in SIGNOFF FAIL there, on the `ota_lag` row and on a planted-fault patch whose header had been lost; both are mended in this release, where the row is listed in `signoff/pending`. `signoff run signoff/core.toml` ended in SIGNOFF OPEN. Neither is a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks, because the bench reads device operating points that the flat extraction does not name.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
+| Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
-| 1: code of +25 mT, 128 clocks | 62 to 66 at tt | 63 | | | `convert_pos` |
-| 2: code of +25 mT, 128 clocks | 60 to 68 | 63 | 63 | 62 | `convert_pos` |
-| 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -62 | `convert_neg` |
-| 3: test-mode difference, counts | 61 to 67 | 63 | 63 | 61 | `testmode` |
+| 1: code of +25 mT, 128 clocks | 62 to 66 at tt | 65 | | | `convert_pos`, extracted |
+| 2: code of +25 mT, 128 clocks | 60 to 68 | 65 | 65 | 65 | `convert_pos`, extracted |
+| 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -63 | `convert_neg`, extracted |
+| 3: test-mode difference, counts | 61 to 67 | 64 | 64 | 64 | `testmode`, extracted |
 | 4: INL at 512 clocks, counts | at most 1 | not built | | | model |
-| 5: input noise, mT rms | at most 0.3 | 0.058 | 0.060 | 0.055 | `noise` |
-| 6: offset sigma, 30 samples, mT | at most 8 | 5.38 | 5.77 | 5.13 | `offset` |
-| 7: supply current, uA | at most 250 at tt | 151.1 | | | `convert_pos` |
-| start-up settling, us | at most 10 | 3.15 | 3.28 | 4.80 | `convert_pos` |
-| differential loop margin, degrees | at least 55 | 82.5 | 82.0 | 83.5 | `loops` |
-| drain CM loop margin, degrees | at least 55 | 77.6 | 80.2 | 76.0 | `loops` |
-| output CM loop margin, degrees | at least 55 | 94.9 | 97.3 | 92.5 | `loops` |
+| 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.060 | 0.061 | 0.057 | `noise`, extracted |
+| 6: offset sigma, 30 samples, mT | at most 8 | 6.16 | 6.75 | 5.51 | `offset`, extracted |
+| 7: supply current, uA | at most 250 at tt | 192.8 | | | `convert_pos`, extracted |
+| start-up settling, us | at most 10 | 4.33 | 5.36 | 4.44 | `convert_pos`, extracted |
+| differential loop margin, degrees | at least 55 | 65.7 | 71.9 | 58.2 | `loops`, extracted |
+| drain CM loop margin, degrees | at least 55 | 75.8 | 78.2 | 73.5 | `loops`, extracted |
+| output CM loop margin, degrees | at least 55 | 85.5 | 87.6 | 83.2 | `loops`, extracted |
+| drawn core's differential margin, degrees | at least 55 | 65.7 | 71.9 | 58.2 | `core_loop`, extracted (open, see below) |
 | model agreement, logic bench, flow | see `signoff/pending` | not built | | | |
 
 The project adds its own rows on the block benches, from the same run.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
+| Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
-| tail over reference current | 121.65 to 125.35 | 123.93 | 123.94 | 123.88 | `bias` |
+| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.5 | 68.1 | 71.4 | `loops`, extracted |
+| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 69.4 | 64.1 | 60.7 | `loops`, extracted |
+| OTA output range, V | 0.32 to 1.28 inside it | 0.20 to 1.43 | 0.18 to 1.31 | 0.24 to 1.51 | `loops`, extracted |
+| output CM error, outputs at 0.32 and 1.28 V, mV | at most 50 | | 14.5 | | `loops`, extracted |
+| drain CM static error, mV | -15 to 15 | 0.3 | -0.4 | -0.2 | `loops`, extracted |
+| OTA lag in de-integration, ns | -6 to 6 | 2.6 | 13.8 (open) | -1.4 | `lag`, extracted |
+| loss between drains and capacitors, % | at most 0.5 | 0.36 | 0.41 | 0.49 | `loss`, extracted |
+| input CM move over 1024 clocks, mV | -50 to 50 | | 7.3 | | `deint_cm`, extracted |
+| smallest stack margin, mV | at least 50 | 68.0 | 9.1 (open) | 50.2 | `bias`, schematic |
+| tail current, uA | 39.6 to 40.4 | 39.97 | 40.08 | 39.85 | `bias`, schematic |
+| tail over reference current | 121.65 to 125.35 | 123.9 | 123.9 | 123.8 | `bias`, schematic |
+| tail over reference, from refgen's side | 121.65 to 125.35 | 124.0 | 124.0 | 124.0 | `refgen` |
 | reference over injector current | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | `refgen` |
-| comparator noise, uV rms | at most 200 | 145 | 117 | 191 | `comparator` |
-| drain CM static error, mV | -15 to 15 | 1.4 | 1.1 | 0.5 | `loops` |
-| OTA output range, V | 0.32 to 1.28 inside it | 0.19 to 1.34 | 0.22 to 1.34 | 0.19 to 1.31 | `loops` |
-| OTA lag in de-integration, ns | -6 to 6 | 0.6 | -29.7 | 34.8 (open) | `loops` |
-| input CM move over 1024 clocks, mV | -50 to 50 | | -4.3 | | `deint_cm` |
+| comparator noise, uV rms | at most 200 | 143 | 115 | 188 | `comparator` |
+| constant-gm start-up, us | at most 10 | 1.93 | 3.77 | 1.28 | `cgm_start`, schematic |
+| constant-gm return ratio at DC | at most 0.7 | 0.41 | 0.42 | 0.40 | `cgm_start`, schematic |
+| constant-gm return ratio, peak | at most 0.9 | 0.81 | 0.81 | 0.81 | `cgm_start`, schematic |
+| `vg` buffer margin, degrees | at least 55 | 86.2 | 87.0 | 85.1 | `buffers` |
+| `vcm` buffer margin, degrees | at least 55 | 88.5 | 89.0 | 88.0 | `buffers` |
+
+The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.121 mm².
+
+Outside CI, `make linearity` converted nine fields at 512 clocks on the schematic netlists with an INL of 0.889 counts at slow_cold and at fast_hot (`doc/linearity.md`), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`).
 
 ## Blocks
 
 | Cell | Source | Contents |
 |---|---|---|
-| `bias` | `xschem/bias.sch` | cascode mirror from the 10 uA bench reference, 40 uA cascoded tail sink, return bias, `vg`, replica-based `vcm`, currents for refgen and the comparator |
-| `core` | `xschem/core.sch` and its sub-blocks | MAGFET halves, cascoded pfet returns with trim, drain CM amplifier, steering switches, folded-cascode OTA with CMFB, 24 pF integrating capacitors with lag-cancelling resistors, reset switches |
+| `bias` | `xschem/bias.sch`, with `vg_buffer` and `vcm_buffer` | cascode mirror from the 10 uA bench reference, 40 uA cascoded tail sink, return bias from tail units, `vg`, replica-based `vcm`, currents for refgen and the comparator |
+| `core` (drawn) | `xschem/core.sch` and its sub-blocks, `layout/core.tcl` | MAGFET halves and current returns as common-centroid quads, folded-cascode OTA with its own constant-gm bias and start-up (`ota`, `cgm`), CMFB with 20 MOhm average sense (`cmfb`), two 24 pF arrays of 14 MIM units with their lag-cancelling resistors and reset switches (`intcap`) |
+| `steer` | `xschem/steer.sch` | the drain steering switches `si` and `ss` with their make-before-break drivers |
+| `dcm_amp` | `xschem/dcm_amp.sch` | the drain common-mode amplifier that trims the returns |
 | `refgen` | `xschem/refgen.sch` | 0.081 uA cascoded units, the ±0.324 uA reference and the +0.162 uA injector |
 | `comparator` | `xschem/comparator.sch` | preamplifier and latch, latched on the falling clock edge |
-| `kelmag_afe` | `spice/kelmag_afe.spice` | the analog top, with kit buffers on every logic control and on the comparator output, and a kit `nor3b` that clocks the comparator only in the sign and de-integrate phases |
+| `kelmag_afe` | `spice/kelmag_afe.spice` | the analog top, with estimated wire loads between the cells, kit buffers on every logic control and on the comparator output, and a kit `nor3b` that clocks the comparator only in the sign and de-integrate phases |
 | `kelmag_seq` | `rtl/kelmag_seq.sv` | dual-slope sequencer and 11-bit signed counter with the 1024-clock timeout |
 | `kelmag_logic` | `spice/kelmag_logic.spice` | `kelmag_seq` in ngspice through `d_cosim` and Icarus, with its bridges |
 
+The cells that stay schematic carry an estimated wire capacitance on each net, commented with its length. The core is drawn, so its wiring comes from extraction instead.
+
+The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's current density, so the pair's 1/gm follows the cell's res_high_po resistor, and the resistor in series with each integrating capacitor is the same type and width. The lag of the de-integration ramp then stays within a few nanoseconds over the corners. Every other OTA current is mirrored from the same cell in fixed ratios.
+
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves and the return sources are ABBA quads, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors and the output loads. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png` (at commit 01b5bac, with the device sizes of this release). The core is 0.121 mm², over the 0.08 mm² that the plan budgets, mostly for the 36 mm of CMFB sense resistor.
+
 ## Using it
 
-You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge (`ivlng`), Icarus Verilog, xschem, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge (`ivlng`), Icarus Verilog, xschem, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the schematics, builds the logic and converts +25 mT at tt, printing the code |
-| `make test` | what CI runs: builds everything from source, runs `signoff run signoff/kelmag.toml` whole and prints `signoff/pending` |
+| `make layout` | draws the core into `build/layout/core.gds` |
+| `make test` | what CI runs: builds everything from source, runs the script tests, `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` whole, and prints `signoff/pending` |
+| `make crossings` | the block benches at the four crossings, outside CI, recorded in `doc/crossings.md` |
+| `make linearity` | nine 512-clock conversions at slow_cold and fast_hot, outside CI, recorded in `doc/linearity.md` |
+| `make check-scripts` | the tests of the INL script |
+| `make layout-png` | redraws `doc/core_layout.png` |
 
 `signoff sim signoff/kelmag.toml BENCH --corner tt` runs one bench at one corner while you work on a block.
 
@@ -87,7 +121,7 @@ A conversion starts on the first rising clock edge that sees `start` high while 
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer.
+Every bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. Two benches read device operating points, which the flat extraction does not name, so they rebuild the core from its schematic sub-blocks: `bias` (stack margins) and `cgm_start` (the constant-gm loop, which is closed inside the drawn core).
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -95,14 +129,21 @@ Every bench is a plain ngspice deck under `benches/` that prints its figures as 
 | `testmode` | two zero-field conversions, injector on then off | `difference` |
 | `offset` | a zero-field conversion, 30 mismatch samples at each corner | `field_mt` |
 | `noise` | `.noise` of the core in the integrate phase, 100 Hz to 15.6 kHz | `field_mt_rms` |
-| `loops` | loop gain of the differential, drain CM and output CM loops in reset, integrate and de-integrate, the OTA's linear output range, the drain CM static error and the de-integration lag | `pm_diff_deg`, `pm_drain_cm_deg`, `pm_output_cm_deg`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv`, `ota_lag_ns` |
-| `bias` | operating point of bias and core in reset | each stacked device's margin above saturation, the bias voltages, `tail_ref_ratio` |
+| `loops` | loop gain of the differential, drain CM and output CM loops in reset, integrate and de-integrate, the OTA's DC gain with the outputs 0.35 and 0.48 V either side of their common mode, the output CM error there, the linear output range and the drain CM static error | `pm_diff_deg`, `pm_drain_cm_deg`, `pm_output_cm_deg`, `ota_gain_mid_db`, `ota_gain_ends_db`, `output_cm_error_ends_mv`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv` |
+| `lag` | two integrators stepped with opposite reference currents after reset | `ota_lag_ns` |
+| `loss` | 512 clocks of a 50 mT drain current through the halves and returns, against the same current fed straight to the integrator | `loss_pct` |
+| `bias` | operating point of bias and core in reset | `stack_margin_min_mv` and each stack's margin, the bias voltages, `tail_ua`, `tail_ref_ratio` |
+| `cgm_start` | the constant-gm cell from a supply ramp, and its return ratio by voltage and current injection | `settle_us`, `cgm_return_ratio_dc`, `cgm_return_ratio` |
+| `buffers` | loop gain of the bias cell's `vg` and `vcm` buffers into their loads | `pm_vg_deg`, `pm_vcm_deg` |
 | `refgen` | reference and injector currents into fixed voltages, and their switching | `ratio_ref_inj`, `ratio_tail_ref` |
 | `comparator` | gain, lag, noise, trip point, delay and kickback | `noise_uv`, `delay_ns`, `lag_ns` |
 | `deint_cm` | a 1024-clock de-integration from reset | `icm_shift_mv`, the move of the integrator input common mode |
+| `core_loop` | the drawn core alone with the bias, its differential loop in every phase (`signoff/core.toml`) | `pm_diff_deg` |
 
-One 128-clock conversion on the transistor netlists, from the supply ramp to the code, takes about 58 s of CPU on this machine (`signoff sim signoff/kelmag.toml convert_pos --corner tt`, 2026-12-23). The clock edges through the kit cells and the comparator's regeneration set the time step, which is why the bench clock starts only after the supply ramp and the comparator is clocked only when it is read.
+The beta multiplier of the constant-gm cell is a positive-feedback loop whose return ratio stays near 0.4 at DC and never reaches one, so it has no unity-gain crossing and no phase margin to read. Its rows bound the return ratio instead (at most 0.7 at DC and 0.9 at its peak), beside its start-up row.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and what was tried, and every part of the specification that is not built yet: the real-number model and its bench, the logic's self-checking bench and reset test, the sequencer's OpenROAD flow, the drawn and extracted core, three of the four planted faults and the datasheet. `tests/faults/` holds the planted circuit fault that `signoff run` applies to a copy of the project. The design review of the plan is kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.
+`signoff/pending` lists every row that is not met yet, with its best figure and what was tried, and every part of the specification that is not built yet: the real-number model and its bench, the logic's self-checking bench and reset test, the sequencer's OpenROAD flow, two of the four planted faults and the datasheet. Three rows of this release are open. The OTA lag reads 13.8 ns at slow_cold on the extracted core after three attempts. The return replica's cascode has 9 mV of stack margin at slow_cold. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The older schematics are still grids of devices joined by labels and are to be redrawn with wires.
+
+`tests/faults/` holds the planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell, and a crossed drain in the halves' quad of the layout. The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.

@@ -71,3 +71,22 @@ The nfet cascode of the return replica's sink has 9 to 14 mV above saturation at
 ## Final common modes read outside the run
 
 `convert_pos` failed at tt after the merge with "measure dcm_final find(AT): out of interval", because the last time point fell a rounding step short of the requested time. The bench now reads the final common modes 1 ns inside the end of the run.
+
+## Lag residue grew on the extracted core (open)
+
+The lag that read -3.1, +5.4 and -5.4 ns on the schematic reads +2.6, +13.8 and -1.4 ns at tt, slow_cold and fast_hot on the extracted core (`lag`, CI run on commit 2e3c2ea). The extraction adds wiring capacitance at the OTA's inputs and outputs, whose share of the lag is that capacitance over gm, largest at slow_cold where gm is lowest. The 15 ns spread is wider than the 12 ns window, so the series resistor alone cannot centre it. The row stays in `signoff/pending` with its three attempts.
+
+## Layout script failures
+
+- Halving odd whole lengths in Tcl (`$l/2`) rounded, so source and drain pins were misread and Magic crashed on empty pin boxes. The script divides by 2.0.
+- Magic exits 0 after a script error, which left an old GDS in place. The make rule deletes the GDS first and checks that a new one exists.
+- The kit's generator reuses a cell for identical parameters, so a second device kind with those parameters got no cell of its own. The script reuses the earlier kind's cell.
+- Magic's contact size includes the enclosure, but the one-direction enclosure rules failed. Every via gets metal 0.12 um wider, and 0.24 or 0.4 um on via4.
+- A via4 on a MIM top plate overlapped the cap cell's own contact and failed Magic's hierarchy check. The top plate is brought out on metal 4 into the gap between rows.
+- The route of one drain capacitor's top plate crossed the bottom-plate strip of the array and shorted `db` to ground in LVS. Both drain capacitors now exit below the array.
+- The kit's folded resistor has no metal 1 on its ends, and 2,250 um over 21 folds was off the grid (160 DRC errors). Contacts and metal 1 are added at each end, and the resistor is 25 folds of 90 um.
+- pfets 1.2 um apart broke the 1.27 um n-well spacing. They sit 1.8 um apart.
+
+## Planted fault rejected
+
+After the reference-leg fault was rebased on the 40 uA tail units, signoff refused it ("must say in its first lines that it is a deliberate test bug"), because regenerating the patch had dropped its header. The header is restored.
