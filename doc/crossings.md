@@ -17,9 +17,11 @@ The crossings have their own configuration, `crossings/crossings.toml`, which CI
 
 To add a bench, add its `[[bench]]` entry to `crossings/crossings.toml`, and its rows if it has any. A bench without a row is still run, and its figures are recorded.
 
+The core is simulated from its extraction, except in `bias` and `cgm_start`, which rebuild it from its schematic sub-blocks to read device operating points. The status column says "on the schematic" because the other cells of each bench are schematics.
+
 ## Results
 
-Run on commit 5bdd85f with uncommitted changes, 2026-12-24 03:05 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 5 of 21 rows were not met.
+Run on commit b63270d, 2026-12-24 04:10 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 5 of 21 rows were not met.
 
 | Row | Limit | slow_cold_typical_rc | fast_hot_low_supply | slow_low_rc | fast_high_rc | Status |
 |---|---|---|---|---|---|---|
@@ -28,21 +30,21 @@ Run on commit 5bdd85f with uncommitted changes, 2026-12-24 03:05 UTC, at slow_co
 | `tail_ref_ratio_refgen` | at least 121.65, at most 125.35 | 124.03 | 124.01 | 124.03 | 123.98 | met on the schematic (worst at slow_low_rc) |
 | `ref_inj_ratio` | at least 1.98, at most 2.02 | 1.9999 | 2 | 1.9999 | 2 | met on the schematic (worst at slow_low_rc) |
 | `comparator_noise` | at most 200 uV rms | 127.62 | 187.84 | 143.75 | 149.78 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_differential` | at least 55 deg | 72.035 | 60.507 | 71.007 | 62.035 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_drain_cm` | at least 55 deg | 76.882 | 73.684 | 75.356 | 76.477 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_output_cm` | at least 55 deg | 87.412 | 83.962 | 87.338 | 84.315 | met on the schematic (worst at fast_hot_low_supply) |
-| `drain_cm_error` | at least -15, at most 15 mV | -2.3039 | -4.0031 | -3.6724 | -0.65687 | met on the schematic (worst at fast_hot_low_supply) |
-| `ota_swing_low` | at most 0.32 V | 0.1782 | 0.23264 | 0.050126 | 0.24134 | met on the schematic (worst at fast_high_rc) |
-| `ota_swing_high` | at least 1.28 V | 1.2943 | 1.1839 | 1.2869 | 1.5316 | missed on the schematic (worst at fast_hot_low_supply) |
-| `ota_lag` | at least -6, at most 6 ns | 7.7323 | 0.77521 | 9.0512 | -18.698 | missed on the schematic (worst at fast_high_rc) |
+| `pm_differential` | at least 55 deg | 71.137 | 60.714 | 70.316 | 61.611 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_drain_cm` | at least 55 deg | 76.96 | 74.141 | 75.842 | 76.236 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_output_cm` | at least 55 deg | 87.3 | 84.192 | 87.29 | 84.405 | met on the schematic (worst at fast_hot_low_supply) |
+| `drain_cm_error` | at least -15, at most 15 mV | -0.81269 | -1.5738 | -2.2213 | 1.6297 | met on the schematic (worst at slow_low_rc) |
+| `ota_swing_low` | at most 0.32 V | 0.1767 | 0.23179 | 0.051642 | 0.24086 | met on the schematic (worst at fast_high_rc) |
+| `ota_swing_high` | at least 1.28 V | 1.2996 | 1.1909 | 1.2927 | 1.5378 | missed on the schematic (worst at fast_hot_low_supply) |
+| `ota_lag` | at least -6, at most 6 ns | 14.685 | 5.5768 | 14.95 | -13.412 | missed on the schematic (worst at slow_low_rc) |
 | `pm_vg_buffer` | at least 55 deg | 87.167 | 84.545 | 87.855 | 82.356 | met on the schematic (worst at fast_high_rc) |
 | `pm_vcm_buffer` | at least 55 deg | 88.723 | 88.044 | 88.459 | 88.553 | met on the schematic (worst at fast_hot_low_supply) |
-| `ota_gain_mid` | at least 66 dB | 68.385 | 69.231 | 68.22 | 72.759 | met on the schematic (worst at slow_low_rc) |
-| `ota_gain_ends` | at least 60 dB | 65.495 | 54.617 | 65.961 | 71.862 | missed on the schematic (worst at fast_hot_low_supply) |
-| `output_cm_error_ends` | at most 50 mV | 11.158 | 8.4509 | 8.8845 | 17.429 | met on the schematic (worst at fast_high_rc) |
-| `integrator_loss` | at most 0.5 % | 0.47255 | 0.66465 | 0.6778 | 0.23391 | missed on the schematic (worst at slow_low_rc) |
+| `ota_gain_mid` | at least 66 dB | 68.076 | 69.008 | 67.891 | 72.486 | met on the schematic (worst at slow_low_rc) |
+| `ota_gain_ends` | at least 60 dB | 65.434 | 54.481 | 65.762 | 71.623 | missed on the schematic (worst at fast_hot_low_supply) |
+| `output_cm_error_ends` | at most 50 mV | 12.519 | 9.8718 | 10.344 | 18.562 | met on the schematic (worst at fast_high_rc) |
+| `integrator_loss` | at most 0.5 % | 0.48093 | 0.66098 | 0.69624 | 0.20937 | missed on the schematic (worst at slow_low_rc) |
 | `stack_margin` | at least 50 mV | 24.973 | 42.653 | 31.21 | 9.0745 | missed on the schematic (worst at fast_high_rc) |
-| `cgm_startup` | at most 10 us | 3.466 | 1.7945 | 3.2164 | 1.2951 | met on the schematic (worst at slow_cold_typical_rc) |
+| `cgm_startup` | at most 10 us | 3.5482 | 1.9546 | 3.3616 | 1.3495 | met on the schematic (worst at slow_cold_typical_rc) |
 | `cgm_return_ratio_peak` | at most 0.9 | 0.8069 | 0.80387 | 0.80699 | 0.80978 | met on the schematic (worst at fast_high_rc) |
 
 Every figure that the benches printed:
@@ -131,37 +133,37 @@ Every figure that the benches printed:
 | `comparator.kick_diff_uv` | 2.6952 | 5.2346 | 2.5727 | 5.9344 |
 | `comparator.kick_cm_uv` | 56.284 | 78.812 | 64.805 | 92.96 |
 | `comparator.idd_ua` | 19.39 | 19.966 | 19.411 | 20.501 |
-| `loops.drain_cm_error_mv` | -2.3039 | -4.0031 | -3.6724 | -0.65687 |
-| `loops.output_cm_error_mv` | -11.074 | -8.7607 | -8.8361 | -17.438 |
-| `loops.ota_gain_rest_db` | 69.143 | 70.839 | 68.858 | 73.047 |
-| `loops.swing_low_v` | 0.1782 | 0.23264 | 0.050126 | 0.24134 |
-| `loops.swing_high_v` | 1.2943 | 1.1839 | 1.2869 | 1.5316 |
-| `loops.ota_gain_mid_db` | 68.385 | 69.231 | 68.22 | 72.759 |
-| `loops.mid_low_v` | 0.41962 | 0.31556 | 0.37917 | 0.45384 |
-| `loops.mid_high_v` | 1.1196 | 1.0156 | 1.0792 | 1.1538 |
-| `loops.ota_gain_ends_db` | 65.495 | 54.617 | 65.961 | 71.862 |
-| `loops.output_cm_error_ends_mv` | 11.158 | 8.4509 | 8.8845 | 17.429 |
-| `loops.ends_low_v` | 0.28955 | 0.18587 | 0.24913 | 0.32385 |
-| `loops.ends_high_v` | 1.2496 | 1.1459 | 1.2091 | 1.2838 |
-| `loops.fu` | 2.6131e+05 to 5.3412e+06 | 1.5325e+05 to 6.3245e+06 | 2.334e+05 to 6.5551e+06 | 1.6729e+05 to 4.3828e+06 |
-| `loops.pu` | -107.96 to -50.307 | -119.49 to -68.748 | -108.99 to -54.092 | -117.97 to -59.759 |
-| `loops.pm_diff_reset_deg` | 90.704 | 89.692 | 91.91 | 116.28 |
-| `loops.pm_diff_integrate_deg` | 72.035 | 60.507 | 71.007 | 62.035 |
-| `loops.pm_diff_deintegrate_deg` | 77.338 | 63.051 | 75.361 | 67.508 |
-| `loops.pm_output_cm_reset_deg` | 87.412 | 83.962 | 87.338 | 84.315 |
-| `loops.pm_output_cm_integrate_deg` | 129.69 | 110.69 | 125.91 | 120.24 |
-| `loops.pm_output_cm_deintegrate_deg` | 90.433 | 95.385 | 90.398 | 87.388 |
-| `loops.pm_drain_cm_short_deg` | 76.882 | 73.684 | 75.356 | 76.477 |
-| `loops.pm_drain_cm_int_deg` | 123.86 | 111.25 | 118.44 | 120.2 |
-| `loops.pm_diff_deg` | 72.035 | 60.507 | 71.007 | 62.035 |
-| `loops.pm_output_cm_deg` | 87.412 | 83.962 | 87.338 | 84.315 |
-| `loops.pm_drain_cm_deg` | 76.882 | 73.684 | 75.356 | 76.477 |
-| `loops.fu_diff_reset_mhz` | 5.3412 | 6.3245 | 6.5551 | 3.8752 |
-| `loops.fu_diff_integrate_mhz` | 3.9181 | 4.771 | 4.8308 | 3.5337 |
-| `loops.fu_diff_deintegrate_mhz` | 4.9388 | 5.9553 | 6.1201 | 4.3827 |
-| `loops.fu_output_cm_integrate_mhz` | 0.33963 | 0.68247 | 0.53285 | 0.48264 |
-| `loops.fu_drain_cm_short_mhz` | 1.2287 | 0.93299 | 1.2173 | 0.95178 |
-| `loops.fu_drain_cm_int_mhz` | 0.26131 | 0.15325 | 0.2334 | 0.16729 |
+| `loops.drain_cm_error_mv` | -0.81269 | -1.5738 | -2.2213 | 1.6297 |
+| `loops.output_cm_error_mv` | -12.436 | -10.201 | -10.295 | -18.571 |
+| `loops.ota_gain_rest_db` | 68.782 | 70.529 | 68.488 | 72.758 |
+| `loops.swing_low_v` | 0.1767 | 0.23179 | 0.051642 | 0.24086 |
+| `loops.swing_high_v` | 1.2996 | 1.1909 | 1.2927 | 1.5378 |
+| `loops.ota_gain_mid_db` | 68.076 | 69.008 | 67.891 | 72.486 |
+| `loops.mid_low_v` | 0.41825 | 0.31411 | 0.37771 | 0.45271 |
+| `loops.mid_high_v` | 1.1183 | 1.0141 | 1.0777 | 1.1527 |
+| `loops.ota_gain_ends_db` | 65.434 | 54.481 | 65.762 | 71.623 |
+| `loops.output_cm_error_ends_mv` | 12.519 | 9.8718 | 10.344 | 18.562 |
+| `loops.ends_low_v` | 0.28819 | 0.18445 | 0.24767 | 0.32272 |
+| `loops.ends_high_v` | 1.2482 | 1.1444 | 1.2077 | 1.2827 |
+| `loops.fu` | 2.3427e+05 to 4.5366e+06 | 1.5265e+05 to 5.3257e+06 | 2.3864e+05 to 5.5058e+06 | 1.6924e+05 to 3.8315e+06 |
+| `loops.pu` | -108.86 to -52.995 | -119.29 to -63.791 | -109.68 to -52.107 | -118.39 to -55.416 |
+| `loops.pm_diff_reset_deg` | 89.656 | 90.485 | 91.272 | 116.29 |
+| `loops.pm_diff_integrate_deg` | 71.137 | 60.714 | 70.316 | 61.611 |
+| `loops.pm_diff_deintegrate_deg` | 75.93 | 63.553 | 74.319 | 66.883 |
+| `loops.pm_output_cm_reset_deg` | 87.3 | 84.192 | 87.29 | 84.405 |
+| `loops.pm_output_cm_integrate_deg` | 127 | 116.21 | 127.89 | 124.58 |
+| `loops.pm_output_cm_deintegrate_deg` | 90.975 | 95.594 | 91.088 | 87.9 |
+| `loops.pm_drain_cm_short_deg` | 76.961 | 74.142 | 75.842 | 76.237 |
+| `loops.pm_drain_cm_int_deg` | 124.64 | 113.43 | 120.41 | 121.88 |
+| `loops.pm_diff_deg` | 71.137 | 60.714 | 70.316 | 61.611 |
+| `loops.pm_output_cm_deg` | 87.3 | 84.192 | 87.29 | 84.405 |
+| `loops.pm_drain_cm_deg` | 76.96 | 74.141 | 75.842 | 76.236 |
+| `loops.fu_diff_reset_mhz` | 4.5366 | 5.3257 | 5.5058 | 3.3042 |
+| `loops.fu_diff_integrate_mhz` | 3.4227 | 4.1539 | 4.1815 | 3.13 |
+| `loops.fu_diff_deintegrate_mhz` | 4.2561 | 5.1074 | 5.2205 | 3.8315 |
+| `loops.fu_output_cm_integrate_mhz` | 0.23427 | 0.53395 | 0.34911 | 0.3633 |
+| `loops.fu_drain_cm_short_mhz` | 1.1909 | 0.9071 | 1.1796 | 0.92131 |
+| `loops.fu_drain_cm_int_mhz` | 0.27152 | 0.15265 | 0.23864 | 0.16924 |
 | `buffers.vg_v` | 1.2851 | 1.1151 | 1.2871 | 1.1425 |
 | `buffers.vcm_v` | 0.78218 | 0.68199 | 0.7401 | 0.83167 |
 | `buffers.tail_ua` | 40.071 | 39.817 | 40.046 | 39.864 |
@@ -175,24 +177,24 @@ Every figure that the benches printed:
 | `buffers.fu_vcm_mhz` | 2.6328 | 2.4062 | 2.976 | 1.9217 |
 | `buffers.pm_vg_deg` | 87.167 | 84.545 | 87.855 | 82.356 |
 | `buffers.pm_vcm_deg` | 88.723 | 88.044 | 88.459 | 88.553 |
-| `lag.v0` | 6.273e-16 | -1.5957e-16 | 2.4624e-16 | -2.6559e-16 |
-| `lag.v1` | 0.013507 | 0.015384 | 0.015255 | 0.012357 |
-| `lag.v2` | 0.04073 | 0.046176 | 0.046044 | 0.036618 |
-| `lag.ota_lag_ns` | 7.7323 | 0.77521 | 9.0512 | -18.698 |
-| `lag.ramp_mv_per_us` | 13.612 | 15.396 | 15.395 | 12.13 |
-| `loss.h0` | -0.003878 | -0.0041014 | -0.0042326 | -0.0033981 |
-| `loss.h1` | -0.43742 | -0.49351 | -0.49353 | -0.39068 |
-| `loss.d0` | -0.0039321 | -0.0041686 | -0.0042932 | -0.0034956 |
-| `loss.d1` | -0.43953 | -0.49685 | -0.49693 | -0.39168 |
-| `loss.step_h_mv` | -433.54 | -489.4 | -489.3 | -387.28 |
-| `loss.step_d_mv` | -435.6 | -492.68 | -492.64 | -388.19 |
-| `loss.loss_pct` | 0.47255 | 0.66465 | 0.6778 | 0.23391 |
+| `lag.v0` | 4.3163e-12 | 2.7879e-12 | -2.8671e-12 | 2.2944e-13 |
+| `lag.v1` | 0.012831 | 0.014564 | 0.014425 | 0.011816 |
+| `lag.v2` | 0.038874 | 0.043855 | 0.043714 | 0.035135 |
+| `lag.ota_lag_ns` | 14.685 | 5.5768 | 14.95 | -13.412 |
+| `lag.ramp_mv_per_us` | 13.022 | 14.645 | 14.644 | 11.659 |
+| `loss.h0` | -0.0048348 | -0.0051899 | -0.0053176 | -0.0044106 |
+| `loss.h1` | -0.41954 | -0.47071 | -0.47067 | -0.37677 |
+| `loss.d0` | -0.0048413 | -0.0052331 | -0.005305 | -0.0045194 |
+| `loss.d1` | -0.42155 | -0.47385 | -0.47392 | -0.37766 |
+| `loss.step_h_mv` | -414.71 | -465.52 | -465.36 | -372.36 |
+| `loss.step_d_mv` | -416.71 | -468.62 | -468.62 | -373.14 |
+| `loss.loss_pct` | 0.48093 | 0.66098 | 0.69624 | 0.20937 |
 | `cgm_start.cgm_return_ratio` | 0.8069 | 0.80387 | 0.80699 | 0.80978 |
 | `cgm_start.cgm_return_ratio_dc` | 0.42325 | 0.41213 | 0.42737 | 0.39073 |
 | `cgm_start.vfinal` | 1.62 | 1.62 | 1.62 | 1.98 |
 | `cgm_start.t90` | 1.8e-06 | 1.8e-06 | 1.8e-06 | 1.8e-06 |
-| `cgm_start.vn_final` | 0.48999 | 0.40613 | 0.49699 | 0.3942 |
-| `cgm_start.vn_err_end` | 2.1592e-08 | 1.6893e-08 | 1.507e-08 | 3.3429e-08 |
-| `cgm_start.t_settle` | 5.266e-06 | 3.5945e-06 | 5.0164e-06 | 3.0951e-06 |
-| `cgm_start.settle_us` | 3.466 | 1.7945 | 3.2164 | 1.2951 |
-| `cgm_start.cgm_vn_v` | 0.48999 | 0.40613 | 0.49699 | 0.3942 |
+| `cgm_start.vn_final` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
+| `cgm_start.vn_err_end` | 1.5153e-08 | 1.4145e-08 | 3.9273e-08 | 2.9424e-08 |
+| `cgm_start.t_settle` | 5.3482e-06 | 3.7546e-06 | 5.1616e-06 | 3.1495e-06 |
+| `cgm_start.settle_us` | 3.5482 | 1.9546 | 3.3616 | 1.3495 |
+| `cgm_start.cgm_vn_v` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
