@@ -51,7 +51,7 @@ CROSSINGS_BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name']
 CROSSINGS ?= $(CROSSINGS_ALL)
 
 # Run the block benches at the crossings and record them, outside CI
-crossings: netlists rtl
+crossings: netlists rtl layout
 	@echo "crossings: $(CROSSINGS_BENCHES) at $(CROSSINGS)"
 	@status=0; \
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS) -j 2 --out build/signoff/crossings || status=$$?; \
@@ -64,7 +64,7 @@ LINEARITY_CORNERS ?= slow_cold,fast_hot
 LINEARITY_FIELDS ?= -0.05,-0.0375,-0.025,-0.0125,0,0.0125,0.025,0.0375,0.05
 
 # Convert nine fields at 512 clocks on transistors and record the INL, outside CI
-linearity: netlists rtl
+linearity: netlists rtl layout
 	@echo "linearity: fields $(LINEARITY_FIELDS) T at $(LINEARITY_CORNERS)"
 	@status=0; \
 	signoff sim linearity/linearity.toml linearity --corner $(LINEARITY_CORNERS) --at field=$(LINEARITY_FIELDS) -j 2 --out build/signoff/linearity || status=$$?; \
