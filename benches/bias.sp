@@ -40,44 +40,45 @@ set num_threads=1
 op
 
 * Find the smallest margin above saturation over the stacked devices of bias and core
+define margin(vds, vdsat) 1000*(abs(vds) - abs(vdsat))
 let margins = vector(37)
-let margins[0] = 1000*(abs(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[1] = 1000*(abs(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[2] = 1000*(abs(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[3] = 1000*(abs(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[4] = 1000*(abs(@m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[5] = 1000*(abs(@m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[6] = 1000*(abs(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[7] = 1000*(abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[8] = 1000*(abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[9] = 1000*(abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vdsat]))
-let margins[10] = 1000*(abs(@m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[11] = 1000*(abs(@m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[12] = 1000*(abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vdsat]))
-let margins[13] = 1000*(abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vdsat]))
-let margins[14] = 1000*(abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[15] = 1000*(abs(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[16] = 1000*(abs(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[17] = 1000*(abs(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margins[18] = 1000*(abs(@m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margins[19] = 1000*(abs(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[20] = 1000*(abs(@m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[21] = 1000*(abs(@m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[22] = 1000*(abs(@m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[23] = 1000*(abs(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[24] = 1000*(abs(@m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[25] = 1000*(abs(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[26] = 1000*(abs(@m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[27] = 1000*(abs(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[28] = 1000*(abs(@m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[29] = 1000*(abs(@m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[30] = 1000*(abs(@m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[31] = 1000*(abs(@m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[32] = 1000*(abs(@m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margins[33] = 1000*(abs(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margins[34] = 1000*(abs(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat]))
-let margins[35] = 1000*(abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margins[36] = 1000*(abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margins[0] = margin(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[1] = margin(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[2] = margin(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[3] = margin(@m.xbias.xmt.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[4] = margin(@m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmbr_c.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[5] = margin(@m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[6] = margin(@m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmrs_c.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[7] = margin(@m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmrs.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[8] = margin(@m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xbias.xmrrc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[9] = margin(@m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vds], @m.xbias.xmrr.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[10] = margin(@m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xvgbuf.xmgt.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[11] = margin(@m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xvcmbuf.xmbt.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[12] = margin(@m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vds], @m.xcore.xreturns.xmra.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[13] = margin(@m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vds], @m.xcore.xreturns.xmrb.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[14] = margin(@m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xreturns.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[15] = margin(@m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xreturns.xmcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[16] = margin(@m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xm0.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[17] = margin(@m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[18] = margin(@m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[19] = margin(@m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[20] = margin(@m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[21] = margin(@m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[22] = margin(@m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[23] = margin(@m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmqn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[24] = margin(@m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmqp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[25] = margin(@m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmkn.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[26] = margin(@m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmkp.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[27] = margin(@m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[28] = margin(@m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[29] = margin(@m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[30] = margin(@m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[31] = margin(@m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[32] = margin(@m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xota.xcgm.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[33] = margin(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[34] = margin(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[35] = margin(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[36] = margin(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let stack_margin_min_mv = vecmin(margins)
 let stack_margin_core_min_mv = margins[0]
 let k = 1
