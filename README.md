@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 43d63ca (2026-12-24, 1,581 s on 8 cores with nothing else running; an earlier run on commit 2e3c2ea gave the same figures). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks, because the bench reads device operating points that the flat extraction does not name.
+The figures below come from the CI run of `make test` on a clean clone of commit e804028 (2026-12-24, 1,689 s on 8 cores; the runs on commits 43d63ca, 1,581 s with nothing else running, and 2e3c2ea gave the same figures). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks, because the bench reads device operating points that the flat extraction does not name.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
