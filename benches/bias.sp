@@ -41,7 +41,7 @@ op
 
 * Find the smallest margin above saturation over the stacked devices of bias and core
 define margin(vds, vdsat) 1000*(abs(vds) - abs(vdsat))
-let margins = vector(37)
+let margins = vector(42)
 let margins[0] = margin(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[1] = margin(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[2] = margin(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
@@ -79,6 +79,11 @@ let margins[33] = margin(@m.xcore.xota.xcgm.xmp1.msky130_fd_pr__pfet_01v8_lvt[vd
 let margins[34] = margin(@m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xcmfb.xm0.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[35] = margin(@m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margins[36] = margin(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[37] = margin(@m.xbias.xmsh.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmsh.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[38] = margin(@m.xbias.xmrc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmrc.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[39] = margin(@m.xbias.xmr.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmr.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[40] = margin(@m.xbias.xmpcr_c.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmpcr_c.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[41] = margin(@m.xbias.xmpcr_s.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmpcr_s.msky130_fd_pr__nfet_01v8[vdsat])
 let stack_margin_min_mv = vecmin(margins)
 let stack_margin_core_min_mv = margins[0]
 let k = 1
@@ -120,12 +125,13 @@ let drain_cm_v = (v(da) + v(db))/2
 let output_cm_v = (v(outp) + v(outn))/2
 let return_gate_v = v(vbp_return)
 let return_cascode_gate_v = v(vbpc_return)
+let replica_drain_v = v(xbias.rd)
 let trim_gate_v = v(trim)
 let ota_top_gate_v = v(xcore.xota.vp)
 let ota_cascode_gate_v = v(xcore.xota.vbpc)
 let ncascode_gate_v = v(xcore.xota.vbnc)
 let halves_vds_v = (v(da) + v(db))/2 - v(ms)
-print vcm_v vg_v ms_v drain_cm_v output_cm_v return_gate_v return_cascode_gate_v trim_gate_v
+print vcm_v vg_v ms_v drain_cm_v output_cm_v return_gate_v replica_drain_v return_cascode_gate_v trim_gate_v
 print ota_top_gate_v ota_cascode_gate_v ncascode_gate_v halves_vds_v
 
 * Print the currents

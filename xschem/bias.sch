@@ -94,38 +94,38 @@ C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
 T {cascode density} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=Mrrc L=1 W=10.87 nf=1 mult=1 ad=3.152 pd=22.32 as=3.152 ps=22.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=rr}
-C {lab_pin.sym} 420 630 0 1 {name=l52 lab=vbp_return}
+C {lab_pin.sym} 420 630 0 1 {name=l52 lab=rd}
 C {lab_pin.sym} 380 600 0 0 {name=l53 lab=vbpc_return}
 C {lab_pin.sym} 420 600 0 1 {name=l54 lab=vdd}
 T {replica of the return cascode} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mrr L=17 W=29.9 nf=1 mult=1 ad=8.671 pd=60.38 as=8.671 ps=60.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mrr L=17 W=30.2 nf=1 mult=1 ad=8.758 pd=60.98 as=8.758 ps=60.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 820 630 0 1 {name=l56 lab=rr}
 C {lab_pin.sym} 780 600 0 0 {name=l57 lab=vbp_return}
 C {lab_pin.sym} 820 600 0 1 {name=l58 lab=vdd}
-T {replica of the return} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=2.58 nf=1 mult=4 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=vbp_return}
+T {replica of the return, 1% wider than the ratio so the trim sits mid-range} 860 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=2.58 nf=1 mult=3 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=rd}
 C {lab_pin.sym} 1220 630 0 1 {name=l60 lab=rs}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=vbnc}
 C {lab_pin.sym} 1220 600 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mrs L=2 W=2.58 nf=1 mult=4 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mrs L=2 W=2.58 nf=1 mult=3 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l63 lab=rs}
 C {lab_pin.sym} 1620 630 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 1580 600 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 1620 600 0 1 {name=l66 lab=vss}
-T {four tail units, 5.16 uA, so the returns follow the 40 uA tail and the gates settle in about 1 us} 1660 540 0 0 0.2 0.2 {}
+T {three tail units; with the shift sink the replica carries four units, 5.16 uA, so the returns follow the 40 uA tail and the gates settle in about 1 us} 1660 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=Mpcr L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2020 630 0 1 {name=l68 lab=pcr}
 C {lab_pin.sym} 1980 600 0 0 {name=l69 lab=pcr}
 C {lab_pin.sym} 2020 600 0 1 {name=l70 lab=vdd}
 T {return cascode density} 2060 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=Rpcr L=372 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=Rpcr L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 870 0 1 {name=l71 lab=pcr}
 C {lab_pin.sym} 0 930 0 1 {name=l72 lab=vbpc_return}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=vss}
-T {returns keep about 0.4 V} 60 840 0 0 0.2 0.2 {}
+T {return sources and cascodes each keep over 100 mV of margin} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mpcr_c L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l74 lab=vbpc_return}
 C {lab_pin.sym} 420 930 0 1 {name=l75 lab=pcr_s}
@@ -335,3 +335,18 @@ C {capa.sym} 780 2800 0 0 {name=Cw_vcm m=1 value=4f}
 C {lab_pin.sym} 780 2770 0 0 {name=lw_vcm lab=vcm}
 C {lab_pin.sym} 780 2830 0 0 {name=lw_vcm_vss lab=vss}
 T {estimate, 40 um, 4 fF} 800 2790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1800 0 0 {name=Rsh L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1770 0 1 {name=l300 lab=rd}
+C {lab_pin.sym} 1200 1830 0 1 {name=l301 lab=vbp_return}
+C {lab_pin.sym} 1180 1800 0 0 {name=l302 lab=vss}
+T {shift of about 0.25 V: the return gate sits below the replica drain, so the cascoded sink keeps its margin} 1260 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=Msh L=2 W=2.58 nf=1 mult=1 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l303 lab=vbp_return}
+C {lab_pin.sym} 1620 1830 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 1580 1800 0 0 {name=l305 lab=vbn}
+C {lab_pin.sym} 1620 1800 0 1 {name=l306 lab=vss}
+T {one tail unit, the fourth of the replica, through the shift; alone, at the return gate} 1660 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1040 2800 0 0 {name=Cw_rd m=1 value=2f}
+C {lab_pin.sym} 1040 2770 0 0 {name=lw_rd lab=rd}
+C {lab_pin.sym} 1040 2830 0 0 {name=lw_rd_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1060 2790 0 0 0.2 0.2 {}

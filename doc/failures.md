@@ -64,9 +64,11 @@ Widening the OTA's pfet cascodes from 160/4 to 240/4 um to hold the top of the o
 
 With the pair at 20 uA a side and the halves at 0.40 V, the loss between the drains and the capacitors was 0.54 and 0.57% at slow_cold and fast_hot (`loss`). The halves turn the steering switches' resistance into lost current as they do the OTA's input voltage. Four times wider switches gave 0.50% at fast_hot, and eight times wider switches give 0.36, 0.45 and 0.49% at tt, slow_cold and fast_hot.
 
-## Return replica out of room at slow_cold (open)
+## Return replica out of room at slow_cold
 
-The nfet cascode of the return replica's sink has 9 to 14 mV above saturation at slow_cold (`bias`, `stack_margin`), because its drain is the return gate at 0.23 V. Removing the cascode gave the sink room, but the replica current then followed the gate voltage, the drain CM error rose to 28 mV at tt and the fast_hot loop bench failed, so the change was reverted. The row stays open.
+The nfet cascode of the return replica's sink had 9 to 14 mV above saturation at slow_cold (`bias`, `stack_margin`), because its drain was the return gate at 0.23 V. Two stacked nfets of about 90 mV saturation voltage each cannot share 0.23 V with 50 mV of margin each, so sizing could not mend it. Removing the cascode gave the sink room, but the replica current then followed the gate voltage, the drain CM error rose to 28 mV at tt and the fast_hot loop bench failed, so that change was reverted.
+
+The replica's drain is now its own node, and a 140 um res_high_po_0p35 resistor carrying one tail unit drops about 0.2 V from it to the return gate. The cascoded sink keeps three units at the drain, and the fourth unit sinks the shift current at the gate. The return cascode gate resistor grew from 372 to 450 um, so the return sources keep over 100 mV of margin at fast_hot as well. The smallest margin is now 68, 64 and 58 mV at tt, slow_cold and fast_hot (`bias`, schematic sub-blocks). The lone shift sink and the higher replica drain raised the return current by about 1.5%, which moved the drain CM error to 11 mV at fast_hot, so the replica source is 1% wider than its ratio, and the drain CM error reads 3.0, -0.8 and 7.4 mV (`loops`, extracted core).
 
 ## Final common modes read outside the run
 
