@@ -22,7 +22,7 @@ vshort_d short_d 0 {vdd}
 rdc_p ip outn 10g
 rdc_n in outp 10g
 
-xbias vddb 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
+xbias vddb 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 * Rebuild the core from its sub-blocks, because the extracted core has no device names to read
 .subckt core_schematic vdd vss vg ms da db ip in ip_g in_g outp outn vcm int_rst trim cmc cmc_g vbp_return vbpc_return
 xhalves da db vg ms vss magfet

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * Take the levels and the tail current from a bias cell
 iref vdd iref 10u
-xbias vdd 0 iref tail vg_ref vcm_ref ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
+xbias vdd 0 iref tail vg_ref vcm_ref ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 vibref ibref 0 0.6
 vibcmp ibcmp 0 0.6
 edrain drain 0 vcm_ref 0 1

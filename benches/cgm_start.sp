@@ -3,7 +3,7 @@
 * Core and bias from a 2 us supply ramp, reset phase
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 iref vdd iref dc 10u pwl(0 0 2u 10u)
-xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
+xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 vibref ibref 0 0.6
 vibcmp ibcmp 0 0.6
 vsense ms tail 0

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * Bias from the 10 uA bench reference
 iref vdd iref 10u
-xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbpr vbpcr vbpo vbpco bias
+xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbpr vbpcr bias
 vibref ibref 0 0.6
 vibcmp ibcmp 0 0.6
 vsense ms tail 0

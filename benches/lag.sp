@@ -8,7 +8,7 @@ vsel_int sel_int 0 0
 vshort_d short_d 0 dc {vdd} pwl(0 0 2u {vdd})
 
 iref_t vdd iref_t dc 10u pwl(0 0 2u 10u)
-xbias_t vdd 0 iref_t tail_t vg_t vcm_t ibref_t ibcmp_t vbn_t vbnc_t vbpr_t vbpcr_t vbpo_t vbpco_t bias
+xbias_t vdd 0 iref_t tail_t vg_t vcm_t ibref_t ibcmp_t vbn_t vbnc_t vbpr_t vbpcr_t bias
 vibref_t ibref_t 0 0.6
 vibcmp_t ibcmp_t 0 0.6
 vsense_t ms_t tail_t 0
@@ -20,7 +20,7 @@ xdcm_amp_t vdd 0 da_t db_t vcm_t trim_t vbn_t vbpr_t dcm_amp
 xsteer_t vdd 0 da_t db_t ip_t in_t sel_int short_d steer
 
 iref_z vdd iref_z dc 10u pwl(0 0 2u 10u)
-xbias_z vdd 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z vbpo_z vbpco_z bias
+xbias_z vdd 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z bias
 vibref_z ibref_z 0 0.6
 vibcmp_z ibcmp_z 0 0.6
 vsense_z ms_z tail_z 0

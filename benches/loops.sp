@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * Bias and core in the integrate phase, loops closed for DC and open for AC at the pair gates
 iref_s vdd iref_s 10u
-xbias_s vdd 0 iref_s tail_s vg_s vcm_s ibref_s ibcmp_s vbn_s vbnc_s vbpr_s vbpcr_s vbpo_s vbpco_s bias
+xbias_s vdd 0 iref_s tail_s vg_s vcm_s ibref_s ibcmp_s vbn_s vbnc_s vbpr_s vbpcr_s bias
 vibref_s ibref_s 0 0.6
 vibcmp_s ibcmp_s 0 0.6
 vsense_s ms_s tail_s 0
@@ -28,7 +28,7 @@ cdrive_n drive_n in_gs 1
 
 * Core with a probe at each loop's break
 iref_l vdd iref_l 10u
-xbias_l vdd 0 iref_l tail_l vg_l vcm_l ibref_l ibcmp_l vbn_l vbnc_l vbpr_l vbpcr_l vbpo_l vbpco_l bias
+xbias_l vdd 0 iref_l tail_l vg_l vcm_l ibref_l ibcmp_l vbn_l vbnc_l vbpr_l vbpcr_l bias
 vibref_l ibref_l 0 0.6
 vibcmp_l ibcmp_l 0 0.6
 vsense_l ms_l tail_l 0

@@ -7,7 +7,7 @@ vhigh high 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * Real halves and returns, with a floating current of 50 mT between the drains
 iref_h vdd iref_h dc 10u pwl(0 0 2u 10u)
-xbias_h vdd 0 iref_h tail_h vg_h vcm_h ibref_h ibcmp_h vbn_h vbnc_h vbpr_h vbpcr_h vbpo_h vbpco_h bias
+xbias_h vdd 0 iref_h tail_h vg_h vcm_h ibref_h ibcmp_h vbn_h vbnc_h vbpr_h vbpcr_h bias
 vibref_h ibref_h 0 0.6
 vibcmp_h ibcmp_h 0 0.6
 vsense_h ms_h tail_h 0
@@ -19,7 +19,7 @@ xsteer_h vdd 0 da_h db_h ip_h in_h high 0 steer
 
 * Same core with the drains shorted off the integrator and the current fed straight in
 iref_d vdd iref_d dc 10u pwl(0 0 2u 10u)
-xbias_d vdd 0 iref_d tail_d vg_d vcm_d ibref_d ibcmp_d vbn_d vbnc_d vbpr_d vbpcr_d vbpo_d vbpco_d bias
+xbias_d vdd 0 iref_d tail_d vg_d vcm_d ibref_d ibcmp_d vbn_d vbnc_d vbpr_d vbpcr_d bias
 vibref_d ibref_d 0 0.6
 vibcmp_d ibcmp_d 0 0.6
 vsense_d ms_d tail_d 0

@@ -12,8 +12,7 @@ xbuf_ref_neg ref_neg vss vss vdd vdd ref_neg_b sky130_fd_sc_hd__buf_2
 xbuf_inj_on inj_on vss vss vdd vdd inj_on_b sky130_fd_sc_hd__buf_2
 
 * Bias the channel
-* The OTA biases itself, so vbp_ota and vbpc_ota stay open
-xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return vbp_ota vbpc_ota bias
+xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 
 * Integrate the drain currents, closing the loops at the core's gate ports
 xcore vdd vss vg ms da db ip in ip in outp outn vcm int_rst_b trim cmc cmc vbp_return vbpc_return core

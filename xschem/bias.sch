@@ -16,8 +16,6 @@ C {iopin.sym} -600 -240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=vbnc}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vbp_return}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=vbpc_return}
-C {iopin.sym} -600 -160 0 0 {name=p13 lab=vbp_ota}
-C {iopin.sym} -600 -140 0 0 {name=p14 lab=vbpc_ota}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mrc L=1 W=2.5 nf=1 mult=8 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=nref}
@@ -136,49 +134,6 @@ C {lab_pin.sym} 820 870 0 1 {name=l78 lab=pcr_s}
 C {lab_pin.sym} 820 930 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 780 900 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 820 900 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=Mpoc L=0.5 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 1 {name=l82 lab=po}
-C {lab_pin.sym} 1220 930 0 1 {name=l83 lab=vbp_ota}
-C {lab_pin.sym} 1180 900 0 0 {name=l84 lab=vbpc_ota}
-C {lab_pin.sym} 1220 900 0 1 {name=l85 lab=vdd}
-T {replica of the OTA cascode} 1260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=Mpo L=1 W=13.33 nf=1 mult=1 ad=3.866 pd=27.24 as=3.866 ps=27.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1620 930 0 1 {name=l87 lab=po}
-C {lab_pin.sym} 1580 900 0 0 {name=l88 lab=vbp_ota}
-C {lab_pin.sym} 1620 900 0 1 {name=l89 lab=vdd}
-T {replica of the OTA top} 1660 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mpos_c L=1 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 1 {name=l90 lab=vbp_ota}
-C {lab_pin.sym} 2020 930 0 1 {name=l91 lab=pos}
-C {lab_pin.sym} 1980 900 0 0 {name=l92 lab=vbnc}
-C {lab_pin.sym} 2020 900 0 1 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mpos L=2 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l94 lab=pos}
-C {lab_pin.sym} 20 1230 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=vbn}
-C {lab_pin.sym} 20 1200 0 1 {name=l97 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mpco L=0.5 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} 420 1230 0 1 {name=l99 lab=pco}
-C {lab_pin.sym} 380 1200 0 0 {name=l100 lab=pco}
-C {lab_pin.sym} 420 1200 0 1 {name=l101 lab=vdd}
-T {OTA cascode density} 460 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1200 0 0 {name=Rpco L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1170 0 1 {name=l102 lab=pco}
-C {lab_pin.sym} 800 1230 0 1 {name=l103 lab=vbpc_ota}
-C {lab_pin.sym} 780 1200 0 0 {name=l104 lab=vss}
-T {OTA tops keep about 0.15 V} 860 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mpco_c L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l105 lab=vbpc_ota}
-C {lab_pin.sym} 1220 1230 0 1 {name=l106 lab=pco_s}
-C {lab_pin.sym} 1180 1200 0 0 {name=l107 lab=vbnc}
-C {lab_pin.sym} 1220 1200 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=Mpco_s L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l109 lab=pco_s}
-C {lab_pin.sym} 1620 1230 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 1580 1200 0 0 {name=l111 lab=vbn}
-C {lab_pin.sym} 1620 1200 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=Mpg L=1 W=11 nf=1 mult=1 ad=3.19 pd=22.58 as=3.19 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2020 1230 0 1 {name=l114 lab=vgr}
@@ -291,30 +246,6 @@ C {capa.sym} 0 2600 0 0 {name=Cw_pcr_s m=1 value=1f}
 C {lab_pin.sym} 0 2570 0 0 {name=lw_pcr_s lab=pcr_s}
 C {lab_pin.sym} 0 2630 0 0 {name=lw_pcr_s_vss lab=vss}
 T {estimate, 10 um, 1 fF} 20 2590 0 0 0.2 0.2 {}
-C {capa.sym} 260 2600 0 0 {name=Cw_vbp_ota m=1 value=4f}
-C {lab_pin.sym} 260 2570 0 0 {name=lw_vbp_ota lab=vbp_ota}
-C {lab_pin.sym} 260 2630 0 0 {name=lw_vbp_ota_vss lab=vss}
-T {estimate, 40 um, 4 fF} 280 2590 0 0 0.2 0.2 {}
-C {capa.sym} 520 2600 0 0 {name=Cw_vbpc_ota m=1 value=4f}
-C {lab_pin.sym} 520 2570 0 0 {name=lw_vbpc_ota lab=vbpc_ota}
-C {lab_pin.sym} 520 2630 0 0 {name=lw_vbpc_ota_vss lab=vss}
-T {estimate, 40 um, 4 fF} 540 2590 0 0 0.2 0.2 {}
-C {capa.sym} 780 2600 0 0 {name=Cw_po m=1 value=1f}
-C {lab_pin.sym} 780 2570 0 0 {name=lw_po lab=po}
-C {lab_pin.sym} 780 2630 0 0 {name=lw_po_vss lab=vss}
-T {estimate, 10 um, 1 fF} 800 2590 0 0 0.2 0.2 {}
-C {capa.sym} 1040 2600 0 0 {name=Cw_pos m=1 value=1f}
-C {lab_pin.sym} 1040 2570 0 0 {name=lw_pos lab=pos}
-C {lab_pin.sym} 1040 2630 0 0 {name=lw_pos_vss lab=vss}
-T {estimate, 10 um, 1 fF} 1060 2590 0 0 0.2 0.2 {}
-C {capa.sym} 1300 2600 0 0 {name=Cw_pco m=1 value=3f}
-C {lab_pin.sym} 1300 2570 0 0 {name=lw_pco lab=pco}
-C {lab_pin.sym} 1300 2630 0 0 {name=lw_pco_vss lab=vss}
-T {estimate, 30 um, 3 fF} 1320 2590 0 0 0.2 0.2 {}
-C {capa.sym} 1560 2600 0 0 {name=Cw_pco_s m=1 value=1f}
-C {lab_pin.sym} 1560 2570 0 0 {name=lw_pco_s lab=pco_s}
-C {lab_pin.sym} 1560 2630 0 0 {name=lw_pco_s_vss lab=vss}
-T {estimate, 10 um, 1 fF} 1580 2590 0 0 0.2 0.2 {}
 C {capa.sym} 1820 2600 0 0 {name=Cw_vgr m=1 value=4f}
 C {lab_pin.sym} 1820 2570 0 0 {name=lw_vgr lab=vgr}
 C {lab_pin.sym} 1820 2630 0 0 {name=lw_vgr_vss lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -40 -20 40 -20 {}
-L 4 -40 280 40 280 {}
-L 4 -40 -20 -40 280 {}
-L 4 40 -20 40 280 {}
+L 4 -40 240 40 240 {}
+L 4 -40 -20 -40 240 {}
+L 4 40 -20 40 240 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
 T {vdd} -35 -6 0 0 0.15 0.15 {}
 B 5 -42.5 17.5 -37.5 22.5 {name=vss dir=inout}
@@ -35,9 +35,5 @@ B 5 -42.5 197.5 -37.5 202.5 {name=vbp_return dir=inout}
 T {vbp_return} -35 194 0 0 0.15 0.15 {}
 B 5 -42.5 217.5 -37.5 222.5 {name=vbpc_return dir=inout}
 T {vbpc_return} -35 214 0 0 0.15 0.15 {}
-B 5 -42.5 237.5 -37.5 242.5 {name=vbp_ota dir=inout}
-T {vbp_ota} -35 234 0 0 0.15 0.15 {}
-B 5 -42.5 257.5 -37.5 262.5 {name=vbpc_ota dir=inout}
-T {vbpc_ota} -35 254 0 0 0.15 0.15 {}
-T {@symname} -30 285 0 0 0.2 0.2 {}
+T {@symname} -30 245 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}
