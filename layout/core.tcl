@@ -25,8 +25,7 @@ set sizes {
   cas_n_res   res_high_po_0p35   0.35  30
   cas_p_res   res_high_po_0p35   0.35  41
   cm_pair     nfet_01v8_lvt      20    1
-  cm_sense    res_high_po_0p35   0.35  18000
-  cm_cap      cap_mim_m3_1       29    29
+  cm_sense    res_xhigh_po_0p35  0.35  3504.8
   cm_reset    nfet_01v8_lvt      1     0.5
   drain_cap   cap_mim_m3_1       30    30
   unit        cap_mim_m3_1       29    29
@@ -35,17 +34,19 @@ set sizes {
 # Resistors drawn as equal segments in series, with l the total length, and the
 # high-value ones as the kit's folded device with this many folds per segment
 set segments {cm_sense 8 gm_res 2 cas_n_res 3 cas_p_res 2}
-set folds {cm_sense 25}
+set folds {cm_sense 13}
 
 # Repeat devices in the order of a pattern, for example ABBA
 proc pattern {order devices} {
   lmap letter [split $order ""] {dict get $devices $letter}
 }
 
-# Rows from the bottom up: kind and nets (gate source drain body, a resistor's
-# top bottom body, or a capacitor's top bottom)
+# Rows from the bottom up: kind and nets (gate source drain body, or a
+# resistor's top bottom body)
 set rows {}
 lappend rows [concat \
+  {{series rp ip vss} {drive_n int_rst vss reset_b vss} {drive_p int_rst vdd reset_b vdd}} \
+  {{reset_n reset ip outn vss} {reset_p reset_b ip outn vdd}} \
   {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {start_pull vss vdd su vdd}} \
   {{start_sense vn vss su vss} {start_kick su vn vp vss} {gm_res vss rb vss}} \
   {{trim trim vdd sa vdd}} \
@@ -53,7 +54,9 @@ lappend rows [concat \
   {{trim trim vdd sb vdd}} \
   {{cas_n_res vbnc vbncd vss} {cas_p_res vbpc vbpcd vss}} \
   {{cm_pair sense ctail other vss} {cm_pair vcm ctail cmc vss}} \
-  {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}}]
+  {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}} \
+  {{drive_n reset_b vss reset vss} {drive_p reset_b vdd reset vdd}} \
+  {{reset_p reset_b in outp vdd} {reset_n reset in outp vss} {series rn in vss}}]
 lappend rows [concat \
   [pattern ABBA {A {source vbp_return vdd sa vdd} B {source vbp_return vdd sb vdd}}] \
   {{kick_sense da vss kick vss}} \
@@ -81,22 +84,7 @@ lappend rows [concat \
   [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
   [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
-lappend rows {{cm_sense outp sense vss}}
-lappend rows {{cm_sense outn sense vss}}
-lappend rows {
-  {cm_cap outp sense}
-  {series rp ip vss}
-  {drive_n int_rst vss reset_b vss}
-  {drive_p int_rst vdd reset_b vdd}
-  {reset_n reset ip outn vss}
-  {reset_p reset_b ip outn vdd}
-  {drive_n reset_b vss reset vss}
-  {drive_p reset_b vdd reset vdd}
-  {reset_p reset_b in outp vdd}
-  {reset_n reset in outp vss}
-  {series rn in vss}
-  {cm_cap outn sense}
-}
+lappend rows {{cm_sense outp sense vss} {cm_sense outn sense vss}}
 
 # Trunk order, innermost first
 set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su}
@@ -113,8 +101,14 @@ set array_pitch_y 31.8
 # unit's top plate (capm.11)
 set array_pitch_end 33.6
 
-# Ring units that are capacitors to ground: column, row, top plate net
-set ring_caps {0 2 outn 0 3 outn 0 5 outn 0 6 outn 5 2 outp 5 3 outp 5 5 outp 5 6 outp}
+# Ring units that are capacitors: column, row, top and bottom plate nets. The
+# CMFB's sense capacitors take the middle of the top row, where both plates can
+# leave the array upwards.
+set ring_caps {
+  0 2 outn vss  0 3 outn vss  0 5 outn vss  0 6 outn vss
+  5 2 outp vss  5 3 outp vss  5 5 outp vss  5 6 outp vss
+  2 8 outn sense  3 8 outp sense
+}
 
 set lane_pitch 0.6
 set trunk_pitch 0.8
@@ -151,11 +145,17 @@ proc layer_rects {file want} {
   global scale
   set rects {}
   set layer ""
+  set units [expr {$scale/2}]
   set f [open $file]
   foreach line [split [read $f] \n] {
+
+    # Follow the file's own scale, because Magic writes a cell on the coarse grid when it can
+    if {[regexp {^magscale (\d+) (\d+)} $line -> up down]} {
+      set units [expr {$scale/2*$down/$up}]
+    }
     if {[regexp {^<< (\S+) >>} $line -> layer]} continue
     if {$layer ne "checkpaint" && $want in [list $layer any] && [lindex $line 0] eq "rect"} {
-      lappend rects [lmap v [lrange $line 1 4] {expr {double($v)/$scale}}]
+      lappend rects [lmap v [lrange $line 1 4] {expr {double($v)/$units}}]
     }
   }
   close $f
@@ -228,11 +228,10 @@ foreach {kind device w l} $sizes {
   set fixed [cellname property $cell($kind) FIXED_BBOX]
   set outline($kind) [lmap v $fixed {expr {double($v)/$scale}}]
 
-  # Keep a capacitor in a row clear of other metal3 (capm.11), with room for its stacks
+  # Keep a capacitor clear of other metal3 (capm.11), with room for its stacks
   if {$type($kind) eq "cap"} {
     lassign [bounds [layer_rects $cell($kind).mag metal3]] a b c d
     set pins($kind,plate) [list $a $b $c $d]
-    set pins($kind,top) [bounds [layer_rects $cell($kind).mag mimcapcontact]]
     set outline($kind) [list [expr {$a-1.5}] [expr {$b-2.0}] [expr {$c+1.5}] [expr {$d+3.0}]]
     continue
   }
@@ -280,25 +279,6 @@ proc place {kind nets x0 base} {
   set y [expr {$base - $oy0}]
   getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
   set columns {}
-  if {$type($kind) eq "cap"} {
-    lassign $nets top bottom
-
-    # Take the top plate up through metal4 and the bottom plate down through metal3
-    lassign $pins($kind,plate) a b c d
-    lassign $pins($kind,top) ta tb tc td
-    set tx [expr {$x+($ta+$tc)/2}]
-    set ty [expr {$y+$d+2.2}]
-    rect metal4 [expr {$tx-0.5}] [expr {$y+$td-1.0}] [expr {$tx+0.5}] $ty
-    via via3 $tx $ty
-    rect metal3 [expr {$tx-0.3}] $ty [expr {$tx+0.3}] [expr {$ty+0.6}]
-    via via2 $tx [expr {$ty+0.6}]
-    lappend columns [list $top $tx [expr {$ty+0.6}] up]
-    set by [expr {$y+$b-1.0}]
-    rect metal3 [expr {$tx-0.3}] $by [expr {$tx+0.3}] [expr {$y+$b+0.5}]
-    via via2 $tx $by
-    lappend columns [list $bottom $tx $by down]
-    return $columns
-  }
   if {[dict exists $folds $kind]} {
     lassign $nets top bottom
 
@@ -482,9 +462,7 @@ foreach row $rows width $widths {
   set down_nets {}
   foreach p $placed {
     lassign $p kind nets
-    if {$type($kind) eq "cap"} {
-      lappend down_nets [lindex $nets 1]
-    } elseif {[dict exists $folds $kind]} {
+    if {[dict exists $folds $kind]} {
       lappend down_nets [lindex $nets 1]
       if {$segment_count($kind) % 2 == 0} {lappend down_nets [lindex $nets 0]}
     } elseif {$type($kind) eq "res"} {
@@ -535,8 +513,8 @@ for {set j 0} {$j <= $last} {incr j} {
     }
     if {$j == 0 && $i == 0} {set role Ca}
     if {$j == 0 && $i == $columns-1} {set role Cb}
-    foreach {ci cj net} $ring_caps {
-      if {$ci == $i && $cj == $j} {set role R}
+    foreach {ci cj top bottom} $ring_caps {
+      if {$ci == $i && $cj == $j} {set role [expr {$bottom eq "vss" ? "R" : "S"}]}
     }
     set kind [expr {$role in {Ca Cb} ? "drain_cap" : "unit"}]
     getcell $cell($kind) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
@@ -599,9 +577,14 @@ foreach key [array names unit] {
     rect $layer [expr {$x-3.0}] [expr {$y-3.0}] [expr {$nx+3.0}] [expr {$ny+3.0}]
   }
 }
-lassign $unit(0,[expr {$last/2}]) - x y
-rect metal3 $trunk(vss) [expr {$y-3.0}] $x [expr {$y+3.0}]
-lappend lanes(vss) [drop metal3 $trunk(vss) $y]
+
+# Tie the ring to the ground trunk on both sides of the sense capacitors, which
+# break it at the top
+foreach j [list 0 [expr {$last/2}]] {
+  lassign $unit(0,$j) - x y
+  rect metal3 $trunk(vss) [expr {$y-3.0}] $x [expr {$y+3.0}]
+  lappend lanes(vss) [drop metal3 $trunk(vss) $y]
+}
 
 # Take the drain capacitors' top plates out below the array, clear of the
 # bottom plate's metal4 strip on each unit's right edge
@@ -612,13 +595,31 @@ foreach key [list 0,0 [expr {$columns-1}],0] net {da db} {
   rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.5}] [expr {$lane+0.5}]
   lappend lanes($net) [drop metal4 $trunk($net) $lane]
 }
+
 # Take the ring capacitors' top plates up into the gap above and out to their trunks
-foreach {i j net} $ring_caps {
+foreach {i j net bottom} $ring_caps {
+  if {$bottom ne "vss"} continue
   lassign $unit($i,$j) - x y
   set lane [expr {$y + $array_pitch_y/2}]
   rect metal4 [expr {$x-1.73}] [expr {$y+10.0}] [expr {$x+0.27}] [expr {$lane+0.5}]
   rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.27}] [expr {$lane+0.5}]
   lappend lanes($net) [drop metal4 $trunk($net) $lane]
+}
+
+# Take both plates of each sense capacitor up above the array, the bottom plate
+# in metal3 and the top plate in metal4 on a lane above it
+lassign $pins(unit,plate) - - - plate_top
+foreach {i j top bottom} $ring_caps {
+  if {$bottom eq "vss"} continue
+  lassign $unit($i,$j) - x y
+  set bottom_lane [expr {$y + $plate_top + 2.0}]
+  set top_lane [expr {$bottom_lane + 2.5}]
+  rect metal3 [expr {$x+4.0}] [expr {$y+$plate_top-1.0}] [expr {$x+6.0}] [expr {$bottom_lane+0.3}]
+  rect metal3 [expr {$x+4.0}] [expr {$bottom_lane-0.3}] $trunk($bottom) [expr {$bottom_lane+0.3}]
+  lappend lanes($bottom) [drop metal3 $trunk($bottom) $bottom_lane]
+  rect metal4 [expr {$x-1.73}] [expr {$y+10.0}] [expr {$x+0.27}] [expr {$top_lane+0.5}]
+  rect metal4 $trunk($top) [expr {$top_lane-0.5}] [expr {$x+0.27}] [expr {$top_lane+0.5}]
+  lappend lanes($top) [drop metal4 $trunk($top) $top_lane]
 }
 puts "core: placed [llength [array names unit]] capacitor units"
 
