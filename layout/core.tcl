@@ -25,7 +25,7 @@ set sizes {
   cas_n_res   res_high_po_0p35   0.35  30
   cas_p_res   res_high_po_0p35   0.35  41
   cm_pair     nfet_01v8_lvt      20    1
-  cm_sense    res_xhigh_po_0p35  0.35  3504.8
+  cm_sense    res_xhigh_po_0p35  0.35  2712.69
   cm_reset    nfet_01v8_lvt      1     0.5
   drain_cap   cap_mim_m3_1       30    30
   unit        cap_mim_m3_1       29    29
@@ -33,8 +33,8 @@ set sizes {
 
 # Resistors drawn as equal segments in series, with l the total length, and the
 # high-value ones as the kit's folded device with this many folds per segment
-set segments {cm_sense 8 gm_res 2 cas_n_res 3 cas_p_res 2}
-set folds {cm_sense 13}
+set segments {gm_res 2 cas_n_res 3 cas_p_res 2}
+set folds {cm_sense 81}
 
 # Repeat devices in the order of a pattern, for example ABBA
 proc pattern {order devices} {
@@ -45,8 +45,6 @@ proc pattern {order devices} {
 # resistor's top bottom body)
 set rows {}
 lappend rows [concat \
-  {{series rp ip vss} {drive_n int_rst vss reset_b vss} {drive_p int_rst vdd reset_b vdd}} \
-  {{reset_n reset ip outn vss} {reset_p reset_b ip outn vdd}} \
   {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {start_pull vss vdd su vdd}} \
   {{start_sense vn vss su vss} {start_kick su vn vp vss} {gm_res vss rb vss}} \
   {{trim trim vdd sa vdd}} \
@@ -54,9 +52,7 @@ lappend rows [concat \
   {{trim trim vdd sb vdd}} \
   {{cas_n_res vbnc vbncd vss} {cas_p_res vbpc vbpcd vss}} \
   {{cm_pair sense ctail other vss} {cm_pair vcm ctail cmc vss}} \
-  {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}} \
-  {{drive_n reset_b vss reset vss} {drive_p reset_b vdd reset vdd}} \
-  {{reset_p reset_b in outp vdd} {reset_n reset in outp vss} {series rn in vss}}]
+  {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}}]
 lappend rows [concat \
   [pattern ABBA {A {source vbp_return vdd sa vdd} B {source vbp_return vdd sb vdd}}] \
   {{kick_sense da vss kick vss}} \
@@ -84,7 +80,20 @@ lappend rows [concat \
   [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
   [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
-lappend rows {{cm_sense outp sense vss} {cm_sense outn sense vss}}
+lappend rows {
+  {cm_sense outp sense vss}
+  {series rp ip vss}
+  {drive_n int_rst vss reset_b vss}
+  {drive_p int_rst vdd reset_b vdd}
+  {reset_n reset ip outn vss}
+  {reset_p reset_b ip outn vdd}
+  {drive_n reset_b vss reset vss}
+  {drive_p reset_b vdd reset vdd}
+  {reset_p reset_b in outp vdd}
+  {reset_n reset in outp vss}
+  {series rn in vss}
+  {cm_sense outn sense vss}
+}
 
 # Trunk order, innermost first
 set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su}

@@ -12,84 +12,28 @@ C {iopin.sym} -600 -300 0 0 {name=p5 lab=vcm}
 C {iopin.sym} -600 -280 0 0 {name=p6 lab=cmc}
 C {iopin.sym} -600 -260 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -600 -240 0 0 {name=p8 lab=int_rst}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 -560 0 0 {name=Rsp1 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 -560 0 0 {name=Rsp1 L=2712.69 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -560 0 0 {name=l1 lab=vss}
-T {one of eight segments, 20 MOhm in all, a load light enough to keep the OTA gain, xhigh poly to save area} 50 -580 0 0 0.2 0.2 {}
+T {20 MOhm, a load light enough to keep the OTA gain, in xhigh poly to save area. One segment, because a chain of xhigh segments lets the kit model settle at false operating points of kilovolts.} 50 -580 0 0 0.2 0.2 {}
 N 20 -590 20 -610 {}
 C {lab_pin.sym} 20 -610 0 1 {name=l2 lab=outp}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 -400 0 0 {name=Rsp2 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -400 0 0 {name=l3 lab=vss}
-N 20 -530 20 -480 {}
-N 20 -480 20 -430 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 -240 0 0 {name=Rsp3 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -240 0 0 {name=l4 lab=vss}
-N 20 -370 20 -320 {}
-N 20 -320 20 -270 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 -80 0 0 {name=Rsp4 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -80 0 0 {name=l5 lab=vss}
-N 20 -210 20 -160 {}
-N 20 -160 20 -110 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 80 0 0 {name=Rsp5 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 80 0 0 {name=l6 lab=vss}
-N 20 -50 20 0 {}
-N 20 0 20 50 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 240 0 0 {name=Rsp6 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 240 0 0 {name=l7 lab=vss}
-N 20 110 20 160 {}
-N 20 160 20 210 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 400 0 0 {name=Rsp7 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 400 0 0 {name=l8 lab=vss}
-N 20 270 20 320 {}
-N 20 320 20 370 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 560 0 0 {name=Rsp8 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 560 0 0 {name=l9 lab=vss}
-N 20 430 20 480 {}
-N 20 480 20 530 {}
-N 20 590 20 610 {}
-C {lab_pin.sym} 20 610 0 1 {name=l10 lab=sense}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -560 0 0 {name=Rsn1 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+N 20 -530 20 -510 {}
+C {lab_pin.sym} 20 -510 0 1 {name=l10 lab=sense}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -560 0 0 {name=Rsn1 L=2712.69 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -560 0 0 {name=l11 lab=vss}
-T {one of eight segments, 20 MOhm in all, a load light enough to keep the OTA gain, xhigh poly to save area} 450 -580 0 0 0.2 0.2 {}
+T {20 MOhm, a load light enough to keep the OTA gain, in xhigh poly to save area. One segment, because a chain of xhigh segments lets the kit model settle at false operating points of kilovolts.} 450 -580 0 0 0.2 0.2 {}
 N 420 -590 420 -610 {}
 C {lab_pin.sym} 420 -610 0 1 {name=l12 lab=outn}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -400 0 0 {name=Rsn2 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -400 0 0 {name=l13 lab=vss}
-N 420 -530 420 -480 {}
-N 420 -480 420 -430 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -240 0 0 {name=Rsn3 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -240 0 0 {name=l14 lab=vss}
-N 420 -370 420 -320 {}
-N 420 -320 420 -270 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 -80 0 0 {name=Rsn4 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -80 0 0 {name=l15 lab=vss}
-N 420 -210 420 -160 {}
-N 420 -160 420 -110 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 80 0 0 {name=Rsn5 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 80 0 0 {name=l16 lab=vss}
-N 420 -50 420 0 {}
-N 420 0 420 50 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 240 0 0 {name=Rsn6 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 240 0 0 {name=l17 lab=vss}
-N 420 110 420 160 {}
-N 420 160 420 210 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 400 0 0 {name=Rsn7 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 400 0 0 {name=l18 lab=vss}
-N 420 270 420 320 {}
-N 420 320 420 370 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 420 560 0 0 {name=Rsn8 L=438.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 560 0 0 {name=l19 lab=vss}
-N 420 430 420 480 {}
-N 420 480 420 530 {}
-N 420 590 420 610 {}
-C {lab_pin.sym} 420 610 0 1 {name=l20 lab=sense}
+N 420 -530 420 -510 {}
+C {lab_pin.sym} 420 -510 0 1 {name=l20 lab=sense}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 0 0 0 {name=Csp model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-T {1.7 pF, well above the sense resistors own 0.5 pF, so the sense follows the outputs} 850 -20 0 0 0.2 0.2 {}
+T {1.7 pF, well above the sense resistors own 0.4 pF, so the sense follows the outputs} 850 -20 0 0 0.2 0.2 {}
 N 820 -30 820 -50 {}
 C {lab_pin.sym} 820 -50 0 1 {name=l21 lab=outp}
 N 820 30 820 50 {}
 C {lab_pin.sym} 820 50 0 1 {name=l22 lab=sense}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 0 0 0 {name=Csn model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
-T {1.7 pF, well above the sense resistors own 0.5 pF, so the sense follows the outputs} 1250 -20 0 0 0.2 0.2 {}
+T {1.7 pF, well above the sense resistors own 0.4 pF, so the sense follows the outputs} 1250 -20 0 0 0.2 0.2 {}
 N 1220 -30 1220 -50 {}
 C {lab_pin.sym} 1220 -50 0 1 {name=l23 lab=outn}
 N 1220 30 1220 50 {}
