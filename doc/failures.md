@@ -78,6 +78,14 @@ The replica's drain is now its own node, and a 140 um res_high_po_0p35 resistor 
 
 The lag that read -3.1, +5.4 and -5.4 ns on the schematic reads +2.6, +13.8 and -1.4 ns at tt, slow_cold and fast_hot on the extracted core (`lag`, CI run on commit 2e3c2ea). The extraction adds wiring capacitance at the OTA's inputs and outputs, whose share of the lag is that capacitance over gm, largest at slow_cold where gm is lowest. The 15 ns spread is wider than the 12 ns window, so the series resistor alone cannot centre it. The row stays in `signoff/pending` with its three attempts.
 
+## Core over its area budget
+
+The core was 0.121 mm² against the 0.08 mm² of the plan, because the two 20 MOhm CMFB sense resistors took 36 mm of res_high_po_0p35 beside the capacitor array. They are now res_xhigh_po_0p35 (2000 Ohm/sq against 318), one 2,713 um segment of 81 folds per side, in the top device row, and the CMFB's sense capacitors moved into the ring of dummy units. The core is 0.077 mm² with zero DRC errors and an LVS match (`signoff run signoff/core.toml` on commit f655d74).
+
+The first cut drew eight xhigh segments per side. `loops` then aborted at fast_hot on an overflow and read -62 dB of gain at slow_cold, because the kit's xhigh model is behavioural and its body resistance turns negative at a few kV across a device, so Newton found false operating points with the chain's inner nodes at kilovolts. A sweep of 369 operating points over the three corners on the schematic core gave 19 false points with eight segments, 2 with two and none with one, so each side is one segment, which leaves the chain no inner node.
+
+The old high_po chain read 17.9 MOhm at tt in the models that signoff loads, not the 20 MOhm it was sized for with the other model set of the kit. The xhigh resistor is sized in the models signoff loads, and reads 20.0, 23.0 and 17.0 MOhm at tt, slow_cold and fast_hot.
+
 ## Layout script failures
 
 - Halving odd whole lengths in Tcl (`$l/2`) rounded, so source and drain pins were misread and Magic crashed on empty pin boxes. The script divides by 2.0.
@@ -88,6 +96,7 @@ The lag that read -3.1, +5.4 and -5.4 ns on the schematic reads +2.6, +13.8 and 
 - The route of one drain capacitor's top plate crossed the bottom-plate strip of the array and shorted `db` to ground in LVS. Both drain capacitors now exit below the array.
 - The kit's folded resistor has no metal 1 on its ends, and 2,250 um over 21 folds was off the grid (160 DRC errors). Contacts and metal 1 are added at each end, and the resistor is 25 folds of 90 um.
 - pfets 1.2 um apart broke the 1.27 um n-well spacing. They sit 1.8 um apart.
+- Magic wrote the xhigh poly resistor cells on the coarse 0.01 um grid without a `magscale` line, so the script read their pins at half size. It now reads each cell's `magscale`.
 
 ## Planted fault rejected
 
