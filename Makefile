@@ -75,6 +75,12 @@ linearity: netlists rtl layout
 check-scripts:
 	python3 tests/test_inl.py
 
+.PHONY: flow
+
+# Place and route the sequencer and time its corners
+flow:
+	flow/run.sh
+
 .PHONY: layout layout-png
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
