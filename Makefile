@@ -40,6 +40,17 @@ build/rtl/kelmag_seq.vvp: rtl/kelmag_seq_cosim.sv rtl/kelmag_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s kelmag_seq_cosim -o $@ $^
 
+# Compile the real-number model with the sequencer and its conversion testbench
+.PHONY: model
+
+MODEL_SOURCES := $(shell cat rtl/model/model.f)
+
+model: build/model/model_tb.vvp
+
+build/model/model_tb.vvp: rtl/model/model.f $(MODEL_SOURCES) rtl/kelmag_seq.sv benches/model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s model_tb -o $@ $(MODEL_SOURCES) rtl/kelmag_seq.sv benches/model_tb.sv
+
 clean:
 	rm -rf build
 
