@@ -86,7 +86,11 @@ linearity: netlists rtl layout
 check-scripts:
 	python3 tests/test_inl.py
 
-.PHONY: flow
+.PHONY: logic flow
+
+# Check the sequencer around the model, and its reset
+logic:
+	benches/logic.sh
 
 # Place and route the sequencer and time its corners
 flow:
