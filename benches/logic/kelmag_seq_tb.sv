@@ -10,8 +10,8 @@ module kelmag_seq_tb;
     localparam int RESET_CLOCKS = 16;
     localparam int TIMEOUT_CLOCKS = 1024;
 
-    // The model's delays, loss and reference ratio may move a code by a
-    // fraction of a count plus a small share of its value, see doc/logic.md.
+    // Allow for rounding and the model's delays, which move a code by under a
+    // count, and for its loss and reference ratio, which scale it by up to 2%.
     localparam real TOLERANCE_COUNTS = 1.0;
     localparam real TOLERANCE_SHARE = 0.02;
 
