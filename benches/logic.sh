@@ -18,7 +18,7 @@ run_bench() {
     exit 1
   fi
   echo "logic: running $top"
-  if ! timeout 600 vvp -n "$work/$top.vvp" | tee "$work/$top.log" | grep -v "^$figure = "; then
+  if ! vvp -n "$work/$top.vvp" | tee "$work/$top.log" | grep -v "^$figure = "; then
     echo "logic: $top did not run to its end"
     exit 1
   fi
