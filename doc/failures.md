@@ -86,6 +86,14 @@ The first cut drew eight xhigh segments per side. `loops` then aborted at fast_h
 
 The old high_po chain read 17.9 MOhm at tt in the models that signoff loads, not the 20 MOhm it was sized for with the other model set of the kit. The xhigh resistor is sized in the models signoff loads, and reads 20.0, 23.0 and 17.0 MOhm at tt, slow_cold and fast_hot.
 
+## Sequencer routing stalled on one violation
+
+At 30% core utilisation, one metal 2 spacing violation between VSS and the `ref_on` pin at the die edge lasted 27 detailed-route iterations, and the flow took 199 s. At 20% the route is clean after 4 iterations and the flow takes about 130 s (`flow`).
+
+## Flow report gave one slack for both corners
+
+The stock flow's final report gives the worst slack over the slow and fast corners together, so hold at slow and setup at fast were missing. The flow script now reopens the routed design with its parasitics once per corner, with only that corner's Liberty loaded. Its figures agree with the flow's own report where both exist (slow setup 15.244 against 15.25 ns, fast hold 0.100 against 0.10 ns).
+
 ## Layout script failures
 
 - Halving odd whole lengths in Tcl (`$l/2`) rounded, so source and drain pins were misread and Magic crashed on empty pin boxes. The script divides by 2.0.
