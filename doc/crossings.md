@@ -21,7 +21,7 @@ The core is simulated from its extraction, except in `bias` and `cgm_start`, whi
 
 ## Results
 
-Run on commit b63270d, 2026-12-24 04:10 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 5 of 21 rows were not met.
+Run on commit b58ca21, 2026-12-24 07:05 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 5 of 21 rows were not met.
 
 | Row | Limit | slow_cold_typical_rc | fast_hot_low_supply | slow_low_rc | fast_high_rc | Status |
 |---|---|---|---|---|---|---|
@@ -30,57 +30,58 @@ Run on commit b63270d, 2026-12-24 04:10 UTC, at slow_cold_typical_rc, fast_hot_l
 | `tail_ref_ratio_refgen` | at least 121.65, at most 125.35 | 124.03 | 124.01 | 124.03 | 123.98 | met on the schematic (worst at slow_low_rc) |
 | `ref_inj_ratio` | at least 1.98, at most 2.02 | 1.9999 | 2 | 1.9999 | 2 | met on the schematic (worst at slow_low_rc) |
 | `comparator_noise` | at most 200 uV rms | 127.62 | 187.84 | 143.75 | 149.78 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_differential` | at least 55 deg | 71.137 | 60.714 | 70.316 | 61.611 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_drain_cm` | at least 55 deg | 76.96 | 74.141 | 75.842 | 76.236 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_output_cm` | at least 55 deg | 87.3 | 84.192 | 87.29 | 84.405 | met on the schematic (worst at fast_hot_low_supply) |
-| `drain_cm_error` | at least -15, at most 15 mV | -0.81269 | -1.5738 | -2.2213 | 1.6297 | met on the schematic (worst at slow_low_rc) |
-| `ota_swing_low` | at most 0.32 V | 0.1767 | 0.23179 | 0.051642 | 0.24086 | met on the schematic (worst at fast_high_rc) |
-| `ota_swing_high` | at least 1.28 V | 1.2996 | 1.1909 | 1.2927 | 1.5378 | missed on the schematic (worst at fast_hot_low_supply) |
-| `ota_lag` | at least -6, at most 6 ns | 14.685 | 5.5768 | 14.95 | -13.412 | missed on the schematic (worst at slow_low_rc) |
-| `pm_vg_buffer` | at least 55 deg | 87.167 | 84.545 | 87.855 | 82.356 | met on the schematic (worst at fast_high_rc) |
-| `pm_vcm_buffer` | at least 55 deg | 88.723 | 88.044 | 88.459 | 88.553 | met on the schematic (worst at fast_hot_low_supply) |
-| `ota_gain_mid` | at least 66 dB | 68.076 | 69.008 | 67.891 | 72.486 | met on the schematic (worst at slow_low_rc) |
-| `ota_gain_ends` | at least 60 dB | 65.434 | 54.481 | 65.762 | 71.623 | missed on the schematic (worst at fast_hot_low_supply) |
-| `output_cm_error_ends` | at most 50 mV | 12.519 | 9.8718 | 10.344 | 18.562 | met on the schematic (worst at fast_high_rc) |
-| `integrator_loss` | at most 0.5 % | 0.48093 | 0.66098 | 0.69624 | 0.20937 | missed on the schematic (worst at slow_low_rc) |
-| `stack_margin` | at least 50 mV | 24.973 | 42.653 | 31.21 | 9.0745 | missed on the schematic (worst at fast_high_rc) |
-| `cgm_startup` | at most 10 us | 3.5482 | 1.9546 | 3.3616 | 1.3495 | met on the schematic (worst at slow_cold_typical_rc) |
+| `pm_differential` | at least 55 deg | 70.993 | 60.495 | 70.124 | 61.476 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_drain_cm` | at least 55 deg | 77.39 | 74.178 | 76.067 | 75.963 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_output_cm` | at least 55 deg | 86.387 | 83.306 | 86.374 | 83.579 | met on the schematic (worst at fast_hot_low_supply) |
+| `drain_cm_error` | at least -15, at most 15 mV | 0.29634 | 3.144 | 2.0942 | 4.8349 | met on the schematic (worst at fast_high_rc) |
+| `ota_swing_low` | at most 0.32 V | 0.17916 | 0.23256 | 0.050501 | 0.24119 | met on the schematic (worst at fast_high_rc) |
+| `ota_swing_high` | at least 1.28 V | 1.2959 | 1.1894 | 1.2893 | 1.5364 | missed on the schematic (worst at fast_hot_low_supply) |
+| `ota_lag` | at least -6, at most 6 ns | 14.339 | 5.3076 | 14.63 | -13.68 | missed on the schematic (worst at slow_low_rc) |
+| `pm_vg_buffer` | at least 55 deg | 87.104 | 84.722 | 87.914 | 82.355 | met on the schematic (worst at fast_high_rc) |
+| `pm_vcm_buffer` | at least 55 deg | 88.717 | 88.039 | 88.45 | 88.551 | met on the schematic (worst at fast_hot_low_supply) |
+| `ota_gain_mid` | at least 66 dB | 68.659 | 69.127 | 68.488 | 72.753 | met on the schematic (worst at slow_low_rc) |
+| `ota_gain_ends` | at least 60 dB | 65.851 | 54.462 | 66.209 | 71.847 | missed on the schematic (worst at fast_hot_low_supply) |
+| `output_cm_error_ends` | at most 50 mV | 12.591 | 10.222 | 10.666 | 18.729 | met on the schematic (worst at fast_high_rc) |
+| `integrator_loss` | at most 0.5 % | 0.4667 | 0.60239 | 0.63987 | 0.20378 | missed on the schematic (worst at slow_low_rc) |
+| `stack_margin` | at least 50 mV | 51.984 | 42.655 | 34.045 | 9.0851 | missed on the schematic (worst at fast_high_rc) |
+| `cgm_startup` | at most 10 us | 3.5581 | 1.9564 | 3.3559 | 1.349 | met on the schematic (worst at slow_cold_typical_rc) |
 | `cgm_return_ratio_peak` | at most 0.9 | 0.8069 | 0.80387 | 0.80699 | 0.80978 | met on the schematic (worst at fast_high_rc) |
 
 Every figure that the benches printed:
 
 | Figure | slow_cold_typical_rc | fast_hot_low_supply | slow_low_rc | fast_high_rc |
 |---|---|---|---|---|
-| `bias.stack_margin_min_mv` | 24.973 | 42.653 | 31.21 | 9.0745 |
-| `bias.stack_margin_core_min_mv` | 63.043 | 46.458 | 53.043 | 91.346 |
-| `bias.margin_half_mv` | 167.6 | 107.41 | 121.81 | 241 |
-| `bias.margin_tail_cascode_mv` | 202.72 | 55.197 | 222.04 | 9.0745 |
-| `bias.margin_tail_sink_mv` | 52.41 | 42.653 | 34.306 | 104.63 |
-| `bias.margin_return_mv` | 106.37 | 46.458 | 53.043 | 166.95 |
+| `bias.stack_margin_min_mv` | 51.984 | 42.655 | 34.045 | 9.0851 |
+| `bias.stack_margin_core_min_mv` | 51.984 | 46.42 | 34.588 | 91.346 |
+| `bias.margin_half_mv` | 168.69 | 112.22 | 126.07 | 244.22 |
+| `bias.margin_tail_cascode_mv` | 202.72 | 55.245 | 222.07 | 9.0851 |
+| `bias.margin_tail_sink_mv` | 52.41 | 42.655 | 34.306 | 104.63 |
+| `bias.margin_return_mv` | 182.28 | 119.58 | 117.42 | 264.71 |
 | `bias.margin_ota_top_mv` | 72.979 | 83.583 | 67.978 | 120.66 |
 | `bias.margin_ota_pcascode_mv` | 622.63 | 622.33 | 658.33 | 828.58 |
 | `bias.margin_ota_ncascode_mv` | 608.39 | 443.98 | 565.44 | 576.72 |
 | `bias.margin_ota_sink_mv` | 63.043 | 77.669 | 61.513 | 91.346 |
-| `bias.margin_dcm_tail_mv` | 123.81 | 102.24 | 86.441 | 233.65 |
-| `bias.stack_margin_index` | 6 | 3 | 7 | 2 |
+| `bias.margin_dcm_tail_mv` | 124.28 | 104.29 | 88.257 | 235.07 |
+| `bias.stack_margin_index` | 41 | 3 | 7 | 2 |
 | `bias.vcm_v` | 0.78071 | 0.67432 | 0.73802 | 0.82128 |
 | `bias.vg_v` | 1.293 | 1.1099 | 1.295 | 1.1298 |
-| `bias.ms_v` | 0.4113 | 0.30066 | 0.41277 | 0.31774 |
-| `bias.drain_cm_v` | 0.77841 | 0.67032 | 0.73435 | 0.82062 |
+| `bias.ms_v` | 0.4113 | 0.30071 | 0.41281 | 0.31775 |
+| `bias.drain_cm_v` | 0.77951 | 0.67513 | 0.73861 | 0.82384 |
 | `bias.output_cm_v` | 0.77017 | 0.66589 | 0.72954 | 0.80467 |
-| `bias.return_gate_v` | 0.23178 | 0.35431 | 0.23096 | 0.7158 |
-| `bias.return_cascode_gate_v` | 0.4742 | 0.81696 | 0.53927 | 1.0351 |
-| `bias.trim_gate_v` | 0.70497 | 0.95691 | 0.69952 | 1.33 |
+| `bias.return_gate_v` | 0.23228 | 0.35517 | 0.23136 | 0.71558 |
+| `bias.replica_drain_v` | 0.41012 | 0.52748 | 0.38508 | 0.94771 |
+| `bias.return_cascode_gate_v` | 0.38239 | 0.72865 | 0.46103 | 0.91699 |
+| `bias.trim_gate_v` | 0.7085 | 0.97585 | 0.71554 | 1.3446 |
 | `bias.ota_top_gate_v` | 0.94096 | 1.2351 | 0.92957 | 1.6174 |
 | `bias.ota_cascode_gate_v` | 0.78674 | 1.0158 | 0.77602 | 1.3639 |
 | `bias.ncascode_gate_v` | 0.72958 | 0.69495 | 0.73761 | 0.69333 |
-| `bias.halves_vds_v` | 0.36711 | 0.36966 | 0.32157 | 0.50288 |
+| `bias.halves_vds_v` | 0.36821 | 0.37442 | 0.3258 | 0.50609 |
 | `bias.tail_ua` | 40.073 | 39.813 | 40.049 | 39.854 |
 | `bias.ibref_ua` | -1.2939 | -1.2878 | -1.2937 | -1.2876 |
 | `bias.ibcmp_ua` | -5.392 | -5.3588 | -5.4678 | -5.2295 |
 | `bias.tail_ref_ratio` | 123.88 | 123.67 | 123.83 | 123.8 |
-| `bias.bias_supply_ua` | 36.697 | 37.423 | 36.933 | 37.636 |
-| `bias.core_supply_ua` | 125.81 | 160.02 | 139.45 | 139.61 |
+| `bias.bias_supply_ua` | 32.998 | 33.731 | 33.254 | 33.953 |
+| `bias.core_supply_ua` | 125.84 | 160.13 | 139.57 | 139.68 |
 | `bias.ota_supply_ua` | 77.494 | 111.72 | 91.164 | 90.279 |
 | `refgen.ref_neg_na` | -322.5 | -322.54 | -322.5 | -322.62 |
 | `refgen.ref_cm_neg_na` | -0.035369 | -0.034694 | -0.020496 | -0.040413 |
@@ -133,68 +134,68 @@ Every figure that the benches printed:
 | `comparator.kick_diff_uv` | 2.6952 | 5.2346 | 2.5727 | 5.9344 |
 | `comparator.kick_cm_uv` | 56.284 | 78.812 | 64.805 | 92.96 |
 | `comparator.idd_ua` | 19.39 | 19.966 | 19.411 | 20.501 |
-| `loops.drain_cm_error_mv` | -0.81269 | -1.5738 | -2.2213 | 1.6297 |
-| `loops.output_cm_error_mv` | -12.436 | -10.201 | -10.295 | -18.571 |
-| `loops.ota_gain_rest_db` | 68.782 | 70.529 | 68.488 | 72.758 |
-| `loops.swing_low_v` | 0.1767 | 0.23179 | 0.051642 | 0.24086 |
-| `loops.swing_high_v` | 1.2996 | 1.1909 | 1.2927 | 1.5378 |
-| `loops.ota_gain_mid_db` | 68.076 | 69.008 | 67.891 | 72.486 |
-| `loops.mid_low_v` | 0.41825 | 0.31411 | 0.37771 | 0.45271 |
-| `loops.mid_high_v` | 1.1183 | 1.0141 | 1.0777 | 1.1527 |
-| `loops.ota_gain_ends_db` | 65.434 | 54.481 | 65.762 | 71.623 |
-| `loops.output_cm_error_ends_mv` | 12.519 | 9.8718 | 10.344 | 18.562 |
-| `loops.ends_low_v` | 0.28819 | 0.18445 | 0.24767 | 0.32272 |
-| `loops.ends_high_v` | 1.2482 | 1.1444 | 1.2077 | 1.2827 |
-| `loops.fu` | 2.3427e+05 to 4.5366e+06 | 1.5265e+05 to 5.3257e+06 | 2.3864e+05 to 5.5058e+06 | 1.6924e+05 to 3.8315e+06 |
-| `loops.pu` | -108.86 to -52.995 | -119.29 to -63.791 | -109.68 to -52.107 | -118.39 to -55.416 |
-| `loops.pm_diff_reset_deg` | 89.656 | 90.485 | 91.272 | 116.29 |
-| `loops.pm_diff_integrate_deg` | 71.137 | 60.714 | 70.316 | 61.611 |
-| `loops.pm_diff_deintegrate_deg` | 75.93 | 63.553 | 74.319 | 66.883 |
-| `loops.pm_output_cm_reset_deg` | 87.3 | 84.192 | 87.29 | 84.405 |
-| `loops.pm_output_cm_integrate_deg` | 127 | 116.21 | 127.89 | 124.58 |
-| `loops.pm_output_cm_deintegrate_deg` | 90.975 | 95.594 | 91.088 | 87.9 |
-| `loops.pm_drain_cm_short_deg` | 76.961 | 74.142 | 75.842 | 76.237 |
-| `loops.pm_drain_cm_int_deg` | 124.64 | 113.43 | 120.41 | 121.88 |
-| `loops.pm_diff_deg` | 71.137 | 60.714 | 70.316 | 61.611 |
-| `loops.pm_output_cm_deg` | 87.3 | 84.192 | 87.29 | 84.405 |
-| `loops.pm_drain_cm_deg` | 76.96 | 74.141 | 75.842 | 76.236 |
-| `loops.fu_diff_reset_mhz` | 4.5366 | 5.3257 | 5.5058 | 3.3042 |
-| `loops.fu_diff_integrate_mhz` | 3.4227 | 4.1539 | 4.1815 | 3.13 |
-| `loops.fu_diff_deintegrate_mhz` | 4.2561 | 5.1074 | 5.2205 | 3.8315 |
-| `loops.fu_output_cm_integrate_mhz` | 0.23427 | 0.53395 | 0.34911 | 0.3633 |
-| `loops.fu_drain_cm_short_mhz` | 1.1909 | 0.9071 | 1.1796 | 0.92131 |
-| `loops.fu_drain_cm_int_mhz` | 0.27152 | 0.15265 | 0.23864 | 0.16924 |
+| `loops.drain_cm_error_mv` | 0.29634 | 3.144 | 2.0942 | 4.8349 |
+| `loops.output_cm_error_mv` | -12.507 | -10.556 | -10.618 | -18.741 |
+| `loops.ota_gain_rest_db` | 69.423 | 70.727 | 69.121 | 73.034 |
+| `loops.swing_low_v` | 0.17916 | 0.23256 | 0.050501 | 0.24119 |
+| `loops.swing_high_v` | 1.2959 | 1.1894 | 1.2893 | 1.5364 |
+| `loops.ota_gain_mid_db` | 68.659 | 69.127 | 68.488 | 72.753 |
+| `loops.mid_low_v` | 0.41818 | 0.31376 | 0.37739 | 0.45254 |
+| `loops.mid_high_v` | 1.1182 | 1.0138 | 1.0774 | 1.1525 |
+| `loops.ota_gain_ends_db` | 65.851 | 54.462 | 66.209 | 71.847 |
+| `loops.output_cm_error_ends_mv` | 12.591 | 10.222 | 10.666 | 18.729 |
+| `loops.ends_low_v` | 0.28812 | 0.1841 | 0.24735 | 0.32255 |
+| `loops.ends_high_v` | 1.2481 | 1.1441 | 1.2074 | 1.2825 |
+| `loops.fu` | 2.6206e+05 to 4.5466e+06 | 1.6352e+05 to 5.3373e+06 | 2.463e+05 to 5.5191e+06 | 1.646e+05 to 3.8369e+06 |
+| `loops.pu` | -109.01 to -53.052 | -119.5 to -65.184 | -109.88 to -55.204 | -118.52 to -57.308 |
+| `loops.pm_diff_reset_deg` | 89.539 | 90.365 | 91.144 | 116.19 |
+| `loops.pm_diff_integrate_deg` | 70.993 | 60.495 | 70.124 | 61.476 |
+| `loops.pm_diff_deintegrate_deg` | 75.772 | 63.372 | 74.147 | 66.737 |
+| `loops.pm_output_cm_reset_deg` | 86.387 | 83.306 | 86.374 | 83.579 |
+| `loops.pm_output_cm_integrate_deg` | 124.17 | 114.41 | 124.8 | 121.1 |
+| `loops.pm_output_cm_deintegrate_deg` | 87.57 | 92.118 | 87.551 | 85.066 |
+| `loops.pm_drain_cm_short_deg` | 77.391 | 74.178 | 76.068 | 75.963 |
+| `loops.pm_drain_cm_int_deg` | 126.95 | 114.82 | 122.54 | 122.69 |
+| `loops.pm_diff_deg` | 70.993 | 60.495 | 70.124 | 61.476 |
+| `loops.pm_output_cm_deg` | 86.387 | 83.306 | 86.374 | 83.579 |
+| `loops.pm_drain_cm_deg` | 77.39 | 74.178 | 76.067 | 75.963 |
+| `loops.fu_diff_reset_mhz` | 4.5466 | 5.3373 | 5.5191 | 3.3119 |
+| `loops.fu_diff_integrate_mhz` | 3.4302 | 4.1704 | 4.1992 | 3.1356 |
+| `loops.fu_diff_deintegrate_mhz` | 4.2643 | 5.117 | 5.2316 | 3.8369 |
+| `loops.fu_output_cm_integrate_mhz` | 0.26206 | 0.55397 | 0.37915 | 0.38831 |
+| `loops.fu_drain_cm_short_mhz` | 1.2081 | 0.96068 | 1.2149 | 0.91671 |
+| `loops.fu_drain_cm_int_mhz` | 0.27605 | 0.16352 | 0.2463 | 0.1646 |
 | `buffers.vg_v` | 1.2851 | 1.1151 | 1.2871 | 1.1425 |
 | `buffers.vcm_v` | 0.78218 | 0.68199 | 0.7401 | 0.83167 |
 | `buffers.tail_ua` | 40.071 | 39.817 | 40.046 | 39.864 |
-| `buffers.fu_vg` | 3.763e+06 | 3.0144e+06 | 3.6082e+06 | 3.2819e+06 |
-| `buffers.phase_vg` | -92.833 | -95.455 | -92.146 | -97.644 |
+| `buffers.fu_vg` | 3.7758e+06 | 3.0276e+06 | 3.6209e+06 | 3.2939e+06 |
+| `buffers.phase_vg` | -92.896 | -95.278 | -92.086 | -97.645 |
 | `buffers.dc_gain_vg_db` | 31.285 | 32.312 | 31.275 | 32.865 |
-| `buffers.fu_vg_mhz` | 3.763 | 3.0144 | 3.6082 | 3.2819 |
+| `buffers.fu_vg_mhz` | 3.7758 | 3.0276 | 3.6209 | 3.2939 |
 | `buffers.fu_vcm` | 2.6328e+06 | 2.4062e+06 | 2.976e+06 | 1.9217e+06 |
-| `buffers.phase_vcm` | -91.277 | -91.956 | -91.541 | -91.447 |
+| `buffers.phase_vcm` | -91.283 | -91.961 | -91.55 | -91.449 |
 | `buffers.dc_gain_vcm_db` | 36.273 | 36.172 | 36.283 | 36.346 |
 | `buffers.fu_vcm_mhz` | 2.6328 | 2.4062 | 2.976 | 1.9217 |
-| `buffers.pm_vg_deg` | 87.167 | 84.545 | 87.855 | 82.356 |
-| `buffers.pm_vcm_deg` | 88.723 | 88.044 | 88.459 | 88.553 |
-| `lag.v0` | 4.3163e-12 | 2.7879e-12 | -2.8671e-12 | 2.2944e-13 |
-| `lag.v1` | 0.012831 | 0.014564 | 0.014425 | 0.011816 |
-| `lag.v2` | 0.038874 | 0.043855 | 0.043714 | 0.035135 |
-| `lag.ota_lag_ns` | 14.685 | 5.5768 | 14.95 | -13.412 |
-| `lag.ramp_mv_per_us` | 13.022 | 14.645 | 14.644 | 11.659 |
-| `loss.h0` | -0.0048348 | -0.0051899 | -0.0053176 | -0.0044106 |
-| `loss.h1` | -0.41954 | -0.47071 | -0.47067 | -0.37677 |
-| `loss.d0` | -0.0048413 | -0.0052331 | -0.005305 | -0.0045194 |
-| `loss.d1` | -0.42155 | -0.47385 | -0.47392 | -0.37766 |
-| `loss.step_h_mv` | -414.71 | -465.52 | -465.36 | -372.36 |
-| `loss.step_d_mv` | -416.71 | -468.62 | -468.62 | -373.14 |
-| `loss.loss_pct` | 0.48093 | 0.66098 | 0.69624 | 0.20937 |
+| `buffers.pm_vg_deg` | 87.104 | 84.722 | 87.914 | 82.355 |
+| `buffers.pm_vcm_deg` | 88.717 | 88.039 | 88.45 | 88.551 |
+| `lag.v0` | 1.6793e-12 | -1.0601e-12 | 3.6625e-12 | 1.7163e-12 |
+| `lag.v1` | 0.012843 | 0.014577 | 0.014439 | 0.011825 |
+| `lag.v2` | 0.038902 | 0.043886 | 0.043746 | 0.035157 |
+| `lag.ota_lag_ns` | 14.339 | 5.3076 | 14.63 | -13.68 |
+| `lag.ramp_mv_per_us` | 13.03 | 14.655 | 14.654 | 11.666 |
+| `loss.h0` | -0.0047475 | -0.0050902 | -0.0052219 | -0.0043146 |
+| `loss.h1` | -0.41974 | -0.47116 | -0.47113 | -0.37687 |
+| `loss.d0` | -0.0047495 | -0.0051217 | -0.0052004 | -0.0044141 |
+| `loss.d1` | -0.42169 | -0.47402 | -0.4741 | -0.37774 |
+| `loss.step_h_mv` | -415 | -466.07 | -465.9 | -372.56 |
+| `loss.step_d_mv` | -416.94 | -468.89 | -468.9 | -373.32 |
+| `loss.loss_pct` | 0.4667 | 0.60239 | 0.63987 | 0.20378 |
 | `cgm_start.cgm_return_ratio` | 0.8069 | 0.80387 | 0.80699 | 0.80978 |
 | `cgm_start.cgm_return_ratio_dc` | 0.42325 | 0.41213 | 0.42737 | 0.39073 |
 | `cgm_start.vfinal` | 1.62 | 1.62 | 1.62 | 1.98 |
 | `cgm_start.t90` | 1.8e-06 | 1.8e-06 | 1.8e-06 | 1.8e-06 |
 | `cgm_start.vn_final` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
-| `cgm_start.vn_err_end` | 1.5153e-08 | 1.4145e-08 | 3.9273e-08 | 2.9424e-08 |
-| `cgm_start.t_settle` | 5.3482e-06 | 3.7546e-06 | 5.1616e-06 | 3.1495e-06 |
-| `cgm_start.settle_us` | 3.5482 | 1.9546 | 3.3616 | 1.3495 |
+| `cgm_start.vn_err_end` | 7.9161e-09 | 1.4103e-08 | 3.3136e-08 | 3.0405e-08 |
+| `cgm_start.t_settle` | 5.3581e-06 | 3.7564e-06 | 5.1559e-06 | 3.149e-06 |
+| `cgm_start.settle_us` | 3.5581 | 1.9564 | 3.3559 | 1.349 |
 | `cgm_start.cgm_vn_v` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
