@@ -74,6 +74,16 @@ linearity: netlists rtl layout
 # Test the project's own scripts
 check-scripts:
 	python3 tests/test_inl.py
+	python3 tests/test_netlist_compare.py
+
+.PHONY: compare-netlists
+
+COMPARE_REF ?= HEAD
+COMPARE_CELLS ?= $(CELLS)
+
+# Compare each cell's netlist with the one at COMPARE_REF, device for device
+compare-netlists:
+	python3 scripts/netlist_compare.py --ref $(COMPARE_REF) $(COMPARE_CELLS)
 
 .PHONY: layout layout-png
 
