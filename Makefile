@@ -101,3 +101,18 @@ build/layout/core.gds: layout/core.tcl
 # Picture of the drawn core
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png 1200
+
+.PHONY: datasheet
+
+VENV := build/venv
+MATPLOTLIB := matplotlib==3.11.2
+
+# Install the plotting library into the project's own environment
+$(VENV)/.ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(MATPLOTLIB)
+	@touch $@
+
+# Write doc/datasheet.md and its plots from the outputs of the last make test
+datasheet: $(VENV)/.ready
+	$(VENV)/bin/python scripts/datasheet.py $(if $(DATASHEET_RUN),--run "$(DATASHEET_RUN)")

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import inl  # noqa: E402
+
+# Drain difference current of one millitesla, as the noise bench scales it
+NA_PER_MT = 6.48
+
+SIZE = (5.0, 3.2)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        words = text.split()
+        if len(words) != count:
+            raise PlotError(f"{path}:{number}: expected {count} columns, got {text!r}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: not a number in {text!r}") from None
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two points")
+    return rows
+
+
+def finish(figure, out, footer):
+    figure.text(0.01, 0.01, footer, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def noise_density(spec_dir, corners, out, footer):
+    """Input-referred field noise density at each corner, or None while the bench writes none"""
+    files = {corner: spec_dir / "noise" / corner / "noise_density.txt" for corner in corners}
+    present = [corner for corner, path in files.items() if path.is_file()]
+    if not present:
+        return None
+    if len(present) != len(corners):
+        missing = ", ".join(corner for corner in corners if corner not in present)
+        raise PlotError(f"noise density missing at {missing}")
+
+    # Convert A/rtHz of drain current to uT/rtHz of field
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        rows = read_columns(files[corner], 2)
+        hertz = [row[0] for row in rows]
+        density = [row[1] * 1e9 / NA_PER_MT * 1e3 for row in rows]
+        axes.loglog(hertz, density, label=corner)
+    axes.set_xlabel("Frequency, Hz")
+    axes.set_ylabel("Field noise, uT/rtHz")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    finish(figure, out, footer)
+    return out
+
+
+def transfer(spec_dir, out, footer):
+    """Model transfer curve and its INL at 512 clocks, or None while the model writes none"""
+    path = spec_dir / "model" / "tt" / "transfer.txt"
+    if not path.is_file():
+        return None
+    try:
+        pairs = inl.read_pairs(path)
+        slope, offset = inl.best_fit(pairs)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+
+    # Plot the codes and their residue from the best line
+    fields = [field for field, _ in pairs]
+    codes = [code for _, code in pairs]
+    residues = [code - (offset + slope * field) for field, code in pairs]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    upper.plot(fields, codes, marker=".", linewidth=0.8)
+    upper.set_ylabel("Code, counts")
+    upper.grid(True, linewidth=0.3)
+    lower.plot(fields, residues, marker=".", linewidth=0.8)
+    lower.set_xlabel("Field, mT")
+    lower.set_ylabel("INL, counts")
+    lower.grid(True, linewidth=0.3)
+    finish(figure, out, footer)
+    return out
