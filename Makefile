@@ -85,6 +85,16 @@ linearity: netlists rtl layout
 # Test the project's own scripts
 check-scripts:
 	python3 tests/test_inl.py
+	python3 tests/test_netlist_compare.py
+
+.PHONY: compare-netlists
+
+COMPARE_REF ?= HEAD
+COMPARE_CELLS ?= $(CELLS)
+
+# Compare each cell's netlist with the one at COMPARE_REF, device for device
+compare-netlists:
+	python3 scripts/netlist_compare.py --ref $(COMPARE_REF) $(COMPARE_CELLS)
 
 .PHONY: logic flow
 
@@ -112,3 +122,18 @@ build/layout/core.gds: layout/core.tcl
 # Picture of the drawn core
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png 1200
+
+.PHONY: datasheet
+
+VENV := build/venv
+MATPLOTLIB := matplotlib==3.11.2
+
+# Install the plotting library into the project's own environment
+$(VENV)/.ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q $(MATPLOTLIB)
+	@touch $@
+
+# Write doc/datasheet.md and its plots from the outputs of the last make test
+datasheet: $(VENV)/.ready
+	$(VENV)/bin/python scripts/datasheet.py $(if $(DATASHEET_RUN),--run "$(DATASHEET_RUN)")
