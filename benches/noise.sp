@@ -29,6 +29,10 @@ op
 
 * Integrate the input-referred current noise over a 512-clock conversion's band
 noise v(outp,outn) iin dec 20 100 15.6k
+
+* Keep the input-referred density for the datasheet
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let noise_na_rms = 1e9*inoise_total
 let field_mt_rms = noise_na_rms/6.48
