@@ -176,9 +176,13 @@ already met stay met.
    * - V6
      - The schematics are grids of devices joined by labels.
      - minor
-     - New cells are drawn with wires. The older cells are redrawn later,
-       with a netlist comparison.
-     - not covered yet (listed in the open items)
+     - New cells are drawn with wires. The drawn core's sub-blocks (halves,
+       returns, OTA, constant-gm cell, CMFB, capacitors) and the core itself
+       are redrawn with wires, supplies at top and bottom. The schematic
+       leaf cells around the core (bias, steer, dcm_amp, refgen, comparator)
+       are still label grids.
+     - ``make compare-netlists COMPARE_REF=b58ca21``: every redrawn cell
+       equal device for device; the core's LVS still matches
    * - V7
      - A CI run took up to 2,500 s on a shared machine, and the lag
        transient inside ``loops`` ran 8 to 10 minutes a corner.
