@@ -84,7 +84,11 @@ linearity: netlists rtl layout
 
 # Test the project's own scripts
 check-scripts:
-	python3 tests/test_inl.py
+	@status=0; \
+	python3 tests/test_inl.py || status=1; \
+	python3 tests/test_agreement.py || status=1; \
+	python3 tests/test_model_params.py || status=1; \
+	exit $$status
 
 .PHONY: layout layout-png
 

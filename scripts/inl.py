@@ -40,12 +40,36 @@ def inl(pairs):
     return abs(worst[1] - (offset + slope * worst[0])), worst[0], slope, offset
 
 
+def agreement(model_pairs, transistor_pairs):
+    model = dict(model_pairs)
+    transistor = dict(transistor_pairs)
+    if len(model) != len(model_pairs) or len(transistor) != len(transistor_pairs):
+        raise ValueError("a field is listed twice")
+    if not model:
+        raise ValueError("no codes to compare")
+    if set(model) != set(transistor):
+        missing = sorted(set(model) ^ set(transistor))
+        raise ValueError(f"fields {missing} are not in both lists")
+    worst = max(sorted(model), key=lambda field: abs(model[field] - transistor[field]))
+    return abs(model[worst] - transistor[worst]), worst
+
+
 def main():
-    if len(sys.argv) != 2:
-        print("usage: inl.py PAIRS", file=sys.stderr)
+    arguments = sys.argv[1:]
+    if len(arguments) == 3 and arguments[0] == "--agree":
+        try:
+            counts, where = agreement(read_pairs(arguments[1]), read_pairs(arguments[2]))
+        except (OSError, ValueError) as error:
+            print(f"inl: {error}", file=sys.stderr)
+            return 1
+        print(f"agree_counts = {counts:.6g}")
+        print(f"agree_field = {where:.6g}")
+        return 0
+    if len(arguments) != 1:
+        print("usage: inl.py PAIRS, or inl.py --agree MODEL_PAIRS TRANSISTOR_PAIRS", file=sys.stderr)
         return 2
     try:
-        pairs = read_pairs(sys.argv[1])
+        pairs = read_pairs(arguments[0])
         counts, where, slope, offset = inl(pairs)
     except (OSError, ValueError) as error:
         print(f"inl: {error}", file=sys.stderr)

@@ -9,13 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "inl.py"
 CASES = ROOT / "tests" / "cases"
 
-# Expected INL in counts and the field of the worst code, or None where the input must be refused
+# Expected INL in counts, the field of the worst code and the slope in counts/mT,
+# or None where the input must be refused
 EXPECTED = {
-    "straight.txt": (0.0, None),
-    "one_count.txt": (8 / 9, 0.0),
-    "slope_double.txt": (0.0, None),
-    "worst_negative.txt": (6.0, -12.5),
-    "worst_positive.txt": (6.0, -12.5),
+    "straight.txt": (0.0, None, 10.24),
+    "one_count.txt": (8 / 9, 0.0, 10.24),
+    "slope_double.txt": (0.0, None, 20.48),
+    "sign_swapped.txt": (0.0, None, -10.24),
+    "one_count_41.txt": (1 - 1 / 41 - 47.5 ** 2 / 35875, -47.5, 10 - 47.5 / 35875),
+    "worst_negative.txt": (6.0, -12.5, None),
+    "worst_positive.txt": (6.0, -12.5, None),
     "garbled.txt": None,
     "too_few.txt": None,
     "absent.txt": None,
@@ -40,11 +43,13 @@ def check(name, expected):
     if result.returncode != 0:
         return f"exit {result.returncode}: {result.stderr.strip()}"
     found = figures(result.stdout)
-    counts, where = expected
+    counts, where, slope = expected
     if abs(found.get("inl_counts", float("nan")) - counts) > 1e-5:
         return f"inl_counts {found.get('inl_counts')} instead of {counts:.6f}"
     if where is not None and found.get("inl_field") != where:
         return f"worst code at {found.get('inl_field')} instead of {where}"
+    if slope is not None and abs(found.get("slope", float("nan")) - slope) > 1e-4:
+        return f"slope {found.get('slope')} instead of {slope}"
     return None
 
 

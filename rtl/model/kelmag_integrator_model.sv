@@ -10,9 +10,7 @@ module kelmag_integrator_model (
     input  real  ref_ua,
     input  real  cap_pf,
     input  real  loss_pct,
-    input  real  offset_na,
     input  real  leak_ns,
-    input  real  leak_cubic_ns,
     input  real  swing_pos_v,
     input  real  swing_neg_v,
     input  real  lag_ns,
@@ -41,7 +39,7 @@ module kelmag_integrator_model (
         if (held_drain_on === 1'b1)
             current = current + held_drain_ua * (1.0 - 0.01 * loss_pct);
         if (held_steer_on === 1'b1 && held_drain_on === 1'b1)
-            current = current - 1.0e-3 * (offset_na + signal_v * (leak_ns + leak_cubic_ns * signal_v * signal_v));
+            current = current - 1.0e-3 * leak_ns * signal_v;
         return current;
     endfunction
 

@@ -23,9 +23,7 @@ module kelmag_model (
     real inj_ua = 0.162;
     real cap_pf = 24.0;
     real loss_pct = 0.36;
-    real offset_na = 0.0;
     real leak_ns = 0.0;
-    real leak_cubic_ns = 0.0;
     real swing_pos_v = 1.2;
     real swing_neg_v = 1.2;
     real ota_lag_ns = 2.6;
@@ -40,8 +38,6 @@ module kelmag_model (
     real short_fall_ns = 0.2;
     real ref_on_rise_ns = 0.5;
     real ref_on_fall_ns = 0.5;
-    real ref_neg_rise_ns = 0.2;
-    real ref_neg_fall_ns = 0.2;
     real inj_rise_ns = 0.5;
     real inj_fall_ns = 0.5;
 
@@ -53,9 +49,7 @@ module kelmag_model (
         else if (name == "inj_ua") inj_ua = value;
         else if (name == "cap_pf") cap_pf = value;
         else if (name == "loss_pct") loss_pct = value;
-        else if (name == "offset_na") offset_na = value;
         else if (name == "leak_ns") leak_ns = value;
-        else if (name == "leak_cubic_ns") leak_cubic_ns = value;
         else if (name == "swing_pos_v") swing_pos_v = value;
         else if (name == "swing_neg_v") swing_neg_v = value;
         else if (name == "ota_lag_ns") ota_lag_ns = value;
@@ -70,8 +64,6 @@ module kelmag_model (
         else if (name == "short_fall_ns") short_fall_ns = value;
         else if (name == "ref_on_rise_ns") ref_on_rise_ns = value;
         else if (name == "ref_on_fall_ns") ref_on_fall_ns = value;
-        else if (name == "ref_neg_rise_ns") ref_neg_rise_ns = value;
-        else if (name == "ref_neg_fall_ns") ref_neg_fall_ns = value;
         else if (name == "inj_rise_ns") inj_rise_ns = value;
         else if (name == "inj_fall_ns") inj_fall_ns = value;
         else $fatal(1, "kelmag_model: %s: unknown parameter %s", origin, name);
@@ -122,7 +114,12 @@ module kelmag_model (
     kelmag_switch_model sel_int_switch (.control(sel_int), .rise_ns(sel_int_rise_ns), .fall_ns(sel_int_fall_ns), .switched(sel_int_core));
     kelmag_switch_model short_switch (.control(short_d), .rise_ns(short_rise_ns), .fall_ns(short_fall_ns), .switched(short_core));
     kelmag_switch_model ref_on_switch (.control(ref_on), .rise_ns(ref_on_rise_ns), .fall_ns(ref_on_fall_ns), .switched(ref_on_core));
-    kelmag_switch_model ref_neg_switch (.control(ref_neg), .rise_ns(ref_neg_rise_ns), .fall_ns(ref_neg_fall_ns), .switched(ref_neg_core));
+
+    // Delay the sign select as the reference's own turn-on
+    // ref_neg drives the same unit gates as ref_on in refgen, so it takes the
+    // turn-on delay that the switch run measures for ref_on.
+    kelmag_switch_model ref_neg_switch (.control(ref_neg), .rise_ns(ref_on_rise_ns), .fall_ns(ref_on_rise_ns), .switched(ref_neg_core));
+
     kelmag_switch_model inj_switch (.control(inj_on), .rise_ns(inj_rise_ns), .fall_ns(inj_fall_ns), .switched(inj_core));
 
     // Drain difference current of the halves and the injector
@@ -152,8 +149,7 @@ module kelmag_model (
     kelmag_integrator_model integrator (
         .reset(int_rst_core), .drain_on(drain_on), .steer_on(sel_int_core),
         .drain_ua(drain_ua), .ref_ua(ref_ua),
-        .cap_pf(cap_pf), .loss_pct(loss_pct), .offset_na(offset_na),
-        .leak_ns(leak_ns), .leak_cubic_ns(leak_cubic_ns),
+        .cap_pf(cap_pf), .loss_pct(loss_pct), .leak_ns(leak_ns),
         .swing_pos_v(swing_pos_v), .swing_neg_v(swing_neg_v), .lag_ns(ota_lag_ns),
         .vout_v(vout_v), .slope_v_per_ns(slope_v_per_ns), .updated_ns(updated_ns)
     );

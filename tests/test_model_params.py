@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Model parameter script tests"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "model_params.py"
+CASES = ROOT / "tests" / "cases"
+
+# Known integrator: 0.35% fixed loss, 0.25 nS leak, 25 pF, and an OTA whose
+# incremental gain halves at the given output swing
+KNOWN = {"loss_pct": 0.35, "leak_ns": 0.25, "cap_pf": 25.0}
+RAMPS = {
+    "integrator_known.txt": {"gain_up": 3600, "swing_up": 1.1, "gain_down": 3000, "swing_down": 1.0},
+    "integrator_known_swapped.txt": {"gain_up": 3000, "swing_up": 1.0, "gain_down": 3600, "swing_down": 1.1},
+}
+
+# Expected figures and their tolerances, or None where the input must be refused
+EXPECTED = {
+    "integrator_known.txt": {"loss_pct": (0.35, 0.002), "leak_ns": (0.25, 0.002), "cap_pf": (25.0, 0.01),
+                             "swing_pos_v": (1.1, 0.01), "swing_neg_v": (1.0, 0.01),
+                             "ota_gain_rest": (3000, 30)},
+    "integrator_known_swapped.txt": {"swing_pos_v": (1.0, 0.01), "swing_neg_v": (1.1, 0.01),
+                                     "ota_gain_rest": (3000, 30)},
+    "integrator_garbled.txt": None,
+    "integrator_columns.txt": None,
+    "absent.txt": None,
+}
+
+
+def known_table(ramp):
+    current = 0.324e-6
+    cap = KNOWN["cap_pf"] * 1e-12
+    fixed = KNOWN["loss_pct"] / 100
+    leak = KNOWN["leak_ns"] * 1e-9
+    release = 10e-6
+    rows = [" ".join(["time", "vod_h", "vod_d", "vout_up", "vin_up", "vout_down", "vin_down"]),
+            "# Written by tests/test_model_params.py --write from its known integrator"]
+    for step in range(131):
+        time = release + step * 0.25e-6
+        elapsed = time - release
+        direct = current * elapsed / cap
+        halves = current * (1 - fixed) / leak * (1 - math.exp(-leak * elapsed / cap))
+        level = 1.5 * elapsed / 32.5e-6
+        inputs = []
+        for gain, swing in ((ramp["gain_up"], ramp["swing_up"]), (ramp["gain_down"], ramp["swing_down"])):
+            bend = 1 / (9 * gain * swing ** 8)
+            inputs.append(2e-3 + level / gain + bend * level ** 9)
+        values = [time, -halves, -direct, level, inputs[0], -level, -inputs[1]]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    return "\n".join(rows) + "\n"
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+def check(name, expected):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
+    if expected is None:
+        if result.returncode == 0:
+            return "accepted an input that it must refuse"
+        return None
+    if result.returncode != 0:
+        return f"exit {result.returncode}: {result.stderr.strip()}"
+    found = figures(result.stdout)
+    for figure, (value, tolerance) in expected.items():
+        if abs(found.get(figure, float("nan")) - value) > tolerance:
+            return f"{figure} {found.get(figure)} instead of {value}"
+    return None
+
+
+def main():
+    if sys.argv[1:] == ["--write"]:
+        for name, ramp in RAMPS.items():
+            (CASES / name).write_text(known_table(ramp))
+            print(f"test_model_params: wrote {name}")
+        return 0
+    passed = failed = 0
+    for name, expected in EXPECTED.items():
+        problem = check(name, expected)
+        if problem:
+            failed += 1
+            print(f"test_model_params: {name} FAILED: {problem}")
+        else:
+            passed += 1
+            print(f"test_model_params: {name} ok")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
