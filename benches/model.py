@@ -33,7 +33,7 @@ BLOCK_RUNS = {
                        "short_rise_ns", "short_fall_ns", "ref_on_rise_ns", "ref_on_fall_ns",
                        "inj_rise_ns", "inj_fall_ns"],
     "model_comparator": ["cmp_offset_mv", "cmp_lag_ns", "cmp_delay_ns"],
-    "model_integrator": [],
+    "model_integrator": ["open_step_mv", "close_step_mv"],
 }
 INTEGRATOR_PARAMETERS = ["cap_pf", "loss_pct", "leak_ns", "swing_pos_v", "swing_neg_v"]
 POSITIVE = ["tail_ua", "ref_pos_ua", "ref_neg_ua", "inj_ua", "cap_pf", "swing_pos_v", "swing_neg_v"]

@@ -1,4 +1,4 @@
-* Kelmag model: loss against swing and the linear range of the integrator
+* Kelmag model: loss against swing, linear range and offset steps of the integrator
 
 * Supply ramp, reset until 10 us, then 512 clocks of integration
 vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
@@ -35,7 +35,7 @@ xbias_u vdd 0 iref_u tail_u vg_u vcm_u ibref_u ibcmp_u vbn_u vbnc_u vbpr_u vbpcr
 vibref_u ibref_u 0 0.6
 vibcmp_u ibcmp_u 0 0.6
 vsense_u ms_u tail_u 0
-iup ip_u in_u dc 0 pwl(0 0 2u 0 2.1u -0.6u)
+iup ip_u in_u dc 0 pwl(0 0 2u 0 2.1u -0.7u)
 xcore_u vdd 0 vg_u ms_u da_u db_u ip_u in_u ip_u in_u outp_u outn_u vcm_u int_rst trim_u cmc_u cmc_u
 + vbpr_u vbpcr_u core
 xdcm_amp_u vdd 0 da_u db_u vcm_u trim_u vbn_u vbpr_u dcm_amp
@@ -46,21 +46,46 @@ xbias_w vdd 0 iref_w tail_w vg_w vcm_w ibref_w ibcmp_w vbn_w vbnc_w vbpr_w vbpcr
 vibref_w ibref_w 0 0.6
 vibcmp_w ibcmp_w 0 0.6
 vsense_w ms_w tail_w 0
-idown ip_w in_w dc 0 pwl(0 0 2u 0 2.1u 0.6u)
+idown ip_w in_w dc 0 pwl(0 0 2u 0 2.1u 0.7u)
 xcore_w vdd 0 vg_w ms_w da_w db_w ip_w in_w ip_w in_w outp_w outn_w vcm_w int_rst trim_w cmc_w cmc_w
 + vbpr_w vbpcr_w core
 xdcm_amp_w vdd 0 da_w db_w vcm_w trim_w vbn_w vbpr_w dcm_amp
 xsteer_w vdd 0 da_w db_w ip_w in_w 0 high steer
+
+* Zero-field core stepped through one short window by buffered controls, as in the channel
+vzint zint 0 dc 0 pwl(0 0 2u {vdd} 10u {vdd} 10.0001u 0)
+vzsel zsel 0 dc 0 pwl(0 0 10u 0 10.0001u {vdd} 12u {vdd} 12.0001u 0)
+vzshort zshort 0 dc 0 pwl(0 0 2u {vdd} 10u {vdd} 10.0001u 0 12u 0 12.0001u {vdd})
+xbuf_zint zint 0 0 vdd vdd int_rst_z sky130_fd_sc_hd__buf_2
+xbuf_zsel zsel 0 0 vdd vdd sel_int_z sky130_fd_sc_hd__buf_2
+xbuf_zshort zshort 0 0 vdd vdd short_d_z sky130_fd_sc_hd__buf_2
+iref_z vdd iref_z dc 10u pwl(0 0 2u 10u)
+xbias_z vdd 0 iref_z tail_z vg_z vcm_z ibref_z ibcmp_z vbn_z vbnc_z vbpr_z vbpcr_z bias
+vibref_z ibref_z 0 0.6
+vibcmp_z ibcmp_z 0 0.6
+vsense_z ms_z tail_z 0
+xcore_z vdd 0 vg_z ms_z da_z db_z ip_z in_z ip_z in_z outp_z outn_z vcm_z int_rst_z trim_z cmc_z cmc_z
++ vbpr_z vbpcr_z core
+xdcm_amp_z vdd 0 da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
+xsteer_z vdd 0 da_z db_z ip_z in_z sel_int_z short_d_z steer
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save outp_h outn_h outp_d outn_d outp_u outn_u ip_u in_u outp_w outn_w ip_w in_w
+save outp_h outn_h outp_d outn_d outp_u outn_u ip_u in_u outp_w outn_w ip_w in_w outp_z outn_z
 
 * Integrate for 512 clocks of 62.5 ns after the reset is released
 tran 20n 42.5u 10u
+
+* Read the zero-field output after the window opens and after it closes
+let vod_z = v(outp_z) - v(outn_z)
+meas tran open_step find vod_z at=11.9u
+meas tran closed_step find vod_z at=12.4u
+let open_step_mv = 1e3*open_step
+let close_step_mv = 1e3*(closed_step - open_step)
+print open_step_mv close_step_mv
 
 * Write both ramps for the loss, and the overdriven outputs with their inputs
 let vod_h = v(outp_h) - v(outn_h)

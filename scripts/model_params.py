@@ -88,38 +88,42 @@ def integrator_loss(columns):
 
 def linear_range(times, vout, vin, sign):
     levels = [sign * value for value in vout]
-    peak = max(levels)
-    end = levels.index(peak)
-    start = next((index for index, level in enumerate(levels) if level >= REST_V[0] / 2), end)
+
+    # Keep the ramp up to where it first stops rising, past the end of the range
+    start = next((index for index, level in enumerate(levels) if level >= REST_V[0] / 2), None)
+    if start is None or levels[start] > REST_V[0]:
+        raise ValueError("the overdriven output never reaches the rest range")
+    end = start
+    while end + 1 < len(levels) and levels[end + 1] > levels[end]:
+        end += 1
     rising_times = times[start: end + 1]
     rising = levels[start: end + 1]
-    if len(rising) < 2 or rising[0] > REST_V[0]:
-        raise ValueError("the overdriven output never reaches the rest range")
-    if any(later < earlier for earlier, later in zip(rising, rising[1:])):
-        raise ValueError("the overdriven output does not rise steadily")
+    peak = rising[-1]
 
-    # Input needed at each output level
+    # Time and input at each output level
     grid = []
     level = REST_V[0]
     while level <= peak:
         moment = interpolate(rising, rising_times, level)
-        grid.append((level, sign * interpolate(times, vin, moment)))
+        grid.append((level, moment, sign * interpolate(times, vin, moment)))
         level = round(level + SWING_STEP_V, 9)
-    gains = [((low + high) / 2, SWING_STEP_V / (vin_high - vin_low))
-             for (low, vin_low), (high, vin_high) in zip(grid, grid[1:]) if vin_high != vin_low]
-    rest = [gain for level, gain in gains if level <= REST_V[1]]
+    steps = [((low + high) / 2, SWING_STEP_V / (time_high - time_low), SWING_STEP_V / (vin_high - vin_low))
+             for (low, time_low, vin_low), (high, time_high, vin_high) in zip(grid, grid[1:])
+             if time_high > time_low and vin_high != vin_low]
+    rest = [(slope, gain) for level, slope, gain in steps if level <= REST_V[1]]
     if not rest:
         raise ValueError("the output never reaches the rest range")
-    rest_gain = sorted(rest)[len(rest) // 2]
+    rest_slope = sorted(slope for slope, _ in rest)[len(rest) // 2]
+    rest_gain = sorted(gain for _, gain in rest)[len(rest) // 2]
 
-    # First level where the gain falls to half its rest value
-    for (level_low, gain_low), (level_high, gain_high) in zip(gains, gains[1:]):
-        if level_high > REST_V[1] and (gain_high < rest_gain / 2 or gain_high <= 0):
-            if gain_low == gain_high or gain_high <= 0:
-                return level_high, rest_gain, True
-            share = (gain_low - rest_gain / 2) / (gain_low - gain_high)
+    # First level where the ramp slows to half its rest slope
+    for (level_low, slope_low, _), (level_high, slope_high, _) in zip(steps, steps[1:]):
+        if level_high > REST_V[1] and slope_high < rest_slope / 2:
+            share = (slope_low - rest_slope / 2) / (slope_low - slope_high)
             return level_low + share * (level_high - level_low), rest_gain, True
-    return peak, rest_gain, False
+
+    # A ramp that stops rising before the run ends has reached its end too
+    return peak, rest_gain, end < len(levels) - 1
 
 
 def integrator_parameters(path):

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "model_params.py"
 CASES = ROOT / "tests" / "cases"
 
-# Known integrator: 0.35% fixed loss, 0.25 nS leak, 25 pF, and an OTA whose
-# incremental gain halves at the given output swing
+# Known integrator: 0.35% fixed loss, 0.25 nS leak, 25 pF, and overdriven
+# ramps that slow to half their slope at the given swing
 KNOWN = {"loss_pct": 0.35, "leak_ns": 0.25, "cap_pf": 25.0}
 RAMPS = {
     "integrator_known.txt": {"gain_up": 3600, "swing_up": 1.1, "gain_down": 3000, "swing_down": 1.0},
@@ -39,17 +39,24 @@ def known_table(ramp):
     release = 10e-6
     rows = [" ".join(["time", "vod_h", "vod_d", "vout_up", "vin_up", "vout_down", "vin_down"]),
             "# Written by tests/test_model_params.py --write from its known integrator"]
+    # Ramps that slow to half their slope at the given swing
+    levels = {"up": [], "down": []}
+    for side in levels:
+        level = 0.0
+        swing = ramp[f"swing_{side}"]
+        for step in range(131 * 100):
+            if step % 100 == 0:
+                levels[side].append(level)
+            level += 2.5e-9 * 0.05e6 / (1 + (level / swing) ** 8)
     for step in range(131):
         time = release + step * 0.25e-6
         elapsed = time - release
         direct = current * elapsed / cap
         halves = current * (1 - fixed) / leak * (1 - math.exp(-leak * elapsed / cap))
-        level = 1.5 * elapsed / 32.5e-6
-        inputs = []
-        for gain, swing in ((ramp["gain_up"], ramp["swing_up"]), (ramp["gain_down"], ramp["swing_down"])):
-            bend = 1 / (9 * gain * swing ** 8)
-            inputs.append(2e-3 + level / gain + bend * level ** 9)
-        values = [time, -halves, -direct, level, inputs[0], -level, -inputs[1]]
+        level_up = levels["up"][step]
+        level_down = levels["down"][step]
+        values = [time, -halves, -direct, level_up, 2e-3 + level_up / ramp["gain_up"],
+                  -level_down, -2e-3 - level_down / ramp["gain_down"]]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     return "\n".join(rows) + "\n"
 

@@ -14,6 +14,8 @@ module kelmag_integrator_model (
     input  real  swing_pos_v,
     input  real  swing_neg_v,
     input  real  lag_ns,
+    input  real  open_step_mv,
+    input  real  close_step_mv,
     output real  vout_v,
     output real  slope_v_per_ns,
     output real  updated_ns
@@ -95,8 +97,14 @@ module kelmag_integrator_model (
     end
 
     // Take each input change after integrating up to it
+    // The switches' charge steps the output when the reset releases and when
+    // the drain short closes again, and the zero-field run measures both steps.
     always @(reset or drain_on or steer_on or drain_ua or ref_ua) begin
         advance();
+        if (held_reset === 1'b1 && reset === 1'b0)
+            state_v = 1.0e-3 * open_step_mv;
+        if (held_drain_on === 1'b1 && drain_on === 1'b0)
+            state_v = state_v + 1.0e-3 * close_step_mv;
         held_reset = reset;
         held_drain_on = drain_on;
         held_steer_on = steer_on;

@@ -27,6 +27,8 @@ module kelmag_model (
     real swing_pos_v = 1.2;
     real swing_neg_v = 1.2;
     real ota_lag_ns = 2.6;
+    real open_step_mv = 0.0;
+    real close_step_mv = 0.0;
     real cmp_offset_mv = 0.0;
     real cmp_lag_ns = 0.0;
     real cmp_delay_ns = 1.0;
@@ -53,6 +55,8 @@ module kelmag_model (
         else if (name == "swing_pos_v") swing_pos_v = value;
         else if (name == "swing_neg_v") swing_neg_v = value;
         else if (name == "ota_lag_ns") ota_lag_ns = value;
+        else if (name == "open_step_mv") open_step_mv = value;
+        else if (name == "close_step_mv") close_step_mv = value;
         else if (name == "cmp_offset_mv") cmp_offset_mv = value;
         else if (name == "cmp_lag_ns") cmp_lag_ns = value;
         else if (name == "cmp_delay_ns") cmp_delay_ns = value;
@@ -151,6 +155,7 @@ module kelmag_model (
         .drain_ua(drain_ua), .ref_ua(ref_ua),
         .cap_pf(cap_pf), .loss_pct(loss_pct), .leak_ns(leak_ns),
         .swing_pos_v(swing_pos_v), .swing_neg_v(swing_neg_v), .lag_ns(ota_lag_ns),
+        .open_step_mv(open_step_mv), .close_step_mv(close_step_mv),
         .vout_v(vout_v), .slope_v_per_ns(slope_v_per_ns), .updated_ns(updated_ns)
     );
 
