@@ -25,7 +25,6 @@ module kelmag_integrator_model (
     localparam real STEP_NS = 10.0;
 
     real  state_v;
-    real  now_ns;
     logic held_reset;
     logic held_drain_on;
     logic held_steer_on;
@@ -61,6 +60,7 @@ module kelmag_integrator_model (
     // Integrate from the last update to now with the held inputs
     task automatic advance;
         real step;
+        real now_ns;
         now_ns = $realtime;
         while (updated_ns < now_ns) begin
             step = now_ns - updated_ns;
@@ -71,8 +71,6 @@ module kelmag_integrator_model (
                 state_v = swing_pos_v;
             if (state_v < -swing_neg_v)
                 state_v = -swing_neg_v;
-            if (held_reset === 1'b1)
-                state_v = 0.0;
             updated_ns = updated_ns + step;
         end
         updated_ns = now_ns;

@@ -16,32 +16,32 @@ module kelmag_model (
     // Field at the sensor, set by the testbench
     real field_mt = 0.0;
 
-    // Typical parameters, replaced from +params=FILE
-    real tail_ua = 40.0;
-    real ref_pos_ua = 0.324;
-    real ref_neg_ua = 0.324;
-    real inj_ua = 0.162;
-    real cap_pf = 24.0;
-    real loss_pct = 0.36;
-    real leak_ns = 0.0;
-    real swing_pos_v = 1.2;
-    real swing_neg_v = 1.2;
-    real ota_lag_ns = 2.6;
-    real open_step_mv = 0.0;
-    real close_step_mv = 0.0;
+    // Parameters of the tt corner, replaced from +params=FILE
+    real tail_ua = 39.97;
+    real ref_pos_ua = 0.3228;
+    real ref_neg_ua = 0.3228;
+    real inj_ua = 0.1614;
+    real cap_pf = 24.86;
+    real loss_pct = 0.339;
+    real leak_ns = 0.249;
+    real swing_pos_v = 1.63;
+    real swing_neg_v = 1.63;
+    real ota_lag_ns = 1.75;
+    real open_step_mv = -0.69;
+    real close_step_mv = -0.006;
     real cmp_offset_mv = 0.0;
-    real cmp_lag_ns = 0.0;
-    real cmp_delay_ns = 1.0;
-    real int_rst_rise_ns = 0.2;
-    real int_rst_fall_ns = 0.2;
-    real sel_int_rise_ns = 0.2;
-    real sel_int_fall_ns = 0.2;
-    real short_rise_ns = 0.2;
-    real short_fall_ns = 0.2;
-    real ref_on_rise_ns = 0.5;
-    real ref_on_fall_ns = 0.5;
-    real inj_rise_ns = 0.5;
-    real inj_fall_ns = 0.5;
+    real cmp_lag_ns = 4.34;
+    real cmp_delay_ns = 0.52;
+    real int_rst_rise_ns = 0.06;
+    real int_rst_fall_ns = 0.09;
+    real sel_int_rise_ns = 1.25;
+    real sel_int_fall_ns = 6.82;
+    real short_rise_ns = 0.29;
+    real short_fall_ns = 5.10;
+    real ref_on_rise_ns = 1.45;
+    real ref_on_fall_ns = 1.33;
+    real inj_rise_ns = 2.65;
+    real inj_fall_ns = 2.81;
 
     // Read one parameter line
     task automatic set_parameter(input string name, input real value, input string origin);
@@ -102,7 +102,7 @@ module kelmag_model (
             $fclose(stream);
             $display("kelmag_model: parameters from %s", path);
         end else begin
-            $display("kelmag_model: typical parameters, no +params file");
+            $display("kelmag_model: tt parameters, no +params file");
         end
     end
 
