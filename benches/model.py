@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import inl  # noqa: E402
 import model_params  # noqa: E402

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "scripts" / "model_params.py"
+SCRIPT = ROOT / "benches" / "model_params.py"
 CASES = ROOT / "tests" / "cases"
 
 # Known integrator: 0.35% fixed loss, 0.25 nS leak, 25 pF, and overdriven

@@ -75,14 +75,14 @@ Over the first 2 us after the reset release the integrator loses less than the s
 
 `signoff sim signoff/kelmag.toml model --corner tt` runs the bench at one corner. Its command, `benches/model.py`, works in the run folder and does the following:
 
-1. It runs the four block decks (`benches/model_core.sp`, `model_switches.sp`, `model_comparator.sp`, `model_integrator.sp`) through ngspice with the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the core extracted, and reads the integrator's table with `scripts/model_params.py`.
+1. It runs the four block decks (`benches/model_core.sp`, `model_switches.sp`, `model_comparator.sp`, `model_integrator.sp`) through ngspice with the corner's models and cells from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the core extracted, and reads the integrator's table with `benches/model_params.py`.
 2. It writes `model_params.txt`, compiles the model with the sequencer, and converts the 41 fields from -50 to +50 mT in steps of 2.5 mT at 512 clocks, and +25 and -25 mT at 128 clocks.
 3. It converts +25 and -25 mT at 128 clocks on transistors through `benches/convert.spice`, with the sequencer in `d_cosim`, as `convert_pos` and `convert_neg` do.
 4. It prints every parameter, every model and transistor code, `inl_counts` and `agree_counts`.
 
 The bench fails when a simulation exits with an error, when ngspice reports an error or a failed measure, when a figure is missing, when a current or the capacitance is not positive, or when the model misses a conversion or reads one as over range. The run folder keeps each deck, its log, the parameter file and the code lists.
 
-The INL is the largest absolute difference between a code and the least-squares line through the 41 (field, code) pairs. The codes are the integers that the sequencer returns, so rounding is part of the INL. The agreement is the larger of |model code - transistor code| at +25 and -25 mT. Both are computed by `scripts/inl.py`, which you can also run on any list of (field, code) lines, as `scripts/inl.py PAIRS` or `scripts/inl.py --agree MODEL_PAIRS TRANSISTOR_PAIRS`. `make check-scripts` runs the tests of both scripts on the inputs in `tests/cases/`.
+The INL is the largest absolute difference between a code and the least-squares line through the 41 (field, code) pairs. The codes are the integers that the sequencer returns, so rounding is part of the INL. The agreement is the larger of |model code - transistor code| at +25 and -25 mT. Both are computed by `scripts/inl.py`, which you can also run on any list of (field, code) lines, as `scripts/inl.py PAIRS` or `scripts/inl.py --agree MODEL_PAIRS TRANSISTOR_PAIRS`. `make check-scripts` runs the tests of `scripts/inl.py` and of `benches/model_params.py` on the inputs in `tests/cases/`.
 
 One corner takes 220 to 280 s of CPU. The block runs take about 45 s of it, and the two transistor conversions the rest.
 
