@@ -33,7 +33,7 @@ The window is set by the `ss` edges, so the model integrates ΔI exactly from th
 | `int_rst`, `sel_int`, `short_d`, `ref_on`, `ref_neg`, `inj_on` | in | the sequencer's analog controls |
 | `cmp` | out | comparator decision, low from time zero |
 
-The field is the real variable `field_mt` inside `kelmag_model`, which a testbench sets by its hierarchical name, for example `model.field_mt = 25.0;`. The parameters are read at time zero from the file named by the plusarg `+params=FILE`, one `name value` pair a line, with `#` starting a comment. An unknown name, a line that is not a name and a number, or a missing file stops the simulation with `$fatal`. Without the plusarg the model keeps its built-in values, which are those of the tt corner, rounded.
+The field is the real variable `field_mt` inside `kelmag_model`, which a testbench sets by its hierarchical name, for example `model.field_mt = 25.0;`. The parameters are read at time zero from the file named by the plusarg `+params=FILE`, one `name value` pair a line, and lines that begin with `#` are comments. An unknown name, a line that is not a name and a number, or a missing file stops the simulation with `$fatal`. Without the plusarg the model keeps its built-in values, which are those of the tt corner, rounded.
 
 `rtl/model/model.f` lists the sources in compile order. `make model` compiles them with the sequencer and `benches/model_tb.sv` into `build/model/model_tb.vvp`, which converts the fields listed one a line in a file:
 
