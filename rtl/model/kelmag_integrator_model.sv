@@ -10,12 +10,12 @@ module kelmag_integrator_model (
     input  real  ref_ua,
     input  real  cap_pf,
     input  real  loss_pct,
-    input  real  offset_na,
     input  real  leak_ns,
-    input  real  leak_cubic_ns,
     input  real  swing_pos_v,
     input  real  swing_neg_v,
     input  real  lag_ns,
+    input  real  open_step_mv,
+    input  real  close_step_mv,
     output real  vout_v,
     output real  slope_v_per_ns,
     output real  updated_ns
@@ -25,7 +25,6 @@ module kelmag_integrator_model (
     localparam real STEP_NS = 10.0;
 
     real  state_v;
-    real  now_ns;
     logic held_reset;
     logic held_drain_on;
     logic held_steer_on;
@@ -41,7 +40,7 @@ module kelmag_integrator_model (
         if (held_drain_on === 1'b1)
             current = current + held_drain_ua * (1.0 - 0.01 * loss_pct);
         if (held_steer_on === 1'b1 && held_drain_on === 1'b1)
-            current = current - 1.0e-3 * (offset_na + signal_v * (leak_ns + leak_cubic_ns * signal_v * signal_v));
+            current = current - 1.0e-3 * leak_ns * signal_v;
         return current;
     endfunction
 
@@ -61,6 +60,7 @@ module kelmag_integrator_model (
     // Integrate from the last update to now with the held inputs
     task automatic advance;
         real step;
+        real now_ns;
         now_ns = $realtime;
         while (updated_ns < now_ns) begin
             step = now_ns - updated_ns;
@@ -71,8 +71,6 @@ module kelmag_integrator_model (
                 state_v = swing_pos_v;
             if (state_v < -swing_neg_v)
                 state_v = -swing_neg_v;
-            if (held_reset === 1'b1)
-                state_v = 0.0;
             updated_ns = updated_ns + step;
         end
         updated_ns = now_ns;
@@ -97,8 +95,14 @@ module kelmag_integrator_model (
     end
 
     // Take each input change after integrating up to it
+    // The switches' charge steps the output when the reset releases and when
+    // the drain short closes again, and the zero-field run measures both steps.
     always @(reset or drain_on or steer_on or drain_ua or ref_ua) begin
         advance();
+        if (held_reset === 1'b1 && reset === 1'b0)
+            state_v = 1.0e-3 * open_step_mv;
+        if (held_drain_on === 1'b1 && drain_on === 1'b0)
+            state_v = state_v + 1.0e-3 * close_step_mv;
         held_reset = reset;
         held_drain_on = drain_on;
         held_steer_on = steer_on;

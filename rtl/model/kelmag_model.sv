@@ -16,34 +16,32 @@ module kelmag_model (
     // Field at the sensor, set by the testbench
     real field_mt = 0.0;
 
-    // Typical parameters, replaced from +params=FILE
-    real tail_ua = 40.0;
-    real ref_pos_ua = 0.324;
-    real ref_neg_ua = 0.324;
-    real inj_ua = 0.162;
-    real cap_pf = 24.0;
-    real loss_pct = 0.36;
-    real offset_na = 0.0;
-    real leak_ns = 0.0;
-    real leak_cubic_ns = 0.0;
-    real swing_pos_v = 1.2;
-    real swing_neg_v = 1.2;
-    real ota_lag_ns = 2.6;
+    // Parameters of the tt corner, replaced from +params=FILE
+    real tail_ua = 39.97;
+    real ref_pos_ua = 0.3228;
+    real ref_neg_ua = 0.3228;
+    real inj_ua = 0.1614;
+    real cap_pf = 24.86;
+    real loss_pct = 0.339;
+    real leak_ns = 0.249;
+    real swing_pos_v = 1.63;
+    real swing_neg_v = 1.63;
+    real ota_lag_ns = 1.75;
+    real open_step_mv = -0.69;
+    real close_step_mv = -0.006;
     real cmp_offset_mv = 0.0;
-    real cmp_lag_ns = 0.0;
-    real cmp_delay_ns = 1.0;
-    real int_rst_rise_ns = 0.2;
-    real int_rst_fall_ns = 0.2;
-    real sel_int_rise_ns = 0.2;
-    real sel_int_fall_ns = 0.2;
-    real short_rise_ns = 0.2;
-    real short_fall_ns = 0.2;
-    real ref_on_rise_ns = 0.5;
-    real ref_on_fall_ns = 0.5;
-    real ref_neg_rise_ns = 0.2;
-    real ref_neg_fall_ns = 0.2;
-    real inj_rise_ns = 0.5;
-    real inj_fall_ns = 0.5;
+    real cmp_lag_ns = 4.34;
+    real cmp_delay_ns = 0.52;
+    real int_rst_rise_ns = 0.06;
+    real int_rst_fall_ns = 0.09;
+    real sel_int_rise_ns = 1.25;
+    real sel_int_fall_ns = 6.82;
+    real short_rise_ns = 0.29;
+    real short_fall_ns = 5.10;
+    real ref_on_rise_ns = 1.45;
+    real ref_on_fall_ns = 1.33;
+    real inj_rise_ns = 2.65;
+    real inj_fall_ns = 2.81;
 
     // Read one parameter line
     task automatic set_parameter(input string name, input real value, input string origin);
@@ -53,12 +51,12 @@ module kelmag_model (
         else if (name == "inj_ua") inj_ua = value;
         else if (name == "cap_pf") cap_pf = value;
         else if (name == "loss_pct") loss_pct = value;
-        else if (name == "offset_na") offset_na = value;
         else if (name == "leak_ns") leak_ns = value;
-        else if (name == "leak_cubic_ns") leak_cubic_ns = value;
         else if (name == "swing_pos_v") swing_pos_v = value;
         else if (name == "swing_neg_v") swing_neg_v = value;
         else if (name == "ota_lag_ns") ota_lag_ns = value;
+        else if (name == "open_step_mv") open_step_mv = value;
+        else if (name == "close_step_mv") close_step_mv = value;
         else if (name == "cmp_offset_mv") cmp_offset_mv = value;
         else if (name == "cmp_lag_ns") cmp_lag_ns = value;
         else if (name == "cmp_delay_ns") cmp_delay_ns = value;
@@ -70,8 +68,6 @@ module kelmag_model (
         else if (name == "short_fall_ns") short_fall_ns = value;
         else if (name == "ref_on_rise_ns") ref_on_rise_ns = value;
         else if (name == "ref_on_fall_ns") ref_on_fall_ns = value;
-        else if (name == "ref_neg_rise_ns") ref_neg_rise_ns = value;
-        else if (name == "ref_neg_fall_ns") ref_neg_fall_ns = value;
         else if (name == "inj_rise_ns") inj_rise_ns = value;
         else if (name == "inj_fall_ns") inj_fall_ns = value;
         else $fatal(1, "kelmag_model: %s: unknown parameter %s", origin, name);
@@ -106,7 +102,7 @@ module kelmag_model (
             $fclose(stream);
             $display("kelmag_model: parameters from %s", path);
         end else begin
-            $display("kelmag_model: typical parameters, no +params file");
+            $display("kelmag_model: tt parameters, no +params file");
         end
     end
 
@@ -122,7 +118,12 @@ module kelmag_model (
     kelmag_switch_model sel_int_switch (.control(sel_int), .rise_ns(sel_int_rise_ns), .fall_ns(sel_int_fall_ns), .switched(sel_int_core));
     kelmag_switch_model short_switch (.control(short_d), .rise_ns(short_rise_ns), .fall_ns(short_fall_ns), .switched(short_core));
     kelmag_switch_model ref_on_switch (.control(ref_on), .rise_ns(ref_on_rise_ns), .fall_ns(ref_on_fall_ns), .switched(ref_on_core));
-    kelmag_switch_model ref_neg_switch (.control(ref_neg), .rise_ns(ref_neg_rise_ns), .fall_ns(ref_neg_fall_ns), .switched(ref_neg_core));
+
+    // Delay the sign select as the reference's own turn-on
+    // ref_neg drives the same unit gates as ref_on in refgen, so it takes the
+    // turn-on delay that the switch run measures for ref_on.
+    kelmag_switch_model ref_neg_switch (.control(ref_neg), .rise_ns(ref_on_rise_ns), .fall_ns(ref_on_rise_ns), .switched(ref_neg_core));
+
     kelmag_switch_model inj_switch (.control(inj_on), .rise_ns(inj_rise_ns), .fall_ns(inj_fall_ns), .switched(inj_core));
 
     // Drain difference current of the halves and the injector
@@ -152,9 +153,9 @@ module kelmag_model (
     kelmag_integrator_model integrator (
         .reset(int_rst_core), .drain_on(drain_on), .steer_on(sel_int_core),
         .drain_ua(drain_ua), .ref_ua(ref_ua),
-        .cap_pf(cap_pf), .loss_pct(loss_pct), .offset_na(offset_na),
-        .leak_ns(leak_ns), .leak_cubic_ns(leak_cubic_ns),
+        .cap_pf(cap_pf), .loss_pct(loss_pct), .leak_ns(leak_ns),
         .swing_pos_v(swing_pos_v), .swing_neg_v(swing_neg_v), .lag_ns(ota_lag_ns),
+        .open_step_mv(open_step_mv), .close_step_mv(close_step_mv),
         .vout_v(vout_v), .slope_v_per_ns(slope_v_per_ns), .updated_ns(updated_ns)
     );
 
