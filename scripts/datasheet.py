@@ -305,6 +305,14 @@ def layout_checks(report):
     return " and ".join(sentences)
 
 
+def linearity_run():
+    for line in (ROOT / "doc" / "linearity.md").read_text().splitlines():
+        found = re.match(r"Simulated on (.*?), (\d{4}-\d\d-\d\d)", line)
+        if found:
+            return f"simulated on {found.group(1)}, {found.group(2)}"
+    raise DatasheetError("doc/linearity.md: no line naming its run")
+
+
 def layout_commit():
     log = subprocess.run(["git", "log", "-1", "--format=%h", "--", "doc/core_layout.png"], cwd=ROOT, capture_output=True, text=True)
     return log.stdout.strip() or "an uncommitted tree"
@@ -347,11 +355,13 @@ def main():
         # Draw the plots that have their data
         footer = f"Kelmag, sign-off run of {run}, {finished}"
         noise_png = plots.noise_density(kelmag.spec_dir, kelmag.corners, ROOT / "doc" / "noise_density.png", footer)
-        transfer_png = plots.transfer(kelmag.spec_dir, ROOT / "doc" / "transfer.png", footer)
+        transfer_png = plots.transfer(kelmag.spec_dir, kelmag.corners, ROOT / "doc" / "linearity.md", ROOT / "doc" / "transfer.png", footer)
+        waveform_png = plots.waveform(kelmag.spec_dir, ROOT / "doc" / "conversion.png", footer)
         print(f"datasheet: noise density plot {'drawn' if noise_png else 'not built'}")
         print(f"datasheet: transfer curve plot {'drawn' if transfer_png else 'not built'}")
+        print(f"datasheet: conversion waveform plot {'drawn' if waveform_png else 'not built'}")
 
-        text = render(kelmag, core, spec_rows, own_rows, run, finished, area, noise_png, transfer_png)
+        text = render(kelmag, core, spec_rows, own_rows, run, finished, area, noise_png, transfer_png, waveform_png)
         out = ROOT / args.out
         out.write_text(text)
         print(f"datasheet: wrote {args.out}")
@@ -361,7 +371,7 @@ def main():
         return 1
 
 
-def render(kelmag, core, spec_rows, own_rows, run, finished, area, noise_png, transfer_png):
+def render(kelmag, core, spec_rows, own_rows, run, finished, area, noise_png, transfer_png, waveform_png):
     verdicts = f"`signoff/kelmag.toml` ended in SIGNOFF {kelmag.report['verdict']} and `signoff/core.toml` in SIGNOFF {core.report['verdict']}"
 
     if noise_png:
@@ -373,9 +383,17 @@ def render(kelmag, core, spec_rows, own_rows, run, finished, area, noise_png, tr
                  "Its integrated figure is in the table above.")
     if transfer_png:
         transfer = (f"![Transfer curve and INL](transfer.png)\n\n"
-                    f"*Code against field at 512 clocks and its INL, from the real-number model in the sign-off run of {run} ({finished}).*")
+                    f"*Code against field at 512 clocks and its INL against each corner's best-fit line, from the real-number model "
+                    f"in the sign-off run of {run} ({finished}), with the transistor codes of the linearity record beside it "
+                    f"({linearity_run()}).*")
     else:
         transfer = "The transfer curve and INL of the real-number model are not built yet."
+    if waveform_png:
+        waveform = (f"![Integrator outputs over a conversion](conversion.png)\n\n"
+                    f"*Integrator outputs over a 128-clock conversion of +25 mT at tt on transistors with the core extracted, "
+                    f"from the `convert_pos` bench of the sign-off run of {run} ({finished}).*")
+    else:
+        waveform = "The conversion waveform plot is not built, because the `convert_pos` bench does not write its waveform."
 
     return f"""<!-- Written by scripts/datasheet.py (make datasheet) from the sign-off run of {run}, {finished}. Do not edit. -->
 # Kelmag datasheet
@@ -472,6 +490,10 @@ The core covers {area / 1e6:.3f} mm². In the sign-off run of {run}, {layout_che
 ## Transfer curve and linearity
 
 {transfer}
+
+## Conversion waveform
+
+{waveform}
 """
 
 

@@ -74,28 +74,89 @@ def noise_density(spec_dir, corners, out, footer):
     return out
 
 
-def transfer(spec_dir, out, footer):
-    """Model transfer curve and its INL at 512 clocks, or None while the model writes none"""
-    path = spec_dir / "model" / "tt" / "transfer.txt"
+def linearity_points(path):
+    """Transistor codes of the linearity record, as {corner: [(field, code)]}"""
     if not path.is_file():
-        return None
-    try:
-        pairs = inl.read_pairs(path)
-        slope, offset = inl.best_fit(pairs)
-    except ValueError as error:
-        raise PlotError(str(error)) from None
+        raise PlotError(f"{path} is missing")
+    header = None
+    points = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells and cells[0] == "Field, mT":
+            header = cells
+            continue
+        if header is None or len(cells) != len(header) or set(cells[0]) <= {"-"}:
+            continue
+        for column, name in enumerate(header):
+            if name.endswith(" code") and name != "Ideal code":
+                try:
+                    points.setdefault(name[:-5], []).append((float(cells[0]), int(cells[column])))
+                except ValueError:
+                    raise PlotError(f"{path}: not a number in {line!r}") from None
+    if not points:
+        raise PlotError(f"{path}: no table of codes")
+    return points
 
-    # Plot the codes and their residue from the best line
-    fields = [field for field, _ in pairs]
-    codes = [code for _, code in pairs]
-    residues = [code - (offset + slope * field) for field, code in pairs]
+
+def transfer(spec_dir, corners, linearity_md, out, footer):
+    """Model transfer curve and its INL at 512 clocks at each corner, or None while the model writes none"""
+    files = {corner: spec_dir / "model" / corner / "model_512.txt" for corner in corners}
+    present = [corner for corner, path in files.items() if path.is_file()]
+    if not present:
+        return None
+    if len(present) != len(corners):
+        missing = ", ".join(corner for corner in corners if corner not in present)
+        raise PlotError(f"model codes missing at {missing}")
+    transistors = linearity_points(linearity_md)
+
+    # Plot each corner's codes and their residue from its own best line
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
-    upper.plot(fields, codes, marker=".", linewidth=0.8)
+    for corner in corners:
+        try:
+            pairs = inl.read_pairs(files[corner])
+            slope, offset = inl.best_fit(pairs)
+        except ValueError as error:
+            raise PlotError(str(error)) from None
+        fields = [field for field, _ in pairs]
+        upper.plot(fields, [code for _, code in pairs], linewidth=0.8, label=f"model, {corner}")
+        lower.plot(fields, [code - (offset + slope * field) for field, code in pairs], marker=".", linewidth=0.8,
+                   label=f"model, {corner}")
+
+    # Add the transistor codes of the linearity record
+    for corner, pairs in sorted(transistors.items()):
+        try:
+            slope, offset = inl.best_fit(pairs)
+        except ValueError as error:
+            raise PlotError(str(error)) from None
+        fields = [field for field, _ in pairs]
+        upper.plot(fields, [code for _, code in pairs], linestyle="none", marker="o", markersize=3, fillstyle="none",
+                   label=f"transistors, {corner}")
+        lower.plot(fields, [code - (offset + slope * field) for field, code in pairs], linestyle="none", marker="o",
+                   markersize=3, fillstyle="none", label=f"transistors, {corner}")
     upper.set_ylabel("Code, counts")
     upper.grid(True, linewidth=0.3)
-    lower.plot(fields, residues, marker=".", linewidth=0.8)
+    upper.legend(fontsize=6)
     lower.set_xlabel("Field, mT")
     lower.set_ylabel("INL, counts")
     lower.grid(True, linewidth=0.3)
+    finish(figure, out, footer)
+    return out
+
+
+def waveform(spec_dir, out, footer):
+    """Integrator outputs over one transistor conversion at tt, or None while the bench writes none"""
+    path = spec_dir / "convert_pos" / "tt" / "integrator.txt"
+    if not path.is_file():
+        return None
+    rows = read_columns(path, 4)
+
+    # Plot both outputs against time in microseconds
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot([row[0] * 1e6 for row in rows], [row[1] for row in rows], linewidth=0.8, label="outp")
+    axes.plot([row[2] * 1e6 for row in rows], [row[3] for row in rows], linewidth=0.8, label="outn")
+    axes.set_xlabel("Time, us")
+    axes.set_ylabel("Integrator output, V")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
     finish(figure, out, footer)
     return out
