@@ -76,6 +76,7 @@ Outside CI, `make linearity` converted nine fields at 512 clocks on the schemati
 | `kelmag_afe` | `spice/kelmag_afe.spice` | the analog top, with estimated wire loads between the cells, kit buffers on every logic control and on the comparator output, and a kit `nor3b` that clocks the comparator only in the sign and de-integrate phases |
 | `kelmag_seq` | `rtl/kelmag_seq.sv` | dual-slope sequencer and 11-bit signed counter with the 1024-clock timeout |
 | `kelmag_logic` | `spice/kelmag_logic.spice` | `kelmag_seq` in ngspice through `d_cosim` and Icarus, with its bridges |
+| `kelmag_model` | `rtl/model/` | the real-number model of the channel: sensor, reference and injector, switch delays, integrator with its loss, range and lag, and comparator, one module a block, driven by the same `kelmag_seq` (`doc/model.md`) |
 
 The cells that stay schematic carry an estimated wire capacitance on each net, commented with its length. The core is drawn, so its wiring comes from extraction instead.
 
@@ -85,11 +86,11 @@ The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves and the return sources are ABBA quads, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors and the output loads. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png` (at commit 01b5bac, with the device sizes of this release). The core is 0.121 mm², over the 0.08 mm² that the plan budgets, mostly for the 36 mm of CMFB sense resistor.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves and the return sources are ABBA quads, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png` (at commit 8eaf13c, with the device sizes of this release). The core covers 0.077 mm², inside the 0.08 mm² of the plan.
 
 ## Using it
 
-You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge (`ivlng`), Icarus Verilog, xschem, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Icarus bridge (`ivlng`), Icarus Verilog, xschem, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make datasheet` installs matplotlib from PyPI into `build/venv` for its plots. Only a run of `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -98,7 +99,12 @@ You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Ica
 | `make test` | what CI runs: builds everything from source, runs the script tests, `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` whole, and prints `signoff/pending` |
 | `make crossings` | the block benches at the four crossings, outside CI, recorded in `doc/crossings.md` |
 | `make linearity` | nine 512-clock conversions at slow_cold and fast_hot, outside CI, recorded in `doc/linearity.md` |
-| `make check-scripts` | the tests of the INL script |
+| `make check-scripts` | the tests of the project's own scripts: INL and agreement, the model's parameter reading and the netlist comparison |
+| `make model` | compiles the real-number model with the sequencer and its conversion testbench |
+| `make logic` | the sequencer's self-checking bench around the model and its reset test, in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with each corner's slack |
+| `make compare-netlists COMPARE_REF=commit` | compares every cell's netlist with the one at a commit, device for device |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the outputs of `make test` |
 | `make layout-png` | redraws `doc/core_layout.png` |
 
 `signoff sim signoff/kelmag.toml BENCH --corner tt` runs one bench at one corner while you work on a block.
@@ -121,7 +127,7 @@ A conversion starts on the first rising clock edge that sees `start` high while 
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. Two benches read device operating points, which the flat extraction does not name, so they rebuild the core from its schematic sub-blocks: `bias` (stack margins) and `cgm_start` (the constant-gm loop, which is closed inside the drawn core).
+Every analog bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The model, logic and flow benches are commands that print their figures the same way. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. Two benches read device operating points, which the flat extraction does not name, so they rebuild the core from its schematic sub-blocks: `bias` (stack margins) and `cgm_start` (the constant-gm loop, which is closed inside the drawn core).
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -139,11 +145,14 @@ Every bench is a plain ngspice deck under `benches/` that prints its figures as 
 | `comparator` | gain, lag, noise, trip point, delay and kickback | `noise_uv`, `delay_ns`, `lag_ns` |
 | `deint_cm` | a 1024-clock de-integration from reset | `icm_shift_mv`, the move of the integrator input common mode |
 | `core_loop` | the drawn core alone with the bias, its differential loop in every phase (`signoff/core.toml`) | `pm_diff_deg` |
+| `model` | command bench `benches/model.py`: short block runs give the model's parameters at the corner, Icarus converts 41 fields at 512 clocks on the model, and ±25 mT at 128 clocks is converted on the model and on transistors | `inl_counts`, `agree_counts`, the parameters and the codes |
+| `logic` | command bench `benches/logic.sh`: the sequencer's self-checking bench around the model and its reset test, in Icarus (`doc/logic.md`) | `failures`, `reset_unknowns` |
+| `flow` | command bench `flow/run.sh`: the sequencer through the stock OpenROAD flow for sky130hd at 16 MHz, timed at the slow and fast corners with a 5% derate | `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, power |
 
 The beta multiplier of the constant-gm cell is a positive-feedback loop whose return ratio stays near 0.4 at DC and never reaches one, so it has no unity-gain crossing and no phase margin to read. Its rows bound the return ratio instead (at most 0.7 at DC and 0.9 at its peak), beside its start-up row.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and what was tried, and every part of the specification that is not built yet: the real-number model and its bench, the logic's self-checking bench and reset test, the sequencer's OpenROAD flow, two of the four planted faults and the datasheet. Three rows of this release are open. The OTA lag reads 13.8 ns at slow_cold on the extracted core after three attempts. The return replica's cascode has 9 mV of stack margin at slow_cold. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The older schematics are still grids of devices joined by labels and are to be redrawn with wires.
+`signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The OTA lag reads 13.4 ns at slow_cold on the extracted core, against 6 ns allowed, after three attempts. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
 
-`tests/faults/` holds the planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell, and a crossed drain in the halves' quad of the layout. The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.
+`tests/faults/` holds the four planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell (caught by row 1), lag resistors drawn twice as long in the capacitor arrays (caught by row 4 on the model), a crossed drain in the halves' quad of the layout (caught by LVS) and a de-integration timeout one clock early in the sequencer (caught by the logic bench). The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.

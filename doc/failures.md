@@ -94,6 +94,18 @@ At 30% core utilisation, one metal 2 spacing violation between VSS and the `ref_
 
 The stock flow's final report gives the worst slack over the slow and fast corners together, so hold at slow and setup at fast were missing. The flow script now reopens the routed design with its parasitics once per corner, with only that corner's Liberty loaded. Its figures agree with the flow's own report where both exist (slow setup 15.244 against 15.25 ns, fast hold 0.100 against 0.10 ns).
 
+## Model missed the extracted core's reset step
+
+The first model read +64 and -64 where the transistors read +65 and -63 (`model`, agreement 1 count at tt and slow_cold, commit 6b849f0). The extracted core steps its outputs by -0.69, -0.57 and -0.95 mV at tt, slow_cold and fast_hot when the reset opens, and the schematic core shows no such step, so it comes from the layout. The model bench now measures the step on a zero-field core driven through kit buffers, and the model carries it.
+
+## Co-simulation image not found from the model bench
+
+ngspice lower-cases the argument of `d_cosim`, so the logic image under a path with capitals was not found and the conversion never finished. The model bench links the image into its run folder under a lower-case name.
+
+## OTA range not read at fast_hot
+
+The model bench reads the OTA's linear range from an overdriven ramp, which dips slightly after it clips at fast_hot, so a check that the ramp only rises rejected it. The range is now read up to where the ramp first stops rising.
+
 ## Layout script failures
 
 - Halving odd whole lengths in Tcl (`$l/2`) rounded, so source and drain pins were misread and Magic crashed on empty pin boxes. The script divides by 2.0.
