@@ -307,9 +307,9 @@ def layout_checks(report):
 
 def linearity_run():
     for line in (ROOT / "doc" / "linearity.md").read_text().splitlines():
-        found = re.match(r"Simulated on (.*?), (\d{4}-\d\d-\d\d)", line)
+        found = re.match(r"(?:Simulated|Run) on (.*?), (\d{4}-\d\d-\d\d)", line)
         if found:
-            return f"simulated on {found.group(1)}, {found.group(2)}"
+            return f"run on {found.group(1)}, {found.group(2)}"
     raise DatasheetError("doc/linearity.md: no line naming its run")
 
 

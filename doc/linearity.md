@@ -14,21 +14,21 @@ You can convert fewer fields or corners, for example `make linearity LINEARITY_C
 
 ## Results
 
-Simulated on the schematic netlists of commit 5bdd85f (the core still a schematic with its estimated wire loads; the circuit is otherwise that of the release), 2026-12-24 02:59 to 03:42 UTC, and recorded by the record script of the release. The zero-field conversion reads -1 at both corners, a tenth of a millitesla of offset. 18 of 18 conversions gave a code.
+Run on commit b58ca21, 2026-12-24 07:54 UTC, on the transistor netlists, the core extracted. 18 of 18 conversions gave a code.
 
 | Field, mT | Ideal code | slow_cold code | slow_cold residue | fast_hot code | fast_hot residue |
 |---|---|---|---|---|---|
-| -50 | -512 | -512 | +0.111 | -510 | +0.378 |
-| -37.5 | -384 | -384 | +0.111 | -383 | -0.189 |
-| -25 | -256 | -256 | +0.111 | -255 | +0.244 |
-| -12.5 | -128 | -128 | +0.111 | -128 | -0.322 |
-| 0 | 0 | -1 | -0.889 | -1 | -0.889 |
-| 12.5 | 128 | 128 | +0.111 | 128 | +0.544 |
-| 25 | 256 | 256 | +0.111 | 255 | -0.022 |
-| 37.5 | 384 | 384 | +0.111 | 383 | +0.411 |
-| 50 | 512 | 512 | +0.111 | 510 | -0.156 |
+| -50 | -512 | -511 | +0.000 | -509 | +0.267 |
+| -37.5 | -384 | -383 | +0.000 | -382 | -0.300 |
+| -25 | -256 | -255 | +0.000 | -254 | +0.133 |
+| -12.5 | -128 | -127 | +0.000 | -127 | -0.433 |
+| 0 | 0 | 1 | +0.000 | 1 | +0.000 |
+| 12.5 | 128 | 129 | +0.000 | 129 | +0.433 |
+| 25 | 256 | 257 | +0.000 | 256 | -0.133 |
+| 37.5 | 384 | 385 | +0.000 | 384 | +0.300 |
+| 50 | 512 | 513 | +0.000 | 511 | -0.267 |
 
 | Corner | INL, counts | Worst at, mT | Gain, counts/mT | Offset, counts |
 |---|---|---|---|---|
-| slow_cold | 0.889 | 0 | 10.2400 | -0.111 |
-| fast_hot | 0.889 | 0 | 10.2053 | -0.111 |
+| slow_cold | 0.000 | -50 | 10.2400 | 1.000 |
+| fast_hot | 0.433 | 12.5 | 10.2053 | 1.000 |

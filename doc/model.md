@@ -128,20 +128,16 @@ The open step is what gives the transistors their offset of about one count on t
 
 ## Against the transistor linearity record
 
-The linearity record converted nine fields at 512 clocks on transistors with the core as a schematic (commit 5bdd85f), and read an INL of 0.889 counts at slow_cold and fast_hot, with zero field reading -1 (`doc/linearity.md`). To compare like with like, the model bench was run with the schematic core (`signoff sim signoff/kelmag.toml model --corner slow_cold,fast_hot --schematic` on commit 90eb528).
+The linearity record converts nine fields at 512 clocks on transistors with the core extracted, at slow_cold and fast_hot (`make linearity` on commit b58ca21, `doc/linearity.md`). It reads an INL of 0.000 counts at slow_cold and 0.433 counts at fast_hot, with zero field reading +1. The model bench on the extracted core (commit 90eb528, whose circuit is that of b58ca21) gives these codes beside it.
 
 | Field, mT | -50 | -37.5 | -25 | -12.5 | 0 | 12.5 | 25 | 37.5 | 50 |
 |---|---|---|---|---|---|---|---|---|---|
-| record, slow_cold | -512 | -384 | -256 | -128 | -1 | 128 | 256 | 384 | 512 |
-| model, schematic core, slow_cold | -512 | -384 | -256 | -128 | 0 | 128 | 256 | 384 | 512 |
-| model, extracted core, slow_cold | -511 | -383 | -255 | -128 | 1 | 129 | 257 | 385 | 513 |
-| record, fast_hot | -510 | -383 | -255 | -128 | -1 | 128 | 255 | 383 | 510 |
-| model, schematic core, fast_hot | -510 | -383 | -255 | -128 | 0 | 128 | 255 | 383 | 510 |
-| model, extracted core, fast_hot | -509 | -382 | -254 | -127 | 1 | 129 | 256 | 384 | 512 |
+| record, slow_cold | -511 | -383 | -255 | -127 | 1 | 129 | 257 | 385 | 513 |
+| model, slow_cold | -511 | -383 | -255 | -128 | 1 | 129 | 257 | 385 | 513 |
+| record, fast_hot | -509 | -382 | -254 | -127 | 1 | 129 | 256 | 384 | 511 |
+| model, fast_hot | -509 | -382 | -254 | -127 | 1 | 129 | 256 | 384 | 512 |
 
-On the schematic core the model gives the record's codes at eight of the nine fields, and reads 0 where the record reads -1 at zero field. The schematic core's open step is under 0.01 uV, so the model's charge at zero field is nil and the code is 0. The record's -1 needs at least 0.35 count of negative charge at slow_cold and 0.5 count at fast_hot, beyond what the delays add to its magnitude, which is an offset of 0.26 and 0.48 mV that no block run of the model shows. The record was made on an older commit, and a systematic offset of that size is not resolved by the model. The model's INL over 41 fields on the schematic core is 0.54 and 0.48 counts at slow_cold and fast_hot, and its codes of +25 and -25 mT at 128 clocks equal the transistors' (64 and -64) at both corners.
-
-The extracted core reads one count higher than the record at most fields and two counts higher at zero field and at +50 mT at fast_hot. That is the open step of the extracted core, -0.57 mV at slow_cold and -0.95 mV at fast_hot, which is an offset of +0.8 and +1.0 count. The step comes from the drawn core, because the schematic core shows none, and the transistor conversions on the extracted core show the same offset (+65 and -63 at 128 clocks at every corner). With the schematic core, where that offset is absent, no field differs from the record by more than a count.
+No field differs by more than a count, and 16 of the 18 codes are equal. The offset of +1 count in both is the open step of the extracted core, -0.57 mV at slow_cold and -0.95 mV at fast_hot, which the schematic core does not show. An earlier record on the schematic core (commit 5bdd85f) read -1 at zero field, where the model with the schematic core reads 0; that record's small negative offset was not resolved by any block run of the model.
 
 ## Planted fault
 
