@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Agreement script tests"""
 
-import subprocess
 import sys
 from pathlib import Path
+
+from harness import figures, refused_or_failed, report, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "inl.py"
@@ -25,24 +26,12 @@ EXPECTED = [
 ]
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
-
 
 def check(model, transistor, expected):
-    command = [sys.executable, str(SCRIPT), "--agree", str(CASES / model), str(CASES / transistor)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if expected is None:
-        if result.returncode == 0:
-            return "accepted inputs that it must refuse"
-        return None
-    if result.returncode != 0:
-        return f"exit {result.returncode}: {result.stderr.strip()}"
+    result = run_script(SCRIPT, "--agree", CASES / model, CASES / transistor)
+    problem = refused_or_failed(result, expected)
+    if problem or expected is None:
+        return problem
     found = figures(result.stdout)
     counts, where = expected
     if found.get("agree_counts") != counts:
@@ -53,18 +42,8 @@ def check(model, transistor, expected):
 
 
 def main():
-    passed = failed = 0
-    for model, transistor, expected in EXPECTED:
-        problem = check(model, transistor, expected)
-        name = f"{model} against {transistor}"
-        if problem:
-            failed += 1
-            print(f"test_agreement: {name} FAILED: {problem}")
-        else:
-            passed += 1
-            print(f"test_agreement: {name} ok")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("test_agreement", ((f"{model} against {transistor}", check(model, transistor, expected))
+                                     for model, transistor, expected in EXPECTED))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """INL script tests"""
 
-import subprocess
 import sys
 from pathlib import Path
+
+from harness import figures, refused_or_failed, report, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "inl.py"
@@ -25,23 +26,12 @@ EXPECTED = {
 }
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
-
 
 def check(name, expected):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
-    if expected is None:
-        if result.returncode == 0:
-            return "accepted an input that it must refuse"
-        return None
-    if result.returncode != 0:
-        return f"exit {result.returncode}: {result.stderr.strip()}"
+    result = run_script(SCRIPT, CASES / name)
+    problem = refused_or_failed(result, expected)
+    if problem or expected is None:
+        return problem
     found = figures(result.stdout)
     counts, where, slope = expected
     if abs(found.get("inl_counts", float("nan")) - counts) > 1e-5:
@@ -54,17 +44,7 @@ def check(name, expected):
 
 
 def main():
-    passed = failed = 0
-    for name, expected in EXPECTED.items():
-        problem = check(name, expected)
-        if problem:
-            failed += 1
-            print(f"test_inl: {name} FAILED: {problem}")
-        else:
-            passed += 1
-            print(f"test_inl: {name} ok")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("test_inl", ((name, check(name, expected)) for name, expected in EXPECTED.items()))
 
 
 if __name__ == "__main__":

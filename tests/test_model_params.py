@@ -2,9 +2,10 @@
 """Model parameter script tests"""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
+
+from harness import figures, refused_or_failed, report, run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "model_params.py"
@@ -61,23 +62,12 @@ def known_table(ramp):
     return "\n".join(rows) + "\n"
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
-
 
 def check(name, expected):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
-    if expected is None:
-        if result.returncode == 0:
-            return "accepted an input that it must refuse"
-        return None
-    if result.returncode != 0:
-        return f"exit {result.returncode}: {result.stderr.strip()}"
+    result = run_script(SCRIPT, CASES / name)
+    problem = refused_or_failed(result, expected)
+    if problem or expected is None:
+        return problem
     found = figures(result.stdout)
     for figure, (value, tolerance) in expected.items():
         if abs(found.get(figure, float("nan")) - value) > tolerance:
@@ -91,17 +81,7 @@ def main():
             (CASES / name).write_text(known_table(ramp))
             print(f"test_model_params: wrote {name}")
         return 0
-    passed = failed = 0
-    for name, expected in EXPECTED.items():
-        problem = check(name, expected)
-        if problem:
-            failed += 1
-            print(f"test_model_params: {name} FAILED: {problem}")
-        else:
-            passed += 1
-            print(f"test_model_params: {name} ok")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("test_model_params", ((name, check(name, expected)) for name, expected in EXPECTED.items()))
 
 
 if __name__ == "__main__":
