@@ -118,6 +118,10 @@ The model bench reads the OTA's linear range from an overdriven ramp, which dips
 - pfets 1.2 um apart broke the 1.27 um n-well spacing. They sit 1.8 um apart.
 - Magic wrote the xhigh poly resistor cells on the coarse 0.01 um grid without a `magscale` line, so the script read their pins at half size. It now reads each cell's `magscale`.
 
+## Planted fault no longer applied after the redraw
+
+The lag-resistor fault was written against the capacitor array's label-grid schematic. Once that schematic was redrawn with wires, the patch's context no longer matched and `signoff run` stopped with a patch error in the faults check (CI run of commit eeb768d). The patch is regenerated against the redrawn schematic, with the same change.
+
 ## Planted fault rejected
 
 After the reference-leg fault was rebased on the 40 uA tail units, signoff refused it ("must say in its first lines that it is a deliberate test bug"), because regenerating the patch had dropped its header. The header is restored.
