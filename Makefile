@@ -27,8 +27,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 test: netlists rtl layout
 	@status=0; \
 	echo "test: scripts"; $(MAKE) --no-print-directory check-scripts || status=1; \
+	echo "test: signoff run signoff/core.toml, beside kelmag"; \
+	rm -f build/core_signoff.status; \
+	(signoff run signoff/core.toml > build/core_signoff.log 2>&1; echo $$? > build/core_signoff.status) & \
 	echo "test: signoff run signoff/kelmag.toml"; signoff run signoff/kelmag.toml || status=1; \
-	echo "test: signoff run signoff/core.toml"; signoff run signoff/core.toml || status=1; \
+	wait; echo "test: signoff run signoff/core.toml"; cat build/core_signoff.log; \
+	[ "$$(cat build/core_signoff.status 2>/dev/null)" = 0 ] || { echo "test: signoff run signoff/core.toml failed"; status=1; }; \
 	echo "test: open items in signoff/pending"; cat signoff/pending; exit $$status
 
 .PHONY: rtl

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Kelmag model bench"""
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -115,7 +116,7 @@ def inline(path):
     return "".join(text)
 
 
-def convert_on_transistors(field, env, work):
+def link_sequencer(work):
     # Link the sequencer image under a lower-case name, because ngspice
     # lower-cases the co-simulation argument and the folder may not be.
     image = ROOT / SEQUENCER_IMAGE
@@ -126,6 +127,8 @@ def convert_on_transistors(field, env, work):
         link.unlink()
     link.symlink_to(image)
 
+
+def convert_on_transistors(field, env, work):
     harness = inline(ROOT / "benches" / "convert.spice")
     if COSIM_ARGUMENT not in harness:
         raise BenchError(f"the conversion harness no longer names {COSIM_ARGUMENT}")
@@ -172,6 +175,11 @@ def main():
     work = Path(env["SIGNOFF_DIR"])
     (work / ".spiceinit").write_text(SPICEINIT)
 
+    # Start row 2's transistor conversions, which need no parameter, beside the block runs
+    link_sequencer(work)
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(FIELDS_128))
+    conversions = [pool.submit(convert_on_transistors, field, env, work) for field in FIELDS_128]
+
     # Measure every block the model needs at this corner
     parameters = {}
     extra = {}
@@ -208,8 +216,9 @@ def main():
     write_pairs(work / "model_128.txt", model_128, "field in mT, model code at 128 clocks")
     inl_counts, inl_field, slope, offset = inl.inl(model_512)
 
-    # Convert row 2's fields on transistors
-    transistor_128 = [(field, convert_on_transistors(field, env, work)) for field in FIELDS_128]
+    # Collect row 2's conversions on transistors
+    transistor_128 = [(field, conversion.result()) for field, conversion in zip(FIELDS_128, conversions)]
+    pool.shutdown()
     write_pairs(work / "transistor_128.txt", transistor_128, "field in mT, transistor code at 128 clocks")
     agree_counts, agree_field = inl.agreement(model_128, transistor_128)
 

@@ -305,6 +305,17 @@ def layout_checks(report):
     return " and ".join(sentences)
 
 
+def logic_power(kelmag):
+    path = kelmag.spec_dir / "flow" / "tt" / "command.log"
+    need(path)
+    found = dict(re.findall(r"^power_(\w+)_uw = ([0-9.]+)$", path.read_text(), re.MULTILINE))
+    if "typical" not in found:
+        raise DatasheetError(f"{path}: no power_typical_uw")
+    microamps = float(found["typical"]) / 1.8
+    return (f"Row 7 is the analog channel's current. The sequencer takes {float(found['typical']):.1f} uW at 16 MHz at the typical corner "
+            f"in the flow's power report (`flow` bench), about {microamps:.0f} uA at 1.8 V, beside it.")
+
+
 def linearity_run():
     for line in (ROOT / "doc" / "linearity.md").read_text().splitlines():
         found = re.match(r"(?:Simulated|Run) on (.*?), (\d{4}-\d\d-\d\d)", line)
@@ -466,6 +477,10 @@ The figures come from the sign-off run of {run}, finished {finished}. {verdicts}
 These are the specification's rows.
 
 {row_table(kelmag, spec_rows)}
+
+{logic_power(kelmag)}
+
+The INL of a set of codes is the largest absolute difference, in counts, between a code and the least-squares line through all the (field, code) pairs of that corner. The codes are the integers that the converter gives, so rounding is included, and the line takes out gain and offset.
 
 These rows are the project's own, on the block benches of the same run.
 

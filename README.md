@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit e804028 (2026-12-24, 1,689 s on 8 cores; the runs on commits 43d63ca, 1,581 s with nothing else running, and 2e3c2ea gave the same figures). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks, because the bench reads device operating points that the flat extraction does not name.
+The figures below come from the CI run of `make test` on a clean clone of commit 5ce1f1a (2026-12-24, 1,826 s on 8 cores with nothing else running). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
@@ -24,44 +24,49 @@ The figures below come from the CI run of `make test` on a clean clone of commit
 | 2: code of +25 mT, 128 clocks | 60 to 68 | 65 | 65 | 65 | `convert_pos`, extracted |
 | 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -63 | `convert_neg`, extracted |
 | 3: test-mode difference, counts | 61 to 67 | 64 | 64 | 64 | `testmode`, extracted |
-| 4: INL at 512 clocks, counts | at most 1 | not built | | | model |
-| 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.060 | 0.061 | 0.057 | `noise`, extracted |
-| 6: offset sigma, 30 samples, mT | at most 8 | 6.16 | 6.75 | 5.51 | `offset`, extracted |
-| 7: supply current, uA | at most 250 at tt | 192.8 | | | `convert_pos`, extracted |
-| start-up settling, us | at most 10 | 4.33 | 5.36 | 4.44 | `convert_pos`, extracted |
-| differential loop margin, degrees | at least 55 | 65.7 | 71.9 | 58.2 | `loops`, extracted |
-| drain CM loop margin, degrees | at least 55 | 75.8 | 78.2 | 73.5 | `loops`, extracted |
-| output CM loop margin, degrees | at least 55 | 85.5 | 87.6 | 83.2 | `loops`, extracted |
-| drawn core's differential margin, degrees | at least 55 | 65.7 | 71.9 | 58.2 | `core_loop`, extracted (open, see below) |
-| model agreement, logic bench, flow | see `signoff/pending` | not built | | | |
+| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.55 | 0.71 | 0.52 | `model`, model |
+| 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.060 | 0.062 | 0.057 | `noise`, extracted |
+| 6: offset sigma, 30 samples, mT | at most 8 | 6.29 | 6.91 | 5.60 | `offset`, extracted |
+| 7: supply current, uA | at most 250 at tt | 189.2 | | | `convert_pos`, extracted |
+| model against transistors, ±25 mT, counts | at most 2 | 0 | 0 | 0 | `model`, model and extracted |
+| start-up settling, us | at most 10 | 4.17 | 5.21 | 4.15 | `convert_pos`, extracted |
+| differential loop margin, degrees | at least 55 | 65.5 | 71.7 | 58.0 | `loops`, extracted |
+| drain CM loop margin, degrees | at least 55 | 76.0 | 78.6 | 73.0 | `loops`, extracted |
+| output CM loop margin, degrees | at least 55 | 84.6 | 86.7 | 82.3 | `loops`, extracted |
+| drawn core's differential margin, degrees | at least 55 | 65.5 | 71.7 | 58.0 | `core_loop`, extracted (open, see below) |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
+| route violations | 0 | 0 | | | `flow` |
+| setup and hold slack at slow and fast, ns | at least 0 | 15.24, 0.37 (slow); 17.86, 0.10 (fast) | | | `flow` |
+
+Row 7 is the analog channel's current. The sequencer's power at 16 MHz from the flow's report is 79.9 uW at typical (64.6 at slow, 92.8 at fast), about 44 uA at 1.8 V, which gives about 233 uA for the whole channel at tt.
 
 The project adds its own rows on the block benches, from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
-| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.5 | 68.1 | 71.4 | `loops`, extracted |
-| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 69.4 | 64.1 | 60.7 | `loops`, extracted |
-| OTA output range, V | 0.32 to 1.28 inside it | 0.20 to 1.43 | 0.18 to 1.31 | 0.24 to 1.51 | `loops`, extracted |
+| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.9 | 68.7 | 71.6 | `loops`, extracted |
+| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 69.8 | 64.4 | 60.7 | `loops`, extracted |
+| OTA output range, V | 0.32 to 1.28 inside it | 0.20 to 1.42 | 0.18 to 1.30 | 0.24 to 1.51 | `loops`, extracted |
 | output CM error, outputs at 0.32 and 1.28 V, mV | at most 50 | | 14.5 | | `loops`, extracted |
-| drain CM static error, mV | -15 to 15 | 0.3 | -0.4 | -0.2 | `loops`, extracted |
-| OTA lag in de-integration, ns | -6 to 6 | 2.6 | 13.8 (open) | -1.4 | `lag`, extracted |
-| loss between drains and capacitors, % | at most 0.5 | 0.36 | 0.41 | 0.49 | `loss`, extracted |
-| input CM move over 1024 clocks, mV | -50 to 50 | | 7.3 | | `deint_cm`, extracted |
-| smallest stack margin, mV | at least 50 | 68.0 | 9.1 (open) | 50.2 | `bias`, schematic |
+| drain CM static error, mV | -15 to 15 | 3.0 | -0.8 | 7.4 | `loops`, extracted |
+| OTA lag in de-integration, ns | -6 to 6 | 2.4 | 13.4 (open) | -1.6 | `lag`, extracted |
+| loss between drains and capacitors, % | at most 0.5 | 0.34 | 0.40 | 0.44 | `loss`, extracted |
+| input CM move over 1024 clocks, mV | -50 to 50 | | -0.7 | | `deint_cm`, extracted |
+| smallest stack margin, mV | at least 50 | 68.0 | 64.2 | 58.4 | `bias`, schematic |
 | tail current, uA | 39.6 to 40.4 | 39.97 | 40.08 | 39.85 | `bias`, schematic |
 | tail over reference current | 121.65 to 125.35 | 123.9 | 123.9 | 123.8 | `bias`, schematic |
 | tail over reference, from refgen's side | 121.65 to 125.35 | 124.0 | 124.0 | 124.0 | `refgen` |
 | reference over injector current | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | `refgen` |
 | comparator noise, uV rms | at most 200 | 143 | 115 | 188 | `comparator` |
-| constant-gm start-up, us | at most 10 | 1.93 | 3.77 | 1.28 | `cgm_start`, schematic |
-| constant-gm return ratio at DC | at most 0.7 | 0.41 | 0.42 | 0.40 | `cgm_start`, schematic |
-| constant-gm return ratio, peak | at most 0.9 | 0.81 | 0.81 | 0.81 | `cgm_start`, schematic |
-| `vg` buffer margin, degrees | at least 55 | 86.2 | 87.0 | 85.1 | `buffers` |
-| `vcm` buffer margin, degrees | at least 55 | 88.5 | 89.0 | 88.0 | `buffers` |
+| constant-gm start-up, us | at most 10 | 1.92 | 3.77 | 1.28 | `cgm_start`, extracted |
+| constant-gm return ratio at DC | at most 0.7 | 0.41 | 0.42 | 0.40 | `cgm_start`, schematic `ota` |
+| constant-gm return ratio, peak | at most 0.9 | 0.81 | 0.81 | 0.81 | `cgm_start`, schematic `ota` |
+| `vg` buffer margin, degrees | at least 55 | 86.2 | 86.9 | 85.2 | `buffers` |
+| `vcm` buffer margin, degrees | at least 55 | 88.5 | 88.9 | 88.0 | `buffers` |
 
-The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.121 mm².
+The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.077 mm². The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 
-Outside CI, `make linearity` converted nine fields at 512 clocks on the schematic netlists with an INL of 0.889 counts at slow_cold and at fast_hot (`doc/linearity.md`), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`).
+Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.000 counts at slow_cold and 0.433 at fast_hot (`doc/linearity.md`, commit b58ca21), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, commit b58ca21).
 
 ## Blocks
 
@@ -127,7 +132,7 @@ A conversion starts on the first rising clock edge that sees `start` high while 
 
 ## Benches
 
-Every analog bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The model, logic and flow benches are commands that print their figures the same way. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. Two benches read device operating points, which the flat extraction does not name, so they rebuild the core from its schematic sub-blocks: `bias` (stack margins) and `cgm_start` (the constant-gm loop, which is closed inside the drawn core).
+Every analog bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The model, logic and flow benches are commands that print their figures the same way. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. `bias` reads device operating points, which the flat extraction does not name, so it rebuilds the core from its schematic sub-blocks for the stack margins. `cgm_start` runs the start-up on the extracted core, but breaks the constant-gm loop in a schematic copy of the OTA, because that loop is closed inside the drawn core.
 
 | Bench | What it runs | Figures |
 |---|---|---|

@@ -1,4 +1,4 @@
-<!-- Written by scripts/datasheet.py (make datasheet) from the sign-off run of main at b58ca21, 2026-12-24 06:55 UTC. Do not edit. -->
+<!-- Written by scripts/datasheet.py (make datasheet) from the sign-off run of commit 5ce1f1a with uncommitted changes, 2026-12-24 09:03 UTC. Do not edit. -->
 # Kelmag datasheet
 
 Kelmag converts a magnetic field to a signed 11-bit code on SKY130. A split-drain MAGFET sits with both drains at the virtual ground of a fully differential folded-cascode integrator, so the drain difference current that the field causes is integrated directly. A dual-slope conversion then measures the integrated charge against a switched reference current of ±0.324 uA. The gain is 2.56 counts/mT at 128 clocks and 10.24 counts/mT at 512 clocks, over ±50 mT. A test mode adds the current of +25 mT from an on-chip injector, so that a tester can check the gain without a magnet.
@@ -103,7 +103,7 @@ With `test` high at the start, the injector adds the current of +25 mT for that 
 
 ## Performance
 
-The figures come from the sign-off run of main at b58ca21, finished 2026-12-24 06:55 UTC. `signoff/kelmag.toml` ended in SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF OPEN. Only SIGNOFF PASS is a sign-off. The worst figure is the one closest to its limit over the corners, and the source tells what the bench simulated: the extracted layout of the core beside the schematic cells, the schematics alone, or the real-number model. Rows that are not built yet read "not built" and are listed in `signoff/pending`.
+The figures come from the sign-off run of commit 5ce1f1a with uncommitted changes, finished 2026-12-24 09:03 UTC. `signoff/kelmag.toml` ended in SIGNOFF OPEN and `signoff/core.toml` in SIGNOFF OPEN. Only SIGNOFF PASS is a sign-off. The worst figure is the one closest to its limit over the corners, and the source tells what the bench simulated: the extracted layout of the core beside the schematic cells, the schematics alone, or the real-number model. Rows that are not built yet read "not built" and are listed in `signoff/pending`.
 
 These are the specification's rows.
 
@@ -113,24 +113,28 @@ These are the specification's rows.
 | 128-clock conversion of +25 mT on transistors | 60 to 68 counts | 65 | tt | `convert_pos` | extracted layout | met |
 | 128-clock conversion of -25 mT on transistors | -68 to -60 counts | -63 | tt | `convert_neg` | extracted layout | met |
 | Code with the injector on less code with it off, 128 clocks, no field, on transistors | 61 to 67 counts | 64 | tt | `testmode` | extracted layout | met |
-| INL over 41 fields from -50 to +50 mT at 512 clocks, real-number model | at most 1 counts | not built |  | `model` | model | not built |
-| Stretch goal for row 4 | at most 0.5 counts | not built |  | `model` | model | not built |
+| INL over 41 fields from -50 to +50 mT at 512 clocks, real-number model | at most 1 counts | 0.70993 | slow_cold | `model` | model | met |
+| Stretch goal for row 4 | at most 0.5 counts | 0.70993 | slow_cold | `model` | model | missed on the schematic (stretch) (stretch) |
 | .noise of the core, 100 Hz to 15.6 kHz (512-clock conversion), an estimate from `.noise` of the extracted core, because ngspice has no periodic noise analysis | at most 0.3 mT rms | 0.061567 | slow_cold | `noise` | extracted layout | met |
 | Stretch goal for row 5, an estimate from `.noise` of the extracted core, because ngspice has no periodic noise analysis | at most 0.15 mT rms | 0.061567 | slow_cold | `noise` | extracted layout | met (stretch) |
 | Zero-field code of a 128-clock conversion, as field, over 30 mismatch samples | at most 8 mT | 6.9133 | slow_cold, sigma of 30 samples | `offset` | extracted layout | met |
 | Mean supply current over a conversion, from the transient | at most 250 uA | 189.19 | tt | `convert_pos` | extracted layout | met |
-| Largest difference between model and transistor codes at +25 and -25 mT, 128 clocks | at most 2 counts | not built |  | `model` | model | not built |
+| Largest difference between model and transistor codes at +25 and -25 mT, 128 clocks | at most 2 counts | 0 | tt | `model` | model | met |
 | Differential integrator loop | at least 55 deg | 58.009 | fast_hot | `loops` | extracted layout | met |
 | Drain common-mode loop through the current returns | at least 55 deg | 72.967 | fast_hot | `loops` | extracted layout | met |
 | Output common-mode feedback of the OTA | at least 55 deg | 82.331 | fast_hot | `loops` | extracted layout | met |
 | From the supply reaching 90% until the drain and output common modes stay within 10 mV of their final values | at most 10 us | 5.21 | slow_cold | `convert_pos` | extracted layout | met |
-| Self-checking bench of the sequencer around the real-number model | at most 0 checks | not built |  | `logic` | logic bench | not built |
-| Outputs unknown after reset in Icarus | at most 0 outputs | not built |  | `logic` | logic bench | not built |
-| Detailed-route violations of the sequencer in the kit's stock OpenROAD flow | at most 0 violations | not built |  | `flow` | stock flow | not built |
-| Worst setup slack at the slow corner with a 5% derate | at least 0 ns | not built |  | `flow` | stock flow | not built |
-| Worst hold slack at the slow corner with a 5% derate | at least 0 ns | not built |  | `flow` | stock flow | not built |
-| Worst setup slack at the fast corner with a 5% derate | at least 0 ns | not built |  | `flow` | stock flow | not built |
-| Worst hold slack at the fast corner with a 5% derate | at least 0 ns | not built |  | `flow` | stock flow | not built |
+| Self-checking bench of the sequencer around the real-number model | at most 0 checks | 0 | tt | `logic` | logic bench | met |
+| Outputs unknown after reset in Icarus | at most 0 outputs | 0 | tt | `logic` | logic bench | met |
+| Detailed-route violations of the sequencer in the kit's stock OpenROAD flow | at most 0 violations | 0 | tt | `flow` | stock flow | met |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 ns | 15.244 | tt | `flow` | stock flow | met |
+| Worst hold slack at the slow corner with a 5% derate | at least 0 ns | 0.367 | tt | `flow` | stock flow | met |
+| Worst setup slack at the fast corner with a 5% derate | at least 0 ns | 17.858 | tt | `flow` | stock flow | met |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 ns | 0.1 | tt | `flow` | stock flow | met |
+
+Row 7 is the analog channel's current. The sequencer takes 79.9 uW at 16 MHz at the typical corner in the flow's power report (`flow` bench), about 44 uA at 1.8 V, beside it.
+
+The INL of a set of codes is the largest absolute difference, in counts, between a code and the least-squares line through all the (field, code) pairs of that corner. The codes are the integers that the converter gives, so rounding is included, and the line takes out gain and offset.
 
 These rows are the project's own, on the block benches of the same run.
 
@@ -165,7 +169,9 @@ This row is judged on the drawn core alone (`signoff/core.toml`).
 
 ## Noise
 
-The noise density plot is not built, because the `noise` bench does not write its density yet. Its integrated figure is in the table above.
+![Noise density](noise_density.png)
+
+*Input-referred field noise density of the extracted core in the integrate phase, from the `noise` bench of the sign-off run of commit 5ce1f1a with uncommitted changes (2026-12-24 09:03 UTC).*
 
 ## Layout
 
@@ -173,8 +179,16 @@ The noise density plot is not built, because the `noise` bench does not write it
 
 *The drawn core, as `make layout-png` drew it at commit 8eaf13c.*
 
-The core covers 0.077 mm². In the sign-off run of main at b58ca21, DRC passed (no violation) and LVS passed (100 devices and 19 ports match).
+The core covers 0.077 mm². In the sign-off run of commit 5ce1f1a with uncommitted changes, DRC passed (no violation) and LVS passed (100 devices and 19 ports match).
 
 ## Transfer curve and linearity
 
-The transfer curve and INL of the real-number model are not built yet.
+![Transfer curve and INL](transfer.png)
+
+*Code against field at 512 clocks and its INL against each corner's best-fit line, from the real-number model in the sign-off run of commit 5ce1f1a with uncommitted changes (2026-12-24 09:03 UTC), with the transistor codes of the linearity record beside it (run on commit b58ca21, 2026-12-24).*
+
+## Conversion waveform
+
+![Integrator outputs over a conversion](conversion.png)
+
+*Integrator outputs over a 128-clock conversion of +25 mT at tt on transistors with the core extracted, from the `convert_pos` bench of the sign-off run of commit 5ce1f1a with uncommitted changes (2026-12-24 09:03 UTC).*
