@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 5ce1f1a (2026-12-24, 1,826 s on 8 cores with nothing else running). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
+The figures below come from the CI run of `make test` on a clean clone of commit 5ce1f1a (2026-12-24, 1,826 s on 8 cores with nothing else running). The CI run of commit 8781ef8, which runs the drawn core's sign-off beside the channel's and the model bench's two transistor conversions beside its block runs, gave the same figures and exited 0 in 1,825 s, 25 s over the 30 minutes that CI aims at. `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
