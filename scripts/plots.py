@@ -49,15 +49,22 @@ def finish(figure, out, footer):
     plt.close(figure)
 
 
+def corner_files(spec_dir, bench, name, corners, what):
+    """A bench's file at each corner, or None while the bench writes none"""
+    files = {corner: spec_dir / bench / corner / name for corner in corners}
+    missing = [corner for corner, path in files.items() if not path.is_file()]
+    if len(missing) == len(corners):
+        return None
+    if missing:
+        raise PlotError(f"{what} missing at {', '.join(missing)}")
+    return files
+
+
 def noise_density(spec_dir, corners, out, footer):
     """Input-referred field noise density at each corner, or None while the bench writes none"""
-    files = {corner: spec_dir / "noise" / corner / "noise_density.txt" for corner in corners}
-    present = [corner for corner, path in files.items() if path.is_file()]
-    if not present:
+    files = corner_files(spec_dir, "noise", "noise_density.txt", corners, "noise density")
+    if files is None:
         return None
-    if len(present) != len(corners):
-        missing = ", ".join(corner for corner in corners if corner not in present)
-        raise PlotError(f"noise density missing at {missing}")
 
     # Convert A/rtHz of drain current to uT/rtHz of field
     figure, axes = plt.subplots(figsize=SIZE)
@@ -100,13 +107,9 @@ def linearity_points(path):
 
 def transfer(spec_dir, corners, linearity_md, out, footer):
     """Model transfer curve and its INL at 512 clocks at each corner, or None while the model writes none"""
-    files = {corner: spec_dir / "model" / corner / "model_512.txt" for corner in corners}
-    present = [corner for corner, path in files.items() if path.is_file()]
-    if not present:
+    files = corner_files(spec_dir, "model", "model_512.txt", corners, "model codes")
+    if files is None:
         return None
-    if len(present) != len(corners):
-        missing = ", ".join(corner for corner in corners if corner not in present)
-        raise PlotError(f"model codes missing at {missing}")
     transistors = linearity_points(linearity_md)
 
     # Plot each corner's codes and their residue from its own best line
