@@ -24,10 +24,10 @@ iprobe 0 vn_l dc 0 ac 0
 .control
 set num_threads=1
 
-* Read the return ratio of the positive-feedback loop by Middlebrook's voltage and
-* current injection, because the gate of Mn2 is capacitive at high frequency. A beta
-* multiplier's loop gain stays below 0 dB, so there is no crossover and no phase
-* margin to read. Its magnitude is judged instead, at DC and at its largest over
+* Read the return ratio of the cell's loop by Middlebrook's voltage and current
+* injection, because the gate of Mn2 is capacitive at high frequency. The cell's
+* loop gain stays below 0 dB, so there is no crossover and no phase margin to
+* read. Its magnitude is judged instead, at DC and at its largest over
 * frequency, which must stay under 1.
 alter vprobe acmag = 1
 ac dec 20 1 1g

@@ -149,7 +149,11 @@ already met stay met.
      - serious
      - The OTA biases itself from a constant-gm cell built around the same
        kit resistor as the lag-cancelling resistors, so R tracks 1/gm.
-       The cell has its own start-up.
+       The cell has its own start-up. Its resistor sits between the gate
+       and the drain of the one-unit transistor, with both sources at vss,
+       so the body effect's factor n drops out of gm·Rb; with the resistor
+       in the four-unit transistor's source the lag on the extracted core
+       spread over 15 ns.
      - ``lag`` row ``ota_lag`` at every corner; ``cgm_start`` rows
        ``cgm_startup``, ``cgm_return_ratio_dc`` and ``cgm_return_ratio_peak``
    * - V3

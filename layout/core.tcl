@@ -13,7 +13,7 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  7.18
+  series      res_high_po_0p69   0.69  7.08
   pair        nfet_01v8_lvt      40    2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
@@ -21,7 +21,7 @@ set sizes {
   start_pull  pfet_01v8          0.42  20
   start_sense nfet_01v8_lvt      10    1
   start_kick  nfet_01v8          1     1
-  gm_res      res_high_po_0p69   0.69  22
+  gm_res      res_high_po_0p69   0.69  24.6
   cas_n_res   res_high_po_0p35   0.35  30
   cas_p_res   res_high_po_0p35   0.35  41
   cm_pair     nfet_01v8_lvt      20    1
@@ -46,7 +46,7 @@ proc pattern {order devices} {
 set rows {}
 lappend rows [concat \
   {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {start_pull vss vdd su vdd}} \
-  {{start_sense vn vss su vss} {start_kick su vn vp vss} {gm_res vss rb vss}} \
+  {{start_sense rb vss su vss} {start_kick su vn vp vss} {gm_res rb vn vss}} \
   {{trim trim vdd sa vdd}} \
   [pattern ABBA {A {cascode vbpc_return sa da vdd} B {cascode vbpc_return sb db vdd}}] \
   {{trim trim vdd sb vdd}} \
@@ -60,20 +60,20 @@ lappend rows [concat \
   {{kick_sense db vss kick vss}}]
 lappend rows [concat \
   {{sink vbn vss vbn vss} {sink vbn vss vbpc vss} {sink_cas vbncd vss vbncd vss}} \
-  {{pair vn vss vn vss} {pair vn rb vp vss} {pair vn rb vp vss}} \
+  {{pair rb vss vn vss} {pair vn vss vp vss} {pair vn vss vp vss}} \
   {{sink vbn vss kn vss} {sink_cas vbnc kn outn vss}} \
   [lrepeat 4 {sink vbn vss tail vss}] \
   [pattern ABBABAAB {A {pair ip_g tail fn vss} B {pair in_g tail fp vss}}] \
   [lrepeat 4 {sink vbn vss tail vss}] \
   {{sink_cas vbnc kp outp vss} {sink vbn vss kp vss}} \
-  {{pair vn rb vp vss} {pair vn rb vp vss}} \
+  {{pair vn vss vp vss} {pair vn vss vp vss}} \
   [lrepeat 2 {sink vbn vss ctail vss}]]
 lappend rows [concat \
   [lrepeat 2 {top vp vdd vbn vdd}] \
   [pattern CD {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
   [pattern ABBABAABABBABAAB {A {top vp vdd fn vdd} B {top vp vdd fp vdd}}] \
   [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
-  [lrepeat 2 {top vp vdd vn vdd}]]
+  [lrepeat 2 {top vp vdd rb vdd}]]
 lappend rows [concat \
   [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
   [lrepeat 2 {top other vdd other vdd}] \

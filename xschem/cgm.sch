@@ -7,23 +7,26 @@ E {}
 C {iopin.sym} -700 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -700 420 0 1 {name=p2 lab=vss}
 C {iopin.sym} -700 -300 0 1 {name=p3 lab=vp}
-C {iopin.sym} -700 -100 0 1 {name=p4 lab=vn}
+C {iopin.sym} -700 0 0 1 {name=p4 lab=vn}
 C {iopin.sym} -700 300 0 1 {name=p5 lab=vn_g}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=Mp1 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror of Mp2} -180 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 1 {name=Mn1 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {same density as the
-OTA pair} -160 150 0 0 0.2 0.2 {}
+T {one unit, same density as the
+OTA pair; its gate sits I*Rb
+above that of Mn2} -160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=Mp2 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one current unit, same as
 every OTA source} 60 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=Mn2 L=2 W=40 nf=1 mult=4 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {four times Mn1, so gm of
-Mn1 is about 1.3/Rb} 260 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 220 260 0 0 {name=Rb L=22 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {Rb about 11 kOhm, 5 uA
-at tt; same width as the
-lag resistors} -20 230 0 0 0.2 0.2 {}
+T {four times Mn1, so I*Rb =
+n*UT*ln4 and gm of a unit is
+about ln4/Rb whatever n is} 260 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -220 -100 0 0 {name=Rb L=24.6 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {Rb about 12 kOhm, 5.4 uA at tt;
+same width as the lag resistors.
+Both sources sit at vss, so the
+body effect does not enter gm*Rb} -560 -250 0 0 0.2 0.2 {}
 N -180 -200 0 -200 {}
 N 0 -200 100 -200 {}
 N 100 -200 180 -200 {}
@@ -33,20 +36,18 @@ N 160 -140 220 -140 {}
 N 220 -170 220 -140 {}
 N 220 -140 220 -110 {}
 N 220 -110 220 70 {}
-N -220 -170 -220 -100 {}
-N -220 -100 -220 0 {}
-N -220 0 -220 20 {}
-N -220 20 -220 70 {}
+N -220 -170 -220 -140 {}
+N -220 -140 -220 -130 {}
+N -220 -70 -220 0 {}
+N -220 0 -220 70 {}
 N -180 100 -140 100 {}
-N -140 100 -140 20 {}
-N -140 20 -220 20 {}
-N 220 130 220 160 {}
-N 220 160 220 230 {}
-C {lab_wire.sym} 220 160 3 0 {name=l1 lab=rb}
-N 220 290 220 420 {}
+N -140 100 -140 -140 {}
+N -140 -140 -220 -140 {}
+C {lab_wire.sym} -140 -40 3 0 {name=l18 lab=rb}
+N -240 -100 -280 -100 {}
+C {lab_pin.sym} -280 -100 0 0 {name=l19 lab=vss}
+N 220 130 220 420 {}
 N -220 130 -220 420 {}
-N 200 260 160 260 {}
-C {lab_pin.sym} 160 260 0 0 {name=l2 lab=vss}
 N -220 -200 -260 -200 {}
 C {lab_pin.sym} -260 -200 0 0 {name=l3 lab=vdd}
 N 220 -200 260 -200 {}
@@ -63,7 +64,7 @@ T {The loop is broken at the gate of
 Mn2 (vn_g), which the OTA joins to
 vn, so a testbench can read the
 return ratio.} -620 170 0 0 0.2 0.2 {}
-N -220 -100 -700 -100 {}
+N -220 0 -700 0 {}
 N -700 -300 -640 -300 {}
 C {lab_pin.sym} -640 -300 0 1 {name=l8 lab=vp}
 C {lab_wire.sym} 160 -140 0 0 {name=l9 lab=vp}
@@ -86,8 +87,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=Msu1 L=20 W=0.42 nf=1 mult=1 a
 T {weak pull-up,
 about 0.5 uA} 660 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=Msu2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {pulls su down once
-the cell runs} 660 150 0 0 0.2 0.2 {}
+T {pulls su down once the cell
+runs; it reads rb, which stays
+high if Mn1 ever sinks the
+start-up current alone} 660 150 0 0 0.2 0.2 {}
 N 620 -230 620 -420 {}
 N 620 -170 620 -40 {}
 N 620 -40 620 70 {}
@@ -97,7 +100,7 @@ N 620 130 620 420 {}
 N 580 -200 540 -200 {}
 C {lab_pin.sym} 540 -200 0 0 {name=l14 lab=vss}
 N 580 100 540 100 {}
-C {lab_pin.sym} 540 100 0 0 {name=l15 lab=vn}
+C {lab_pin.sym} 540 100 0 0 {name=l15 lab=rb}
 N 620 -200 660 -200 {}
 C {lab_pin.sym} 660 -200 0 1 {name=l16 lab=vdd}
 N 620 100 660 100 {}

@@ -85,7 +85,7 @@ Outside CI, `make linearity` converted nine fields at 512 clocks on transistors 
 
 The cells that stay schematic carry an estimated wire capacitance on each net, commented with its length. The core is drawn, so its wiring comes from extraction instead.
 
-The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's current density, so the pair's 1/gm follows the cell's res_high_po resistor, and the resistor in series with each integrating capacitor is the same type and width. The lag of the de-integration ramp then stays within a few nanoseconds over the corners. Every other OTA current is mirrored from the same cell in fixed ratios.
+The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's current density, so the pair's 1/gm follows the cell's res_high_po resistor, and the resistor in series with each integrating capacitor is the same type and width. The cell's resistor carries its current between the gate and the drain of its one-unit transistor, and both of the cell's transistors have their sources at vss, so gm·R holds no factor of the body effect. The lag of the de-integration ramp then stays within a few nanoseconds over the corners. Every other OTA current is mirrored from the same cell in fixed ratios.
 
 ## Layout
 
@@ -154,7 +154,7 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 | `logic` | command bench `benches/logic.sh`: the sequencer's self-checking bench around the model and its reset test, in Icarus (`doc/logic.md`) | `failures`, `reset_unknowns` |
 | `flow` | command bench `flow/run.sh`: the sequencer through the stock OpenROAD flow for sky130hd at 16 MHz, timed at the slow and fast corners with a 5% derate | `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, power |
 
-The beta multiplier of the constant-gm cell is a positive-feedback loop whose return ratio stays near 0.4 at DC and never reaches one, so it has no unity-gain crossing and no phase margin to read. Its rows bound the return ratio instead (at most 0.7 at DC and 0.9 at its peak), beside its start-up row.
+The constant-gm cell's loop has a return ratio of 0.49 to 0.59 at DC and at most 0.73 over frequency over the three corners (`signoff sim` of `cgm_start` on the rewired cell), and never reaches one, so it has no unity-gain crossing and no phase margin to read. Its rows bound the return ratio instead (at most 0.7 at DC and 0.9 at its peak), beside its start-up row.
 
 ## Open items
 

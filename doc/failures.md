@@ -74,9 +74,15 @@ The replica's drain is now its own node, and a 140 um res_high_po_0p35 resistor 
 
 `convert_pos` failed at tt after the merge with "measure dcm_final find(AT): out of interval", because the last time point fell a rounding step short of the requested time. The bench now reads the final common modes 1 ns inside the end of the run.
 
-## Lag residue grew on the extracted core (open)
+## Lag residue grew on the extracted core
 
-The lag that read -3.1, +5.4 and -5.4 ns on the schematic reads +2.6, +13.8 and -1.4 ns at tt, slow_cold and fast_hot on the extracted core (`lag`, CI run on commit 2e3c2ea). The extraction adds wiring capacitance at the OTA's inputs and outputs, whose share of the lag is that capacitance over gm, largest at slow_cold where gm is lowest. The 15 ns spread is wider than the 12 ns window, so the series resistor alone cannot centre it. The row stays in `signoff/pending` with its three attempts.
+The lag that read -3.1, +5.4 and -5.4 ns on the schematic reads +2.6, +13.8 and -1.4 ns at tt, slow_cold and fast_hot on the extracted core (`lag`, CI run on commit 2e3c2ea). The extraction adds wiring capacitance at the OTA's inputs and outputs, whose share of the lag is that capacitance over gm, largest at slow_cold where gm is lowest. The 15 ns spread is wider than the 12 ns window, so the series resistor alone cannot centre it. The row stayed in `signoff/pending` with its three attempts until the cause below was found.
+
+## Constant-gm cell did not track the resistor
+
+Reading the extracted core's operating point at each corner (`lag` with the reset held, scratch decks outside the project) showed that gm·R of the input pair was 1.60, 1.70 and 1.77 at slow_cold, tt and fast_hot, where a constant-gm bias should hold it fixed. The ratio of the pair's gm to the cell unit's moved by under 2% over the corners, so the error was in the cell. Its resistor sat in the source of the four-unit transistor, whose body stays at vss, so the loop set I·Rb to about UT·ln4 rather than n·UT·ln4, and gm = I/(n·UT) kept a factor 1/n that moves by 6% over the corners. An eightfold or sixteenfold ratio instead of fourfold changed the spread by under a nanosecond, which ruled out drain-voltage effects in the cell as the main cause.
+
+The cell now takes its resistor between the gate and the drain of the one-unit transistor (attempt 4): both transistors have their sources at vss, the current through Rb sets the difference of their gate voltages to n·UT·ln4, and gm·Rb no longer holds n. The loop has a gain of about 1 - ln4 and so stays below one (return ratio 0.49 to 0.59 at DC). The first start-up sensed the drain of the one-unit transistor, which a start-up current could hold low with that transistor in triode, and the cell latched at 240 uA at fast_hot; the start-up now senses the resistor's top node instead. Rb is 24.6 um and the lag resistors 7.08 um, sized from the simulated lag on the extracted core. gm·R moves by 8.5% instead of 10.6% over the corners, and the lag reads -2.8, +4.1 and -4.7 ns at tt, slow_cold and fast_hot (`signoff sim ... lag` on the drawn core of this change). What remains is the pair's moderate inversion, whose gm/Id ratio to the cell's changes with the inversion level.
 
 ## Core over its area budget
 

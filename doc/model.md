@@ -141,4 +141,4 @@ No field differs by more than a count, and 16 of the 18 codes are equal. The off
 
 ## Planted fault
 
-`tests/faults/intcap_series_doubled.patch` draws each lag-cancelling resistor 14.36 um long instead of 7.18 um, in `layout/core.tcl` and `xschem/intcap.sch` alike. On a patched copy of commit 90eb528 at tt the model bench reads an OTA lag of -82.4 ns and an INL of 1.30 counts, so row 4 fails, while the transistors still convert +25 and -25 mT to 64 and -62 at 128 clocks, inside row 2, and the model agrees with them. At slow_cold and fast_hot only the lag was simulated on the patched copy (-90.5 and -67.9 ns, `model_core`), and the model with that lag in place of the corner's own gives an INL of 1.72 and 1.42 counts. `signoff/kelmag.toml` lists it as a `[[fault]]` of row 4.
+`tests/faults/intcap_series_doubled.patch` draws each lag-cancelling resistor twice its length (14.16 um instead of 7.08 um; 14.36 instead of 7.18 um before the constant-gm cell was rewired), in `layout/core.tcl` and `xschem/intcap.sch` alike. On a patched copy of commit 90eb528 at tt the model bench reads an OTA lag of -82.4 ns and an INL of 1.30 counts, so row 4 fails, while the transistors still convert +25 and -25 mT to 64 and -62 at 128 clocks, inside row 2, and the model agrees with them. At slow_cold and fast_hot only the lag was simulated on the patched copy (-90.5 and -67.9 ns, `model_core`), and the model with that lag in place of the corner's own gives an INL of 1.72 and 1.42 counts. `signoff/kelmag.toml` lists it as a `[[fault]]` of row 4.
