@@ -223,7 +223,7 @@ class Run:
             word = "open, see `signoff/pending`"
         else:
             word = "failed"
-        return f"{word} (stretch)" if row.get("stretch") else word
+        return f"{word} (stretch)" if row.get("stretch") and not word.endswith("(stretch)") else word
 
 
 def describe(row):

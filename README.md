@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 5ce1f1a (2026-12-24, 1,826 s on 8 cores with nothing else running). The CI run of commit 8781ef8, which runs the drawn core's sign-off beside the channel's and the model bench's two transistor conversions beside its block runs, gave the same figures and exited 0 in 1,825 s, 25 s over the 30 minutes that CI aims at. `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` both ended in SIGNOFF OPEN, which is not a sign-off. The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
+The figures below come from the CI run of `make test` on a clean clone of commit c0c8d13 (2026-12-24, 1,844 s on 8 cores with nothing else running), the commit that rewired the constant-gm cell. Earlier CI runs, of commits 5ce1f1a and 8781ef8, took 1,826 and 1,825 s. `signoff run signoff/kelmag.toml` ended in SIGNOFF PASS. `signoff run signoff/core.toml` ended in SIGNOFF OPEN, which is not a sign-off, on its one `tool:` row (see below). The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
@@ -24,43 +24,43 @@ The figures below come from the CI run of `make test` on a clean clone of commit
 | 2: code of +25 mT, 128 clocks | 60 to 68 | 65 | 65 | 65 | `convert_pos`, extracted |
 | 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -63 | `convert_neg`, extracted |
 | 3: test-mode difference, counts | 61 to 67 | 64 | 64 | 64 | `testmode`, extracted |
-| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.55 | 0.71 | 0.52 | `model`, model |
+| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.51 | 0.58 | 0.51 | `model`, model |
 | 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.060 | 0.062 | 0.057 | `noise`, extracted |
-| 6: offset sigma, 30 samples, mT | at most 8 | 6.29 | 6.91 | 5.60 | `offset`, extracted |
-| 7: supply current, uA | at most 250 at tt | 189.2 | | | `convert_pos`, extracted |
+| 6: offset sigma, 30 samples, mT | at most 8 | 6.66 | 7.37 | 6.00 | `offset`, extracted |
+| 7: supply current, uA | at most 250 at tt | 194.4 | | | `convert_pos`, extracted |
 | model against transistors, ±25 mT, counts | at most 2 | 0 | 0 | 0 | `model`, model and extracted |
-| start-up settling, us | at most 10 | 4.17 | 5.21 | 4.15 | `convert_pos`, extracted |
-| differential loop margin, degrees | at least 55 | 65.5 | 71.7 | 58.0 | `loops`, extracted |
+| start-up settling, us | at most 10 | 4.14 | 3.88 | 4.16 | `convert_pos`, extracted |
+| differential loop margin, degrees | at least 55 | 64.3 | 70.4 | 56.8 | `loops`, extracted |
 | drain CM loop margin, degrees | at least 55 | 76.0 | 78.6 | 73.0 | `loops`, extracted |
-| output CM loop margin, degrees | at least 55 | 84.6 | 86.7 | 82.3 | `loops`, extracted |
-| drawn core's differential margin, degrees | at least 55 | 65.5 | 71.7 | 58.0 | `core_loop`, extracted (open, see below) |
+| output CM loop margin, degrees | at least 55 | 84.5 | 86.4 | 82.2 | `loops`, extracted |
+| drawn core's differential margin, degrees | at least 55 | 64.3 | 70.4 | 56.8 | `core_loop`, extracted (open, see below) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
 | route violations | 0 | 0 | | | `flow` |
 | setup and hold slack at slow and fast, ns | at least 0 | 15.24, 0.37 (slow); 17.86, 0.10 (fast) | | | `flow` |
 
-Row 7 is the analog channel's current. The sequencer's power at 16 MHz from the flow's report is 79.9 uW at typical (64.6 at slow, 92.8 at fast), about 44 uA at 1.8 V, which gives about 233 uA for the whole channel at tt.
+Row 7 is the analog channel's current. The sequencer's power at 16 MHz from the flow's report is 79.9 uW at typical (64.6 at slow, 92.8 at fast), about 44 uA at 1.8 V, which gives about 238 uA for the whole channel at tt.
 
 The project adds its own rows on the block benches, from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
-| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.9 | 68.7 | 71.6 | `loops`, extracted |
-| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 69.8 | 64.4 | 60.7 | `loops`, extracted |
-| OTA output range, V | 0.32 to 1.28 inside it | 0.20 to 1.42 | 0.18 to 1.30 | 0.24 to 1.51 | `loops`, extracted |
-| output CM error, outputs at 0.32 and 1.28 V, mV | at most 50 | | 14.5 | | `loops`, extracted |
+| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 71.7 | 69.5 | 72.1 | `loops`, extracted |
+| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 70.4 | 64.3 | 60.2 | `loops`, extracted |
+| OTA output range, V | 0.32 to 1.28 inside it | 0.21 to 1.41 | 0.19 to 1.29 | 0.25 to 1.50 | `loops`, extracted |
+| output CM error, outputs at 0.32 and 1.28 V, mV | at most 50 | | 11.9 | | `loops`, extracted |
 | drain CM static error, mV | -15 to 15 | 3.0 | -0.8 | 7.4 | `loops`, extracted |
-| OTA lag in de-integration, ns | -6 to 6 | 2.4 | 13.4 (open) | -1.6 | `lag`, extracted |
-| loss between drains and capacitors, % | at most 0.5 | 0.34 | 0.40 | 0.44 | `loss`, extracted |
+| OTA lag in de-integration, ns | -6 to 6 | -2.8 | 4.1 | -4.7 | `lag`, extracted |
+| loss between drains and capacitors, % | at most 0.5 | 0.32 | 0.37 | 0.43 | `loss`, extracted |
 | input CM move over 1024 clocks, mV | -50 to 50 | | -0.7 | | `deint_cm`, extracted |
-| smallest stack margin, mV | at least 50 | 68.0 | 64.2 | 58.4 | `bias`, schematic |
+| smallest stack margin, mV | at least 50 | 68.0 | 67.8 | 58.4 | `bias`, schematic |
 | tail current, uA | 39.6 to 40.4 | 39.97 | 40.08 | 39.85 | `bias`, schematic |
 | tail over reference current | 121.65 to 125.35 | 123.9 | 123.9 | 123.8 | `bias`, schematic |
 | tail over reference, from refgen's side | 121.65 to 125.35 | 124.0 | 124.0 | 124.0 | `refgen` |
 | reference over injector current | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | `refgen` |
 | comparator noise, uV rms | at most 200 | 143 | 115 | 188 | `comparator` |
-| constant-gm start-up, us | at most 10 | 1.92 | 3.77 | 1.28 | `cgm_start`, extracted |
-| constant-gm return ratio at DC | at most 0.7 | 0.41 | 0.42 | 0.40 | `cgm_start`, schematic `ota` |
-| constant-gm return ratio, peak | at most 0.9 | 0.81 | 0.81 | 0.81 | `cgm_start`, schematic `ota` |
+| constant-gm start-up, us | at most 10 | 1.37 | 1.51 | 0.94 | `cgm_start`, extracted |
+| constant-gm return ratio at DC | at most 0.7 | 0.55 | 0.49 | 0.59 | `cgm_start`, schematic `ota` |
+| constant-gm return ratio, peak | at most 0.9 | 0.72 | 0.72 | 0.73 | `cgm_start`, schematic `ota` |
 | `vg` buffer margin, degrees | at least 55 | 86.2 | 86.9 | 85.2 | `buffers` |
 | `vcm` buffer margin, degrees | at least 55 | 88.5 | 88.9 | 88.0 | `buffers` |
 
@@ -158,6 +158,6 @@ The constant-gm cell's loop has a return ratio of 0.49 to 0.59 at DC and at most
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The OTA lag reads 13.4 ns at slow_cold on the extracted core, against 6 ns allowed, after three attempts. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
+`signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The OTA lag, open after three attempts, is met at every corner since a fourth attempt rewired the constant-gm cell (`doc/failures.md`); the crossings have not been rerun on that circuit. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
 
 `tests/faults/` holds the four planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell (caught by row 1), lag resistors drawn twice as long in the capacitor arrays (caught by row 4 on the model), a crossed drain in the halves' quad of the layout (caught by LVS) and a de-integration timeout one clock early in the sequencer (caught by the logic bench). The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.
