@@ -177,7 +177,7 @@ This row is judged on the drawn core alone (`signoff/core.toml`).
 
 ![Drawn core](core_layout.png)
 
-*The drawn core, as `make layout-png` drew it at commit 8eaf13c.*
+*The drawn core, as `make layout-png` drew it at commit 37bb71f.*
 
 The core covers 0.077 mm². In the sign-off run of CI on a clean clone of commit c0c8d13, DRC passed (no violation) and LVS passed (100 devices and 19 ports match).
 
