@@ -216,14 +216,15 @@ class Run:
                  if item.get("name") == row["name"] or item.get("name", "").startswith(row["name"] + "/")]
         states = {item.get("status") for item in items}
         if not items:
-            word = "met" if row["line"]["Status"].startswith("met") else row["line"]["Status"]
+            status = row["line"]["Status"].removesuffix(" (stretch)")
+            word = "met" if status.startswith("met") else status
         elif states <= {"pass"}:
             word = "met"
         elif all(item.get("pending") for item in items if item.get("status") != "pass"):
             word = "open, see `signoff/pending`"
         else:
             word = "failed"
-        return f"{word} (stretch)" if row.get("stretch") and not word.endswith("(stretch)") else word
+        return f"{word} (stretch)" if row.get("stretch") else word
 
 
 def describe(row):
