@@ -12,7 +12,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 # Convert +25 mT at tt and print the code
 all: convert
 
-convert: netlists rtl
+convert: netlists rtl layout
 	signoff sim signoff/kelmag.toml convert_pos --corner tt
 
 netlists: $(NETLISTS)

@@ -5,8 +5,10 @@ iref vdd iref 10u
 vibref ibref 0 0.6
 vibcmp ibcmp 0 0.6
 
-* Sensor model with no field, and the test current between the drains
+* Sensor model: ammeter, Lorentz current driven by vfield in tesla, and the test current
 vsense ms tail 0
+vfield field 0 dc 0 ac 0
+blorentz da db i=0.162*v(field)*i(vsense)/2
 iin da db dc 0 ac 1
 
 * Integrate phase
@@ -27,15 +29,36 @@ xsteer vdd 0 da db ip in sel_int short_d steer
 set num_threads=1
 op
 
-* Integrate the input-referred current noise over a 512-clock conversion's band
-noise v(outp,outn) iin dec 20 100 15.6k
+* Integrate the input-referred current noise over a 512-clock conversion's band,
+* keeping each device's share
+noise v(outp,outn) iin dec 20 100 15.6k 1
 
 * Keep the input-referred density for the datasheet
 setplot noise1
 wrdata noise_density.txt inoise_spectrum
 setplot noise2
+set filetype=ascii
+write noise_totals.raw
 let noise_na_rms = 1e9*inoise_total
-let field_mt_rms = noise_na_rms/6.48
+
+* Refer to the field with the floating source's scale: a floating current X is a
+* difference current of 2X, so 6.48/2 nA/mT
+set na_per_mt = 3.24
+let field_mt_rms = noise_na_rms/$na_per_mt
 print noise_na_rms field_mt_rms
+
+* Gain from the floating test current at 1 kHz
+ac lin 1 1k 1k
+let gain_iin = mag(v(outp,outn))
+set gain_iin = "$&gain_iin"
+
+* Known answer: 25 mT from the Lorentz source, referred back through the same arithmetic
+alter @iin[acmag] = 0
+alter @vfield[acmag] = 0.025
+ac lin 1 1k 1k
+let known_na = 1e9*mag(v(outp,outn))/$gain_iin
+let known_answer_mt = known_na/$na_per_mt
+print known_answer_mt
 .endc
+
 .end

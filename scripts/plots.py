@@ -12,8 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import inl  # noqa: E402
 
-# Drain difference current of one millitesla, as the noise bench scales it
-NA_PER_MT = 6.48
+# Floating current of one millitesla between the drains, as the noise bench refers it
+# (half of the 6.48 nA/mT difference current)
+NA_PER_MT = 3.24
 
 SIZE = (5.0, 3.2)
 DPI = 100
@@ -66,7 +67,7 @@ def noise_density(spec_dir, corners, out, footer):
     if files is None:
         return None
 
-    # Convert A/rtHz of drain current to uT/rtHz of field
+    # Convert A/rtHz of floating current to uT/rtHz of field
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in corners:
         rows = read_columns(files[corner], 2)
