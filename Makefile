@@ -7,7 +7,7 @@ CELLS := bias core steer dcm_amp refgen comparator magfet returns ota cmfb intca
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all convert netlists test clean
+.PHONY: all convert netlists fixtures test clean
 
 # Convert +25 mT at tt and print the code
 all: convert
@@ -23,8 +23,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@test -s $@
 
+# Netlist the schematic cells that the drawn core's bench holds as its own subcircuits
+FIXTURES := bias steer dcm_amp
+
+fixtures: $(FIXTURES:%=build/fixtures/%.spice)
+
+build/fixtures/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/fixtures $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/fixtures -N $*.spice $<
+	@test -s $@
+
 # Run the whole sign-off, as CI does
-test: netlists rtl layout
+test: netlists rtl layout fixtures
 	@status=0; \
 	echo "test: scripts"; $(MAKE) --no-print-directory check-scripts || status=1; \
 	echo "test: signoff run signoff/core.toml, beside kelmag"; \

@@ -1,5 +1,10 @@
 * Kelmag drawn core, differential loop
 
+* Bias, steering and drain CM amplifier as the bench's own schematic fixtures
+.include ../build/fixtures/bias.spice
+.include ../build/fixtures/steer.spice
+.include ../build/fixtures/dcm_amp.spice
+
 vdd vdd 0 {vdd}
 
 * Bias from the 10 uA bench reference
