@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Integral nonlinearity of a code list"""
 
+import math
 import sys
 
 
@@ -15,9 +16,12 @@ def read_pairs(path):
             if len(fields) != 2:
                 raise ValueError(f"{path}:{number}: expected a field and a code, got {text!r}")
             try:
-                pairs.append((float(fields[0]), float(fields[1])))
+                pair = (float(fields[0]), float(fields[1]))
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in {text!r}") from None
+            if not all(math.isfinite(value) for value in pair):
+                raise ValueError(f"{path}:{number}: not a finite number in {text!r}")
+            pairs.append(pair)
     return pairs
 
 

@@ -22,6 +22,7 @@ EXPECTED = [
     ("agree_sign_swapped.txt", "agree_close.txt", (129, 25)),
     ("agree_model.txt", "agree_missing.txt", None),
     ("agree_model.txt", "agree_garbled.txt", None),
+    ("agree_model.txt", "agree_nan.txt", None),
     ("agree_model.txt", "absent.txt", None),
 ]
 

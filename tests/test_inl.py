@@ -20,6 +20,8 @@ EXPECTED = {
     "one_count_41.txt": (1 - 1 / 41 - 47.5 ** 2 / 35875, -47.5, 10 - 47.5 / 35875),
     "worst_negative.txt": (6.0, -12.5, None),
     "worst_positive.txt": (6.0, -12.5, None),
+    "asymmetric.txt": (1.0, 0.0, 10.21),
+    "nan_code.txt": None,
     "garbled.txt": None,
     "too_few.txt": None,
     "absent.txt": None,
