@@ -80,8 +80,11 @@ module kelmag_seq_tb;
     endfunction
 
     // Check every output against its idle value
+    // ref_neg keeps the last sign in idle, so only a reset sets its value
     task automatic expect_idle(input string when, input logic signed [10:0] held_code, input logic held_valid,
-                               input logic held_overrange);
+                               input logic held_overrange, input bit from_reset = 1'b0);
+        if (from_reset)
+            expect_bit({when, ", ref_neg"}, ref_neg, 1'b0);
         expect_bit({when, ", int_rst"}, int_rst, 1'b1);
         expect_bit({when, ", sel_int"}, sel_int, 1'b0);
         expect_bit({when, ", short_d"}, short_d, 1'b1);
@@ -279,15 +282,15 @@ module kelmag_seq_tb;
         #20;
         rst_n = 1'b0;
         #1;
-        expect_idle($sformatf("case %0d %s, at reset", cases, name), 11'sd0, 1'b0, 1'b0);
+        expect_idle($sformatf("case %0d %s, at reset", cases, name), 11'sd0, 1'b0, 1'b0, 1'b1);
         repeat (2) @(posedge clk);
         #1;
-        expect_idle($sformatf("case %0d %s, in reset", cases, name), 11'sd0, 1'b0, 1'b0);
+        expect_idle($sformatf("case %0d %s, in reset", cases, name), 11'sd0, 1'b0, 1'b0, 1'b1);
         #20;
         rst_n = 1'b1;
         repeat (2) @(posedge clk);
         #1;
-        expect_idle($sformatf("case %0d %s, after reset", cases, name), 11'sd0, 1'b0, 1'b0);
+        expect_idle($sformatf("case %0d %s, after reset", cases, name), 11'sd0, 1'b0, 1'b0, 1'b1);
         $display("case %0d %s: reset at clock %0d of a %0d-clock conversion, outputs idle",
                  cases, name, at_clock, long ? 512 : 128);
     endtask
@@ -300,7 +303,7 @@ module kelmag_seq_tb;
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1;
-        expect_idle("after power-up reset", 11'sd0, 1'b0, 1'b0);
+        expect_idle("after power-up reset", 11'sd0, 1'b0, 1'b0, 1'b1);
 
         // Fields at 128 clocks
         convert("zero field", 0.0, 1'b0, 1'b0, 1'b0);
