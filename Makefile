@@ -33,16 +33,20 @@ build/fixtures/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/fixtures -N $*.spice $<
 	@test -s $@
 
-# Run the whole sign-off, as CI does
+# Run the whole sign-off, as CI does: the drawn core and the crossings beside the channel
 test: netlists rtl layout fixtures
 	@status=0; \
 	echo "test: scripts"; $(MAKE) --no-print-directory check-scripts || status=1; \
-	echo "test: signoff run signoff/core.toml, beside kelmag"; \
-	rm -f build/core_signoff.status; \
+	rm -f build/core_signoff.status build/crossings_signoff.status; \
+	echo "test: signoff run signoff/core.toml and signoff/crossings.toml, beside kelmag"; \
 	(signoff run signoff/core.toml > build/core_signoff.log 2>&1; echo $$? > build/core_signoff.status) & \
+	(signoff run signoff/crossings.toml > build/crossings_signoff.log 2>&1; echo $$? > build/crossings_signoff.status) & \
 	echo "test: signoff run signoff/kelmag.toml"; signoff run signoff/kelmag.toml || status=1; \
-	wait; echo "test: signoff run signoff/core.toml"; cat build/core_signoff.log; \
-	[ "$$(cat build/core_signoff.status 2>/dev/null)" = 0 ] || { echo "test: signoff run signoff/core.toml failed"; status=1; }; \
+	wait; \
+	for name in core crossings; do \
+	  echo "test: signoff run signoff/$$name.toml"; cat build/$${name}_signoff.log; \
+	  [ "$$(cat build/$${name}_signoff.status 2>/dev/null)" = 0 ] || { echo "test: signoff run signoff/$$name.toml failed"; status=1; }; \
+	done; \
 	echo "test: open items in signoff/pending"; cat signoff/pending; exit $$status
 
 .PHONY: rtl
@@ -70,7 +74,7 @@ clean:
 
 .PHONY: crossings
 
-CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_CONFIG := signoff/crossings.toml
 CROSSINGS_ALL = $(shell python3 -c "import tomllib; print(','.join(c['name'] for c in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['corner']))")
 CROSSINGS_BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CROSSINGS_CONFIG)', 'rb'))['bench']))")
 CROSSINGS ?= $(CROSSINGS_ALL)

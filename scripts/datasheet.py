@@ -23,6 +23,9 @@ CORE_BLOCKS = ["magfet", "returns", "ota", "cgm", "cmfb", "intcap"]
 # Benches that are not circuits, by the source they stand for
 COMMAND_SOURCES = {"model": "model", "logic": "logic bench", "flow": "stock flow"}
 
+# Benches with no analog corner, by the corners they stand for
+OWN_CORNERS = {"logic": "none (Icarus)", "flow": "slow and fast (the flow's own)"}
+
 NOISE_NOTE = "an estimate from `.noise` of the {core} core, because ngspice has no periodic noise analysis"
 
 SEQUENCER_PORTS = {
@@ -217,7 +220,9 @@ class Run:
         states = {item.get("status") for item in items}
         if not items:
             status = row["line"]["Status"].removesuffix(" (stretch)")
-            word = "met" if status.startswith("met") else status
+            # Drop the table's netlist words, which the source column gives
+            word = status.split(" on the ")[0]
+            word = "met" if word.startswith("met") else word
         elif states <= {"pass"}:
             word = "met"
         elif all(item.get("pending") for item in items if item.get("status") != "pass"):
@@ -240,7 +245,7 @@ def row_table(run, rows):
     lines = ["| Row | Limit | Worst | Corner | Bench | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         if row["built"]:
-            worst, corner = row["line"]["Worst"], row["line"]["Where"]
+            worst, corner = row["line"]["Worst"], OWN_CORNERS.get(row["bench"], row["line"]["Where"])
         else:
             worst, corner = "not built", ""
         lines.append(f"| {describe(row)} | {limit_text(row)} | {worst} | {corner} | `{row['bench']}` | {row['source'] or 'not built'} | {run.status(row)} |")
@@ -312,9 +317,14 @@ def logic_power(kelmag):
     found = dict(re.findall(r"^power_(\w+)_uw = ([0-9.]+)$", path.read_text(), re.MULTILINE))
     if "typical" not in found:
         raise DatasheetError(f"{path}: no power_typical_uw")
+    analog = [float(value["value"]) for value in kelmag.values.get("row7_supply_current", []) if value["where"] == "tt"]
+    if len(analog) != 1:
+        raise DatasheetError("values.csv: no single row7_supply_current at tt")
     microamps = float(found["typical"]) / 1.8
-    return (f"Row 7 is the analog channel's current. The sequencer takes {float(found['typical']):.1f} uW at 16 MHz at the typical corner "
-            f"in the flow's power report (`flow` bench), about {microamps:.0f} uA at 1.8 V, beside it.")
+    return (f"Row 7 reads the analog channel's current on transistors ({analog[0]:.1f} uA at tt, `convert_pos` bench). "
+            f"The sequencer takes {float(found['typical']):.1f} uW at 16 MHz at the typical corner in the flow's power report "
+            f"(`flow` bench), about {microamps:.1f} uA at 1.8 V, so the whole channel draws about {analog[0] + microamps:.0f} uA "
+            f"of the 250 uA that row 7 allows.")
 
 
 def linearity_run():
@@ -367,7 +377,8 @@ def main():
         # Draw the plots that have their data
         footer = f"Kelmag, sign-off run of {run}, {finished}"
         noise_png = plots.noise_density(kelmag.spec_dir, kelmag.corners, ROOT / "doc" / "noise_density.png", footer)
-        transfer_png = plots.transfer(kelmag.spec_dir, kelmag.corners, ROOT / "doc" / "linearity.md", ROOT / "doc" / "transfer.png", footer)
+        transfer_footer = f"Kelmag, model from the sign-off run of {run}, {finished}; transistors from the linearity record, {linearity_run()}"
+        transfer_png = plots.transfer(kelmag.spec_dir, kelmag.corners, ROOT / "doc" / "linearity.md", ROOT / "doc" / "transfer.png", transfer_footer)
         waveform_png = plots.waveform(kelmag.spec_dir, ROOT / "doc" / "conversion.png", footer)
         print(f"datasheet: noise density plot {'drawn' if noise_png else 'not built'}")
         print(f"datasheet: transfer curve plot {'drawn' if transfer_png else 'not built'}")
