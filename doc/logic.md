@@ -58,9 +58,9 @@ The ideal code is N × ΔI / 0.324 uA, which is 2.56 counts/mT at 128 clocks and
 | Back to back | five conversions, each started on the edge after the last `valid`, with the length changed between them and one timeout |
 | Reset in mid-conversion | reset between clock edges in integration, in de-integration and before integration, each followed by a conversion |
 
-A code that is not a timeout must lie within 1 count plus 2% of the ideal code. Rounding and the 12 ns delay budget of comparator, switches and OTA move a code by at most 0.7 count. The integrator loss (at most 0.5%) and the tail-to-reference ratio (within 1.5%) scale it. At the typical parameters the model reads 1 count low at 512 clocks (255 for 256 at +25 mT), from its 0.36% loss.
+A code that is not a timeout must lie within 1 count plus 2% of the ideal code. Rounding and the 12 ns delay budget of comparator, switches and OTA move a code by at most 0.7 count. The integrator loss (at most 0.5%) and the tail-to-reference ratio (within 1.5%) scale it. At the typical parameters the model reads +257 and -255 at ±25 mT and 512 clocks, against an ideal ±256, because its comparator and switch delays and its offset of about one count move every code the same way (`make logic` on commit 4d8b169).
 
-Each reset must take every output to its reset value at once, without a clock edge, and the conversion that follows must be correct.
+Each reset must take every output to its reset value at once, without a clock edge, and the conversion that follows must be correct. The reset values are checked on every output, `ref_neg` included, which is low after a reset and otherwise keeps the sign of the last conversion in idle.
 
 ## Reset test
 
