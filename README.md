@@ -102,7 +102,8 @@ You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Ica
 | `make` | netlists the schematics, builds the logic and converts +25 mT at tt, printing the code |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make test` | what CI runs: builds everything from source, runs the script tests, `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` whole, and prints `signoff/pending` |
-| `make crossings` | the block benches at the four crossings, outside CI, recorded in `doc/crossings.md` |
+| `make crossings` | the block benches at the four crossings, two at a time, recorded in `doc/crossings.md` (CI runs the same configuration, `signoff/crossings.toml`, whole) |
+| `make fixtures` | netlists bias, steer and dcm_amp as subcircuits, which the drawn core's bench holds as its own fixtures |
 | `make linearity` | nine 512-clock conversions at slow_cold and fast_hot, outside CI, recorded in `doc/linearity.md` |
 | `make check-scripts` | the tests of the project's own scripts: INL and agreement, the model's parameter reading and the netlist comparison |
 | `make model` | compiles the real-number model with the sequencer and its conversion testbench |
@@ -138,8 +139,8 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 |---|---|---|
 | `convert_pos`, `convert_neg` | a 128-clock conversion of +25 mT or -25 mT from power-up | `code`, `idd_ua`, `settle_us` |
 | `testmode` | two zero-field conversions, injector on then off | `difference` |
-| `offset` | a zero-field conversion, 30 mismatch samples at each corner | `field_mt` |
-| `noise` | `.noise` of the core in the integrate phase, 100 Hz to 15.6 kHz | `field_mt_rms` |
+| `offset` | a zero-field conversion, 30 mismatch samples at each corner, ended when `valid` rises | `field_mt`, and the drain and output common modes in reset, `drain_cm_v` and `output_cm_v` |
+| `noise` | `.noise` of the core in the integrate phase, 100 Hz to 15.6 kHz, referred to the field at 3.24 nA/mT of floating current between the drains, and 25 mT from the Lorentz source read back through the same arithmetic; `benches/noise_rank.py` writes the three largest contributors to the run's `post.log` | `field_mt_rms`, `known_answer_mt` |
 | `loops` | loop gain of the differential, drain CM and output CM loops in reset, integrate and de-integrate, the OTA's DC gain with the outputs 0.35 and 0.48 V either side of their common mode, the output CM error there, the linear output range and the drain CM static error | `pm_diff_deg`, `pm_drain_cm_deg`, `pm_output_cm_deg`, `ota_gain_mid_db`, `ota_gain_ends_db`, `output_cm_error_ends_mv`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv` |
 | `lag` | two integrators stepped with opposite reference currents after reset | `ota_lag_ns` |
 | `loss` | 512 clocks of a 50 mT drain current through the halves and returns, against the same current fed straight to the integrator | `loss_pct` |
@@ -149,7 +150,7 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 | `refgen` | reference and injector currents into fixed voltages, and their switching | `ratio_ref_inj`, `ratio_tail_ref` |
 | `comparator` | gain, lag, noise, trip point, delay and kickback | `noise_uv`, `delay_ns`, `lag_ns` |
 | `deint_cm` | a 1024-clock de-integration from reset | `icm_shift_mv`, the move of the integrator input common mode |
-| `core_loop` | the drawn core alone with the bias, its differential loop in every phase (`signoff/core.toml`) | `pm_diff_deg` |
+| `core_loop` | the drawn core, its differential loop in every phase (`signoff/core.toml`); bias, steer and dcm_amp are the bench's own schematic fixtures from `make fixtures`, not cells of that configuration, so the row is judged on the core's extraction | `pm_diff_deg` |
 | `model` | command bench `benches/model.py`: short block runs give the model's parameters at the corner, Icarus converts 41 fields at 512 clocks on the model, and ±25 mT at 128 clocks is converted on the model and on transistors | `inl_counts`, `agree_counts`, the parameters and the codes |
 | `logic` | command bench `benches/logic.sh`: the sequencer's self-checking bench around the model and its reset test, in Icarus (`doc/logic.md`) | `failures`, `reset_unknowns` |
 | `flow` | command bench `flow/run.sh`: the sequencer through the stock OpenROAD flow for sky130hd at 16 MHz, timed at the slow and fast corners with a 5% derate | `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, power |
