@@ -55,7 +55,9 @@ let vsupply = v(vdd)
 set vs = "$&vsupply"
 let drain_cm_error_mv = 1000*((v(da_s) + v(db_s))/2 - v(vcm_s))
 let output_cm_error_mv = 1000*((v(outp_s) + v(outn_s))/2 - v(vcm_s))
-print drain_cm_error_mv output_cm_error_mv
+let output_cm_v = (v(outp_s) + v(outn_s))/2
+set ocm_s = "$&output_cm_v"
+print drain_cm_error_mv output_cm_error_mv output_cm_v
 
 * Step the drain current apart and read the gain at each output level
 * The outputs are placed by a current through 1 GOhm, so each step is an op and
@@ -168,6 +170,11 @@ foreach shift 0 0.2 -0.2
 end
 alter vshift dc = 0
 print ota_gain_rest_db swing_low_v swing_high_v
+
+* Judge the range about the output CM at rest, 0.48 V either side
+let swing_low_margin_mv = 1000*(($ocm_s - 0.48) - swing_low_v)
+let swing_high_margin_mv = 1000*(swing_high_v - ($ocm_s + 0.48))
+print swing_low_margin_mv swing_high_margin_mv
 if found_mid = 1
   print ota_gain_mid_db mid_low_v mid_high_v
 else

@@ -16,12 +16,12 @@ C {iopin.sym} -600 -240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=vbnc}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vbp_return}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=vbpc_return}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mrc L=1 W=2.5 nf=1 mult=8 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mrc L=1 W=5 nf=1 mult=8 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=nref}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbnc}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {low-voltage cascode input} 60 -60 0 0 0.2 0.2 {}
+T {low-voltage cascode input, W 5 like the tail cascodes} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mr L=2 W=2.5 nf=1 mult=8 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=nref}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=vss}
@@ -33,24 +33,24 @@ C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=vss}
 T {filters the mirror gate line} 860 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mtc L=1 W=2.58 nf=1 mult=31 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mtc L=1 W=5.16 nf=1 mult=31 ad=1.4964 pd=10.9 as=1.4964 ps=10.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l12 lab=tail}
 C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=t0}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbnc}
 C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=vss}
-T {tail cascode, same units as the sink} 1260 -60 0 0 0.2 0.2 {}
+T {tail cascode, twice the sink width, so its Vdsat leaves the sink room at 1.62 V and 85 C} 1260 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mt L=2 W=2.58 nf=1 mult=31 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l16 lab=t0}
 C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1620 0 0 1 {name=l19 lab=vss}
 T {31 units of 1.29 uA, W 2.58 so the tail is 40 uA} 1660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbr_c L=1 W=2.58 nf=1 mult=1 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Mbr_c L=1 W=5.16 nf=1 mult=1 ad=1.4964 pd=10.9 as=1.4964 ps=10.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l20 lab=ibref}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=br}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vbnc}
 C {lab_pin.sym} 2020 0 0 1 {name=l23 lab=vss}
-T {cascode holds the gain ratio, tail unit} 2060 -60 0 0 0.2 0.2 {}
+T {cascode holds the gain ratio, tail cascode unit} 2060 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mbr L=2 W=2.58 nf=1 mult=1 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l24 lab=br}
 C {lab_pin.sym} 20 330 0 1 {name=l25 lab=vss}
@@ -79,17 +79,18 @@ C {lab_pin.sym} 1620 270 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1620 330 0 1 {name=l41 lab=vbnc}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=pdiode}
 C {lab_pin.sym} 1620 300 0 1 {name=l43 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=Rnc L=140 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 270 0 1 {name=l44 lab=vbnc}
-C {lab_pin.sym} 2000 330 0 1 {name=l45 lab=nc}
-C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=vss}
-T {sinks keep about 0.15 V} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mnc L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l47 lab=nc}
-C {lab_pin.sym} 20 630 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l49 lab=nc}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=Mncs L=4 W=1.1 nf=1 mult=1 ad=0.319 pd=2.78 as=0.319 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l44 lab=nc}
+C {lab_pin.sym} 2020 330 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=vbnc}
+C {lab_pin.sym} 2020 300 0 1 {name=l155 lab=vss}
+T {triode foot of the cascode bias stack, W/L about a fifth of a tail unit: it sets every sink 55 to 75 mV above its Vdsat, and follows Vdsat over process and temperature} 2060 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mnc L=1 W=5.6 nf=1 mult=1 ad=1.624 pd=11.78 as=1.624 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l47 lab=vbnc}
+C {lab_pin.sym} 20 630 0 1 {name=l48 lab=nc}
+C {lab_pin.sym} -20 600 0 0 {name=l49 lab=vbnc}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
-T {cascode density} 60 540 0 0 0.2 0.2 {}
+T {replica of one tail cascode at its current density, 1.3 to 1.5 uA from Mpn} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=Mrrc L=1 W=10.87 nf=1 mult=1 ad=3.152 pd=22.32 as=3.152 ps=22.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=rr}
 C {lab_pin.sym} 420 630 0 1 {name=l52 lab=rd}
@@ -102,7 +103,7 @@ C {lab_pin.sym} 820 630 0 1 {name=l56 lab=rr}
 C {lab_pin.sym} 780 600 0 0 {name=l57 lab=vbp_return}
 C {lab_pin.sym} 820 600 0 1 {name=l58 lab=vdd}
 T {replica of the return, 1% wider than the ratio so the trim sits mid-range} 860 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=2.58 nf=1 mult=3 ad=0.7482 pd=5.74 as=0.7482 ps=5.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mrs_c L=1 W=5.16 nf=1 mult=3 ad=1.4964 pd=10.9 as=1.4964 ps=10.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=rd}
 C {lab_pin.sym} 1220 630 0 1 {name=l60 lab=rs}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=vbnc}
@@ -124,7 +125,7 @@ C {lab_pin.sym} 0 870 0 1 {name=l71 lab=pcr}
 C {lab_pin.sym} 0 930 0 1 {name=l72 lab=vbpc_return}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=vss}
 T {return sources and cascodes each keep over 100 mV of margin} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mpcr_c L=1 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mpcr_c L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l74 lab=vbpc_return}
 C {lab_pin.sym} 420 930 0 1 {name=l75 lab=pcr_s}
 C {lab_pin.sym} 380 900 0 0 {name=l76 lab=vbnc}
@@ -150,17 +151,23 @@ C {lab_pin.sym} 420 1470 0 1 {name=l121 lab=msr}
 C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=msr}
 C {lab_pin.sym} 420 1500 0 1 {name=l124 lab=vss}
-T {replica sink, holds the common source near 0.38 V so the halves keep 0.4 V} 460 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpv L=1 W=11 nf=1 mult=1 ad=3.19 pd=22.58 as=3.19 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vdd}
+T {replica sink, holds the common source near 0.38 V at tt} 460 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpv L=1 W=23.5 nf=1 mult=10 ad=6.815 pd=47.58 as=6.815 ps=47.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vs}
 C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=vcmr}
 C {lab_pin.sym} 380 1800 0 0 {name=l147 lab=pdiode}
-C {lab_pin.sym} 420 1800 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rov L=152 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1800 0 1 {name=l148 lab=vs}
+T {lvt, body on its own source, ten of 23.5 um against the 13.3 um diode, so it runs in weak inversion} 460 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rov L=148 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=vcmr}
 C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=msr}
 C {lab_pin.sym} 780 1800 0 0 {name=l151 lab=vss}
-T {drain overdrive above the common source, vcm near 0.78 V at tt} 860 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=Rpt L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1170 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 1200 1230 0 1 {name=l153 lab=vs}
+C {lab_pin.sym} 1180 1200 0 0 {name=l154 lab=vss}
+T {Widlar degeneration. The drop across it is a weak-inversion Vgs difference, so the vcm current goes as UT/R and the drop in Rov holds within 4% over the resistor corner} 1260 1140 0 0 0.2 0.2 {}
+T {drain room above the common source, 0.38 V at ss and -10 C rising to 0.51 V at ff and 85 C as the replica source falls, so the drains stay between 0.76 and 0.84 V} 860 1740 0 0 0.2 0.2 {}
 C {vg_buffer.sym} 1200 1500 0 0 {name=xvgbuf}
 C {lab_pin.sym} 1160 1500 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1160 1520 0 0 {name=l201 lab=vss}
@@ -281,3 +288,7 @@ C {capa.sym} 1040 2800 0 0 {name=Cw_rd m=1 value=2f}
 C {lab_pin.sym} 1040 2770 0 0 {name=lw_rd lab=rd}
 C {lab_pin.sym} 1040 2830 0 0 {name=lw_rd_vss lab=vss}
 T {estimate, 20 um, 2 fF} 1060 2790 0 0 0.2 0.2 {}
+C {capa.sym} 1300 2800 0 0 {name=Cw_vs m=1 value=2f}
+C {lab_pin.sym} 1300 2770 0 0 {name=lw_vs lab=vs}
+C {lab_pin.sym} 1300 2830 0 0 {name=lw_vs_vss lab=vss}
+T {estimate, 20 um, 2 fF} 1320 2790 0 0 0.2 0.2 {}
