@@ -2,10 +2,10 @@
 
 # Device sizes: kind, kit device, w, l
 set sizes {
-  half        nfet_01v8          25    18
+  half        nfet_01v8          36    12.96
   source      pfet_01v8          55    17
   cascode     pfet_01v8_lvt      20    1
-  trim        pfet_01v8_lvt      5     10
+  trim        pfet_01v8_lvt      3     20
   kick_pull   pfet_01v8          1     20
   kick_sense  nfet_01v8_lvt      1     1
   kick        nfet_01v8          2     0.5
@@ -45,7 +45,8 @@ proc pattern {order devices} {
 # resistor's top bottom body)
 set rows {}
 lappend rows [concat \
-  {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {start_pull vss vdd su vdd}} \
+  {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {kick_sense da vss kick vss} {kick_sense db vss kick vss}} \
+  {{start_pull vss vdd su vdd}} \
   {{start_sense rb vss su vss} {start_kick su vn vp vss} {gm_res rb vn vss}} \
   {{trim trim vdd sa vdd}} \
   [pattern ABBA {A {cascode vbpc_return sa da vdd} B {cascode vbpc_return sb db vdd}}] \
@@ -55,9 +56,7 @@ lappend rows [concat \
   {{cm_reset int_rst outp sense vss} {cm_reset int_rst outn sense vss}}]
 lappend rows [concat \
   [pattern ABBA {A {source vbp_return vdd sa vdd} B {source vbp_return vdd sb vdd}}] \
-  {{kick_sense da vss kick vss}} \
-  [pattern ABBA {A {half vg ms da vss} B {half vg ms db vss}}] \
-  {{kick_sense db vss kick vss}}]
+  [pattern ACBDDBCA {A {half vg mid_a da vss} C {half vg ms mid_a vss} B {half vg mid_b db vss} D {half vg ms mid_b vss}}]]
 lappend rows [concat \
   {{sink vbn vss vbn vss} {sink vbn vss vbpc vss} {sink_cas vbncd vss vbncd vss}} \
   {{pair rb vss vn vss} {pair vn vss vp vss} {pair vn vss vp vss}} \
@@ -96,8 +95,8 @@ lappend rows {
 }
 
 # Trunk order, innermost first
-set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su}
-set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail}
+set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su mid_a}
+set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail mid_b}
 
 # Capacitor array over the devices: columns of A (rp to outn) and B (rn to outp)
 # units, a ring of dummies, and the drain capacitors at the bottom corners

@@ -23,16 +23,15 @@ vdd at 1.62 V} -620 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -120 0 1 {name=Mcb L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt cascode, fits under
 vdd at 1.62 V} 480 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -320 0 1 {name=Mta L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {trim 1 uA, 5% of the
-return, so the loop
-can pull both ways
-at start-up} -130 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -320 0 0 {name=Mtb L=10 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {trim 1 uA, 5% of the
-return, so the loop
-can pull both ways
-at start-up} 10 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -320 0 1 {name=Mta L=20 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {trim 1.25 uA, 6% of the
+return. The kit's longest
+L at a low W/L gives a
+low gm/I and about 1 mT
+of offset. Larger gates
+slow the drain CM loop.} -130 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -320 0 0 {name=Mtb L=20 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {same as Mta} 10 -300 0 0 0.2 0.2 {}
 N -380 -350 -380 -480 {}
 N 380 -350 380 -480 {}
 N -180 -350 -180 -480 {}
