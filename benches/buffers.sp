@@ -12,8 +12,7 @@ edrain drain 0 vcm_ref 0 1
 * Break the vg buffer's loop at its feedback gate, loaded by the halves
 xvg vdd 0 vg_ref vbn vg vg_fb vg_buffer
 vprobe_vg vg_fb vg dc 0 ac 0
-xhalf_a drain vg ms 0 sky130_fd_pr__nfet_01v8 L=18 W=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xhalf_b drain vg ms 0 sky130_fd_pr__nfet_01v8 L=18 W=50 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xhalves drain drain vg ms 0 magfet
 vsense ms tail 0
 * Estimate: about 200 um of metal 2 from bias to the halves, 20 fF
 cwire_vg vg 0 20f
