@@ -23,7 +23,7 @@ T {four times Mn1, so I*Rb =
 n*UT*ln4 and gm of a unit is
 about ln4/Rb whatever n is} 260 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -220 -100 0 0 {name=Rb L=24.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {Rb about 12 kOhm, 5.4 uA at tt;
+T {Rb about 12 kOhm, 4.9 uA at tt;
 same width as the lag resistors.
 Both sources sit at vss, so the
 body effect does not enter gm*Rb} -560 -250 0 0 0.2 0.2 {}
