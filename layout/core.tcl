@@ -13,7 +13,7 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  7.98
+  series      res_high_po_0p69   0.69  7.08
   pair        nfet_01v8_lvt      40    2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
@@ -59,20 +59,20 @@ lappend rows [concat \
   [pattern ACBDDBCA {A {half vg mid_a da vss} C {half vg ms mid_a vss} B {half vg mid_b db vss} D {half vg ms mid_b vss}}]]
 lappend rows [concat \
   {{sink vbn vss vbn vss} {sink vbn vss vbpc vss} {sink_cas vbncd vss vbncd vss}} \
-  {{pair rbtop rb rbtop vss} {pair rb vss vn vss} {pair vn vss d2 vss} {pair vn vss d2 vss}} \
+  {{pair rb vss vn vss} {pair vn vss vp vss} {pair vn vss vp vss}} \
   {{sink vbn vss kn vss} {sink_cas vbnc kn outn vss}} \
   [lrepeat 4 {sink vbn vss tail vss}] \
   [pattern ABBABAAB {A {pair ip_g tail fn vss} B {pair in_g tail fp vss}}] \
   [lrepeat 4 {sink vbn vss tail vss}] \
   {{sink_cas vbnc kp outp vss} {sink vbn vss kp vss}} \
-  {{pair vn vss d2 vss} {pair vn vss d2 vss} {pair rbtop d2 vp vss}} \
+  {{pair vn vss vp vss} {pair vn vss vp vss}} \
   [lrepeat 2 {sink vbn vss ctail vss}]]
 lappend rows [concat \
   [lrepeat 2 {top vp vdd vbn vdd}] \
   [pattern CD {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
   [pattern ABBABAABABBABAAB {A {top vp vdd fn vdd} B {top vp vdd fp vdd}}] \
   [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
-  [lrepeat 2 {top vp vdd rbtop vdd}]]
+  [lrepeat 2 {top vp vdd rb vdd}]]
 lappend rows [concat \
   [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
   [lrepeat 2 {top other vdd other vdd}] \
@@ -95,8 +95,8 @@ lappend rows {
 }
 
 # Trunk order, innermost first
-set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su mid_a rbtop}
-set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail mid_b d2}
+set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su mid_a}
+set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail mid_b}
 
 # Capacitor array over the devices: columns of A (rp to outn) and B (rn to outp)
 # units, a ring of dummies, and the drain capacitors at the bottom corners

@@ -9,49 +9,34 @@ C {iopin.sym} -700 420 0 1 {name=p2 lab=vss}
 C {iopin.sym} -700 -300 0 1 {name=p3 lab=vp}
 C {iopin.sym} -700 0 0 1 {name=p4 lab=vn}
 C {iopin.sym} -700 300 0 1 {name=p5 lab=vn_g}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 0 1 {name=Mp1 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror of Mp2} -180 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=Mp1 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror of Mp2} -180 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 1 {name=Mn1 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {one unit, same density as the
 OTA pair; its gate sits I*Rb
 above that of Mn2} -160 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=Mp2 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=Mp2 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one current unit, same as
-every OTA source} 60 -400 0 0 0.2 0.2 {}
+every OTA source} 60 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=Mn2 L=2 W=40 nf=1 mult=4 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {four times Mn1, so I*Rb =
 n*UT*ln4 and gm of a unit is
 about ln4/Rb whatever n is} 260 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -220 -100 0 0 {name=Rb L=24.6 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {Rb about 12 kOhm, 4.9 uA at tt;
+T {Rb about 12 kOhm, 5.4 uA at tt;
 same width as the lag resistors.
 Both sources sit at vss, so the
 body effect does not enter gm*Rb} -560 -250 0 0 0.2 0.2 {}
-N -180 -300 0 -300 {}
-N 0 -300 100 -300 {}
-N 100 -300 180 -300 {}
-N 100 -300 100 -240 {}
-N 100 -240 160 -240 {}
-N 160 -240 220 -240 {}
-N 220 -270 220 -240 {}
-N 220 -240 220 -230 {}
-N 220 -170 220 70 {}
+N -180 -200 0 -200 {}
+N 0 -200 100 -200 {}
+N 100 -200 180 -200 {}
+N 100 -200 100 -140 {}
+N 100 -140 160 -140 {}
+N 160 -140 220 -140 {}
+N 220 -170 220 -140 {}
+N 220 -140 220 -110 {}
+N 220 -110 220 70 {}
 N -220 -170 -220 -140 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -200 0 1 {name=Md L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {diode, one Vgs above rb,
-sets the cascode gate} -560 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=Mc2 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {cascode equal to Md, holds
-Mn2's drain at rb, level with
-Mn1's, whatever the supply} 260 -260 0 0 0.2 0.2 {}
-N -220 -270 -220 -250 {}
-N -220 -250 -220 -230 {}
-N -180 -200 -160 -200 {}
-N -160 -200 -160 -250 {}
-N -160 -250 -220 -250 {}
-C {lab_wire.sym} -160 -220 3 0 {name=l20 lab=top}
-N 180 -200 140 -200 {}
-C {lab_pin.sym} 140 -200 0 0 {name=l24 lab=top}
 N -220 -140 -220 -130 {}
 N -220 -70 -220 0 {}
 N -220 0 -220 70 {}
@@ -63,20 +48,16 @@ N -240 -100 -280 -100 {}
 C {lab_pin.sym} -280 -100 0 0 {name=l19 lab=vss}
 N 220 130 220 420 {}
 N -220 130 -220 420 {}
-N -220 -300 -260 -300 {}
-C {lab_pin.sym} -260 -300 0 0 {name=l3 lab=vdd}
 N -220 -200 -260 -200 {}
-C {lab_pin.sym} -260 -200 0 0 {name=l22 lab=vss}
-N 220 -300 260 -300 {}
-C {lab_pin.sym} 260 -300 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} -260 -200 0 0 {name=l3 lab=vdd}
 N 220 -200 260 -200 {}
-C {lab_pin.sym} 260 -200 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 260 -200 0 1 {name=l4 lab=vdd}
 N -220 100 -260 100 {}
 C {lab_pin.sym} -260 100 0 0 {name=l5 lab=vss}
 N 220 100 260 100 {}
 C {lab_pin.sym} 260 100 0 1 {name=l6 lab=vss}
-N -220 -330 -220 -420 {}
-N 220 -330 220 -420 {}
+N -220 -230 -220 -420 {}
+N 220 -230 220 -420 {}
 N 180 100 120 100 {}
 C {lab_pin.sym} 120 100 0 0 {name=l7 lab=vn_g}
 T {The loop is broken at the gate of
@@ -86,8 +67,7 @@ return ratio.} -620 170 0 0 0.2 0.2 {}
 N -220 0 -700 0 {}
 N -700 -300 -640 -300 {}
 C {lab_pin.sym} -640 -300 0 1 {name=l8 lab=vp}
-C {lab_wire.sym} 160 -240 0 0 {name=l9 lab=vp}
-C {lab_wire.sym} 220 -50 3 0 {name=l21 lab=d2}
+C {lab_wire.sym} 160 -140 0 0 {name=l9 lab=vp}
 N -700 300 -640 300 {}
 C {lab_pin.sym} -640 300 0 1 {name=l10 lab=vn_g}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=Msu3 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,8 +75,8 @@ T {Start-up. Injects
 current from vp into
 vn while the cell sits
 at zero current.} -100 16 0 0 0.2 0.2 {}
-N 20 -90 20 -240 {}
-N 20 -240 100 -240 {}
+N 20 -90 20 -110 {}
+N 20 -110 220 -110 {}
 N 20 -30 20 0 {}
 N 20 0 -220 0 {}
 N 20 -60 60 -60 {}
