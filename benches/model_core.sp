@@ -28,7 +28,6 @@ vrdb rdb vcm_copy 0
 iref_l vdd iref_l 10u
 xbias_l vdd 0 iref_l tail_l vg_l vcm_l ibref_l ibcmp_l vbn_l vbnc_l vbpr_l vbpcr_l bias
 vibref_l ibref_l 0 0.6
-vibcmp_l ibcmp_l 0 0.6
 vsense_l ms_l tail_l 0
 rdc_lp ip_l outn_l 10g
 rdc_ln in_l outp_l 10g
@@ -37,6 +36,12 @@ iac_n in_l 0 dc 0 ac 0.5
 xcore_l vdd 0 vg_l ms_l da_l db_l ip_l in_l ip_l in_l outp_l outn_l vcm_l 0 trim_l cmc_l cmc_l vbpr_l vbpcr_l core
 xdcm_amp_l vdd 0 da_l db_l vcm_l trim_l vbn_l vbpr_l dcm_amp
 xsteer_l vdd 0 da_l db_l ip_l in_l 0 vdd steer
+
+* Load the outputs as the channel does, with the comparator's clock held high
+vclk_l clk_l 0 {vdd}
+xcomparator_l vdd 0 ibcmp_l outp_l outn_l clk_l cmp_l comparator
+cw_outp_l outp_l 0 150f
+cw_outn_l outn_l 0 150f
 
 .control
 set num_threads=1

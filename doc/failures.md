@@ -131,3 +131,43 @@ The lag-resistor fault was written against the capacitor array's label-grid sche
 ## Planted fault rejected
 
 After the reference-leg fault was rebased on the 40 uA tail units, signoff refused it ("must say in its first lines that it is a deliberate test bug"), because regenerating the patch had dropped its header. The header is restored.
+
+## Halves longer than the kit's models
+
+Doubling the halves' area at their W/L (50/18) needs L = 25.9 um, and ngspice stopped with "could not find a valid modelname", because the kit's nfet_01v8 and pfet_01v8_lvt models end at L = 20.2 um. Each half is now two series segments of W = 72, L = 12.96 (1,866 um² a half), which also gives sensor spinning the segments that it needs.
+
+## Drain CM loop lost its margin with a longer trim pair
+
+A trim pair of W = 10, L = 20 gave the drain CM loop 22 degrees with the drains shorted at a mirror ratio of 2.5, and 46 degrees at 1.25 (`loops`, slow_cold, schematic), because the trim gates' capacitance over the small gm of the `dcm_amp` diode put a pole near the loop's 1 MHz crossing. A 3/20 trim pair with a 2.4/20 diode keeps 59.8 to 65.8 degrees on the extracted core and cuts the trim's share of the offset from 2.6 to 1.2 mT at slow_cold.
+
+## Halves' row wider than the capacitor array
+
+The halves' common-centroid row of drain and source segments came to 212 um against the 196 um array above it. The drain kick sensors moved to the bottom row, which brought it to 205 um.
+
+## Buffers bench ignored the halves' size
+
+The `buffers` bench drew its own copies of the 50/18 halves, so the `vg` buffer's margin did not follow the design. It now instantiates the `magfet` cell.
+
+## Lag spread of 25 ns on the loaded bench
+
+With the comparator and 150 fF of wire on each output, the lag read -1.5, +5.7 and -3.6 ns at the three corners but +9.2 ns at slow_low_rc and -16.0 ns at fast_high_rc. The constant-gm cell's gm·Rb moved ±5.6% over the conditions, because the four-unit transistor's drain sat at vdd less the pfet diode's source-gate voltage (0.92 to 1.61 V), and drain-induced barrier lowering followed it. A cascode that held that drain near the one-unit transistor's, gated from a diode stacked on the resistor's branch, brought gm·Rb within ±2.4%, and with the series resistors at 7.98 um the lag read +2.0, +5.1 and +0.9 ns at the corners and +7.4, +3.9, +8.9 and -9.7 ns at the crossings (`lag`, extracted core, commit e058ae1).
+
+## Cascoded constant-gm cell failed the channel's start-up at slow_cold
+
+On the channel, the cascoded cell of the last entry left the common modes 0.28 V from their final values when the conversion started at slow_cold (`convert_pos`, "start-up still outside 10 mV"), and a 1024-clock de-integration moved the input common mode by 275 mV (`deint_cm`, slow_cold). The cell's own start-up bench had settled in 4.7 us, so its row did not see it. Both figures were normal on the same channel without the cascode (3.9 us and -0.9 mV). The cascode and the 7.98 um resistors were taken back out; the lag benches keep their comparator and wire load.
+
+## Shared tail replica cost OTA gain
+
+Holding the OTA's sink diode at the tail's drain voltage through two half-unit replicas gated from `ip`/`in`, shared by every `vbn` sink, shifted every sink's current: the gain at the range ends fell to 58.9 dB and the output CM error there rose to 30 mV at fast_hot (schematic). It was reverted.
+
+## Separate tail reference latched
+
+A separate one-unit tail reference through the same replicas had a second operating point at ss, with the input common mode at 0.48 V and the tail at 4 mV (its sink in triode), because the gate feedback from `ip`/`in` made the loop regenerative. It was reverted.
+
+## Output range above centre at ss
+
+Raising the drains into 0.75 to 0.85 V with the new `vcm` raised the output common mode, which the CMFB takes from `vcm`, to 0.805 to 0.825 V at ss. The top of the output range (1.28 to 1.29 V) then sits 6 to 13 mV short of the common mode plus 0.48 V. The fix is an output CM reference of its own, near 0.72 to 0.74 V, which is not built yet.
+
+## Longer triode device in the cascode replica
+
+A replica stack whose triode device was W = 1.1, L = 8 at the same W/L gave about 10 mV less sink margin than L = 4 and moved about 4 mV per 0.1 um of W, so L = 4 was kept.
