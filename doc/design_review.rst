@@ -297,3 +297,274 @@ figures are device-level evidence, not sign-off figures.
 The bias cell's ``vg`` and ``vcm`` buffers are feedback amplifiers too, and
 are shown by the ``buffers`` bench (rows ``pm_vg_buffer`` and
 ``pm_vcm_buffer``).
+
+Review of the drawn core
+------------------------
+
+The channel with its drawn core was reviewed from its netlists, its layout
+script and extraction, a clean-clone CI run, single-corner runs of its own
+benches at the sign-off corners and at the crossings, and conversions on
+the project's harness. Figures are from the extracted core unless the
+case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The noise bench referred its output to the floating test current
+       between the drains with 6.48 nA/mT, the scale of the difference
+       current. A floating current X is a difference of 2X, so row 5 read
+       half its true value (0.060 mT rms at tt where 0.120 is right), and
+       the density plot was 2× low.
+     - serious
+     - Refer with 3.24 nA/mT, and read 25 mT from the Lorentz source back
+       through the same arithmetic. The three largest contributors are
+       written beside the run as information.
+     - row 5; project row ``noise_known_answer`` (24.5 to 25.5 mT)
+   * - Y2
+     - On the rewired constant-gm cell the lag read -17.4 ns at
+       fast_high_rc and +6.35 ns at slow_cold_typical_rc, against 6 ns, and
+       the lag benches left off the comparator and the 150 fF of wire that
+       load the outputs in the channel.
+     - serious
+     - The lag benches carry the comparator and the wire. A cascode on
+       the cell's four-unit transistor narrowed gm·Rb to ±2.4% and the
+       worst crossing to -9.7 ns, but left the channel unsettled at
+       slow_cold and was taken back out (``doc/failures.md``). The
+       crossings stay open.
+     - ``ota_lag`` in ``kelmag.toml`` and ``crossings.toml``
+   * - Y3
+     - The swing rows judged a fixed 0.32 to 1.28 V window while the
+       outputs swing about ``vcm``, which falls to 0.67 V at
+       fast_hot_low_supply, where the low end needs 0.19 V and the gain at
+       the ends is 54.3 dB.
+     - serious
+     - The swing is also judged as margins about the measured output
+       common mode (rows ``ota_swing_low_margin`` and
+       ``ota_swing_high_margin``). An output CM reference of its own is
+       not built: Q3 below shows the charge it moves at the start of
+       integration unless the reset presets the capacitors, and at ff,
+       1.62 V, 85 C the range is 0.936 V wide, short of the 0.96 V
+       needed whatever the common mode. Open.
+     - ``loops`` gain and swing rows at the corners and crossings
+   * - Y4
+     - The tail cascode gate and the halves' drain-source room were fixed
+       currents' drops in poly, which move about ±20% with the resistor
+       corner: 9.1 mV of margin on the tail cascode at fast_high_rc, 34 mV
+       on the tail sink at slow_low_rc, and 0.586% of loss there with the
+       halves at 0.326 V.
+     - serious
+     - The tail cascode gate comes from a replica stack at the
+       cascode's density over a triode device that tracks the sink's
+       saturation voltage, and ``vcm``'s drop above the halves' replica is
+       fed by a Widlar current on the same poly, which moves ±3.5% with
+       the resistor corner. The drains sit between 0.76 and 0.84 V at the
+       corners and crossings.
+     - ``stack_margin`` and ``integrator_loss`` at the crossings
+   * - Y5
+     - The core's own row stood as a ``tool:`` item, but signoff was right:
+       a row of kind analog counts as extracted only when every listed
+       cell of its bench has a layout, and bias, steering and the drain CM
+       amplifier were listed without one.
+     - serious
+     - The core's bench holds those three as its own fixture subcircuits
+       (``make fixtures``), not as cells of ``signoff/core.toml``.
+     - ``signoff run signoff/core.toml``, row ``core_pm_diff``
+   * - Y6
+     - Row 6 read 7.37 mT of its 8 at slow_cold. A 30-sample σ has about
+       13% standard error and a redrawn device gets a new draw, so a
+       redraw would miss it about one time in four. The return trim pair
+       alone gave 2.9 mT.
+     - serious
+     - A return trim pair of W = 3, L = 20 um (was 5/10) with its
+       diode at the same length, and halves of twice the area at the same
+       W/L, each two series segments of 72/12.96 because the kit's models
+       end at L = 20.2 um. Row 6 at slow_cold read 4.70 mT on the changed
+       halves and trim (30 samples).
+     - row 6 at every corner
+   * - Y7
+     - Each quad was fed from a trunk on one side through one metal 1
+       lane, so the halves' and the returns' source drops differed by
+       about 120 uV between the two sides (about 0.7 mT), which a
+       capacitance-only extraction does not show.
+     - minor
+     - Not done yet.
+     - open, no RC extraction recorded
+   * - Y8
+     - ``ip`` and ``in`` ran beside the reset lanes for about 100 um and
+       took 14.3 fC apart at the reset release, about 0.7 count.
+     - minor
+     - A vss lane between the inputs and the reset lanes.
+     - open, not drawn yet
+   * - Y9
+     - The ``da`` and ``db`` lanes were not mirrored (209 and 169 fF).
+     - minor, under 0.1 count
+     - Mirror them with the trunks.
+     - open, not drawn yet
+   * - Y10
+     - The INL tests used only fields symmetric about zero, so a wrong
+       intercept passed, and a ``nan`` code read as a number.
+     - minor
+     - An asymmetric case with a known INL of 1.0 count, and non-finite
+       codes refused as garbled input.
+     - ``make check-scripts`` (``asymmetric.txt``, ``nan_code.txt``,
+       ``agree_nan.txt``)
+   * - Y11
+     - Stale words: the model guide's lag figures and defaults, the logic
+       guide's 255 at 512 clocks and its claim that every output is
+       checked after reset, the datasheet's "on the schematic" label on a
+       model row and "tt" on the flow's slack, one run named for the
+       two of the transfer plot, and an older layout picture named.
+     - minor
+     - Each corrected or regenerated, and the logic bench checks that a
+       reset sets ``ref_neg`` low.
+     - the logic bench (``failures``), the datasheet, this record
+   * - Y12
+     - The comparator's offset parameter read 0 at every corner, because
+       the trip-point ramp moves 62.5 uV per clock, so an offset under
+       about 30 uV reads 0.
+     - minor
+     - The resolution is stated in the model guide: ±31 uV, 0.04 count.
+     - the model guide
+   * - Y13
+     - Row 7 gave the analog current alone, 194.4 uA, while the sequencer
+       adds about 44 uA at 16 MHz.
+     - minor
+     - The datasheet gives the sum, with both sources named.
+     - row 7 and the ``flow`` bench's power figure
+   * - Y14
+     - ``make``, the README's first command, stopped on a fresh clone,
+       because the conversion needs the drawn core and the target did not
+       build it.
+     - serious
+     - ``make`` builds the layout, and CI runs ``make`` in a fresh copy of
+       the tree beside its test command.
+     - CI
+   * - Y15
+     - The common modes move with mismatch, which no margin row saw: over
+       row 6's samples the drain common mode had σ 24 to 28 mV (0.664 to
+       0.873 V) and the output common mode σ 20 to 25 mV.
+     - serious
+     - The offset run prints the drain and output common modes in
+       reset. Of the drain CM's σ of 27.5 mV at slow_cold, ``vcm``'s
+       replica gives 24.7 mV and the drain CM amplifier about 9.5 mV, and
+       a larger amplifier pair moved that from 9.4 to 8.4 mV only. The
+       stack margin over 30 samples has its own row. The loss over samples
+       is not judged, because the halves' offset current is integrated
+       with the signal, so a per-sample loss needs a zero-field run
+       subtracted. Open.
+     - ``offset`` prints ``drain_cm_v`` and ``output_cm_v``; project
+       row ``stack_margin_mismatch`` (30 samples, every sample at least
+       50 mV)
+
+Two further findings of the same review, on the plan for sensor spinning
+and margins at every legal condition:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z9
+     - A drain-source bound of 0.42 V does not give 0.6 uS of drain
+       conductance: the kit gives 0.58 uS at 0.46 V and 0.8 to 0.9 uS at
+       0.42 V.
+     - minor
+     - The halves' room is judged by the loss row itself, which holds at
+       every corner and crossing with the halves at 0.40 to 0.50 V.
+     - ``integrator_loss`` at the corners and crossings
+   * - Z10
+     - The lag's miss at the crossings had no cause on record, and its
+       record predated the rewired cell.
+     - minor
+     - Cause and figures recorded under Y2 and in ``doc/failures.md``.
+     - ``ota_lag`` in ``crossings.toml``
+
+Review of the changed bias and references
+-----------------------------------------
+
+The planned changes to the OTA's constant-gm bias, the lag benches, the
+output CM reference, the cascode gates, the poly drops and the common-mode
+offsets were reviewed before they were built, by a reviewer that saw only
+the customer's requirements and the changed plan. It checked device facts
+with ngspice on single kit devices and a bare constant-gm cell, so its
+figures are device-level evidence, not sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Widening the cell and the pair into deep weak inversion needs about
+       91 units a side, about 22.5 pF of gate capacitance at the virtual
+       ground, which leaves about 87 ns of lag that the resistor cannot
+       cancel and 9 to 11 ns of residue from the MIM corner against the
+       gate capacitance. It does not fix gm·Rb either, which spreads about
+       ±5.6% at any width from drain-induced barrier lowering of the
+       four-unit device.
+     - serious
+     - The pair stays in moderate inversion. The barrier-lowering spread
+       was confirmed on the circuit (gm·Rb 1.417 to 1.585 over seven
+       conditions) and a cascode narrowed it, but was taken back out (Y2).
+     - ``ota_lag``
+   * - Q2
+     - A weak-inversion ΔVgs current through the same poly fixes the
+       resistor corner but rises ×1.28 from -10 to 85 C, so the drains
+       would move 0.13 V.
+     - serious
+     - The drop rises about ×1.15 and ``ms`` falls about 0.10 V over the
+       same range, which the review left out, so the drains move 0.075 V
+       and stay within 0.76 to 0.84 V. About 0.40 V of drain-source
+       voltage keeps the loss within 0.5%, as the review said.
+     - ``drain_level`` row and ``integrator_loss`` at the corners and
+       crossings
+   * - Q3
+     - With an output CM reference apart from ``vcm``, the capacitors carry
+       a common-mode step into integration when the drains join the
+       integrator (about 9 pC at 1.98 V for 1 uA of trim).
+     - serious
+     - Preset each capacitor to the difference in reset before such a
+       reference is built. Not built yet.
+     - open with Y3
+   * - Q4
+     - A quarter-W/L diode replica leaves the sink only -17 to +37 mV
+       above saturation, and an uncascoded reference diode gives 33 to
+       37 uA of tail.
+     - moderate
+     - A replica stack with a triode device sized for the margin, and the
+       reference cascoded like the tail (tail 39.88 to 40.09 uA).
+     - ``stack_margin``, ``tail_current``
+   * - Q5
+     - The output room at 1.62 V is tight: four output devices at 110 mV
+       of Vdsat each at ff, 85 C leave 0.88 V against 0.96 V.
+     - moderate
+     - Confirmed: 0.936 V of range at fast_hot_low_supply. The output
+       stacks need a Vdsat budget. Open.
+     - ``ota_swing_high_margin``, ``ota_gain_ends`` at the crossings
+   * - Q6
+     - The new branches had no current budget.
+     - moderate
+     - The replicas run at unit current density, 0.8 uA in all at tt.
+     - row 7
+   * - Q7
+     - A second self-biased cell would need its own start-up, and a
+       start-up released by a gate below threshold never releases.
+     - minor
+     - The ``vcm`` current is fed from the bias mirror, so it is not
+       self-biased. The cell's start-up was unchanged.
+     - ``cgm_startup``, ``startup_settle``

@@ -91,7 +91,7 @@ The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves and the return sources are ABBA quads, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png` (at commit 8eaf13c, with the device sizes of this release). The core covers 0.077 mm², inside the 0.08 mm² of the plan.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png`. The core covers 0.081 mm² (80,753 um², `signoff run signoff/core.toml`), about 1% over the 0.08 mm² of the plan, because the halves doubled their area.
 
 ## Using it
 
@@ -159,6 +159,13 @@ The constant-gm cell's loop has a return ratio of 0.49 to 0.59 at DC and at most
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The OTA lag, open after three attempts, is met at every corner since a fourth attempt rewired the constant-gm cell (`doc/failures.md`); the crossings have not been rerun on that circuit. The drawn core's own row, `core_pm_diff`, is met on the extracted core at every corner, but signoff fails it while the bench holds schematic cells beside the core, so it stays listed and the same loop in `loops` stands in. The crossings' misses are listed there too. The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
+`signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The drawn core's own row, `core_pm_diff`, is judged on the core's extraction, with bias, steer and dcm_amp as the bench's own fixtures. The open rows are these:
 
-`tests/faults/` holds the four planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell (caught by row 1), lag resistors drawn twice as long in the capacitor arrays (caught by row 4 on the model), a crossed drain in the halves' quad of the layout (caught by LVS) and a de-integration timeout one clock early in the sequencer (caught by the logic bench). The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.
+- At the crossings, the OTA lag (one attempt, a cascoded constant-gm cell, was taken back out because it left the channel unsettled at slow_cold), and the top of the output range and the gain at the range ends at fast_hot_low_supply, where the output stacks leave 0.936 V of range against the 0.96 V needed.
+- The top of the output range judged about the output common mode at slow_cold, where the common mode follows the raised drains to 0.82 V. An output CM reference of its own is planned, with the capacitors preset in reset (design review Q3).
+- The stack margin over 30 mismatch samples at slow_cold, on the single-unit sinks of the bias cell.
+- Not built yet: the layout lanes of design review Y7 to Y9 (quad feeds from the centre, a vss lane between the integrator inputs and the reset lanes, mirrored drain lanes) with a recorded RC extraction, and lower offsets of the drain CM amplifier and the CMFB (Y15).
+
+The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
+
+`tests/faults/` holds the four planted faults that `signoff run` applies to a copy of the project: a reference leg of two units in the bias cell (caught by row 1), lag resistors drawn twice as long in the capacitor arrays (caught by row 4 on the model), a crossed drain in the halves' row of the layout (caught by LVS) and a de-integration timeout one clock early in the sequencer (caught by the logic bench). The design reviews are kept in `doc/design_review.rst`, and the design failures met so far, with their causes and fixes, in `doc/failures.md`.
