@@ -33,7 +33,7 @@ The window is set by the `ss` edges, so the model integrates ΔI exactly from th
 | `int_rst`, `sel_int`, `short_d`, `ref_on`, `ref_neg`, `inj_on` | in | the sequencer's analog controls |
 | `cmp` | out | comparator decision, low from time zero |
 
-The field is the real variable `field_mt` inside `kelmag_model`, which a testbench sets by its hierarchical name, for example `model.field_mt = 25.0;`. The parameters are read at time zero from the file named by the plusarg `+params=FILE`, one `name value` pair a line, and lines that begin with `#` are comments. An unknown name, a line that is not a name and a number, or a missing file stops the simulation with `$fatal`. Without the plusarg the model keeps its built-in values, which are those of the tt corner, rounded.
+The field is the real variable `field_mt` inside `kelmag_model`, which a testbench sets by its hierarchical name, for example `model.field_mt = 25.0;`. The parameters are read at time zero from the file named by the plusarg `+params=FILE`, one `name value` pair a line, and lines that begin with `#` are comments. An unknown name, a line that is not a name and a number, or a missing file stops the simulation with `$fatal`. Without the plusarg the model keeps its built-in values, which are the tt figures of the model bench at commit 90eb528, rounded. They are not updated with each run, because the logic bench runs on them and needs no corner.
 
 `rtl/model/model.f` lists the sources in compile order. `make model` compiles them with the sequencer and `benches/model_tb.sv` into `build/model/model_tb.vvp`, which converts the fields listed one a line in a file:
 
@@ -61,7 +61,7 @@ Each conversion prints its field, clock count, code and overrange flag.
 | `short_rise_ns`, `short_fall_ns` | `ss` delay | `model_switches` | from the control to the `short` gate in `steer` |
 | `ref_on_rise_ns`, `ref_on_fall_ns` | reference delay | `model_switches` | the charge of each `ref_on` edge, divided by the settled reference current |
 | `inj_rise_ns`, `inj_fall_ns` | injector delay | `model_switches` | as the reference, on `inj_on` |
-| `cmp_offset_mv` | comparator trip point | `model_comparator` | mid-point of the trips on a slow ramp up and down through zero |
+| `cmp_offset_mv` | comparator trip point | `model_comparator` | mid-point of the trips on a slow ramp up and down through zero, read at the falling clock edges, so to ±31 uV (the ramp moves 62.5 uV a clock) |
 | `cmp_lag_ns` | preamplifier lag | `model_comparator` | phase of the preamplifier at 1 MHz with the latch in reset |
 | `cmp_delay_ns` | clock to `cmp` delay | `model_comparator` | at 1 mV overdrive, the later of the two edges |
 
