@@ -1,5 +1,7 @@
 Kelmag zero-field conversion for the offset spread
-.param field=0 len512=0 test1=0 test2=0 tswitch=1 trst=0.5u tstart1=8u tstart2=1
+.param field=0 len512=0 test1=0 test2=0 tswitch=1 trst=0.5u tstart1=6.25u tstart2=1
+* Start four clocks after the clock does (6.03 us), not at 8 us as the other channel benches do:
+* the clock edges cost most of the run, and the 30 codes at slow_cold were the same with either start.
 .include channel.spice
 .tran 20n 23u
 
@@ -13,11 +15,11 @@ stop when v(valid) > 1.4
 run
 
 * Read the common modes in reset, before the integration
-meas tran vfinal find v(vdd) at=7.9u
+meas tran vfinal find v(vdd) at=6.15u
 let dcm = (v(da)+v(db))/2
 let ocm = (v(outp)+v(outn))/2
-meas tran drain_cm_v find dcm at=8.9u
-meas tran output_cm_v find ocm at=8.9u
+meas tran drain_cm_v find dcm at=7.15u
+meas tran output_cm_v find ocm at=7.15u
 
 * Read the code at the last point
 let vhalf = 0.5*vfinal
