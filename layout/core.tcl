@@ -119,6 +119,10 @@ set ring_caps {
 }
 
 set lane_pitch 0.6
+
+# Widen the lanes that carry the halves', returns' and sinks' currents, because
+# their drop along a lane fed from one end unbalances the quads
+set wide_lanes {ms 1.4 vdd 1.4}
 set trunk_pitch 0.8
 set device_gap 2.5
 set same_gap {nfet 1.2 pfet 1.8}
@@ -425,13 +429,21 @@ set net_order [concat {*}[lmap a $left_nets b $right_nets {list $a $b}]]
 
 # Draw one channel of metal1 lanes above or below a row, with metal2 columns
 # down to them, and return its far edge
+proc lane_width {net} {
+  global wide_lanes
+  expr {[dict exists $wide_lanes $net] ? [dict get $wide_lanes $net] : 0.42}
+}
+
 proc channel {columns edge dir} {
   global trunk net_order lane_pitch lanes
   set nets [lsort -unique [lmap c $columns {lindex $c 0}]]
   set nets [lsort -command [list apply {{order a b} {expr {[lsearch $order $a] - [lsearch $order $b]}}} $net_order] $nets]
-  set step [expr {$dir eq "up" ? $lane_pitch : -$lane_pitch}]
-  set y [expr {$edge + 1.5*$step}]
+  set sign [expr {$dir eq "up" ? 1.0 : -1.0}]
+  set space [expr {$lane_pitch - 0.42}]
+  set edge_near [expr {$edge + $sign*(1.5*$lane_pitch - 0.21)}]
   foreach net $nets {
+    set half [expr {[lane_width $net]/2}]
+    set y [expr {$edge_near + $sign*$half}]
     set xs [list $trunk($net)]
     foreach c $columns {
       lassign $c n x top
@@ -440,12 +452,12 @@ proc channel {columns edge dir} {
       rect metal2 [expr {$x-0.21}] $top [expr {$x+0.21}] $y
       via via1 $x $y
     }
-    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$y-0.21}] [tcl::mathfunc::max {*}$xs] [expr {$y+0.21}]
+    rect metal1 [tcl::mathfunc::min {*}$xs] [expr {$y-$half}] [tcl::mathfunc::max {*}$xs] [expr {$y+$half}]
     via via1 $trunk($net) $y
     lappend lanes($net) $y
-    set y [expr {$y + $step}]
+    set edge_near [expr {$y + $sign*($half + $space)}]
   }
-  return [expr {$y + 0.5*$step}]
+  return [expr {$edge_near + $sign*(1.5*$lane_pitch - 0.21 - $space)}]
 }
 
 # Lay out the rows from the bottom, each centred on x = 0
@@ -480,7 +492,9 @@ foreach row $rows width $widths {
       lappend down_nets {*}[lrange $nets 1 3]
     }
   }
-  set base [expr {$base + ([llength [lsort -unique $down_nets]] + 2)*$lane_pitch}]
+  set room [expr {([llength [lsort -unique $down_nets]] + 2)*$lane_pitch}]
+  foreach net [lsort -unique $down_nets] {set room [expr {$room + [lane_width $net] - 0.42}]}
+  set base [expr {$base + $room}]
   foreach p $placed {
     lassign $p kind nets x
     lappend columns {*}[place $kind $nets $x $base]
