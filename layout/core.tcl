@@ -120,8 +120,8 @@ set ring_caps {
 
 set lane_pitch 0.6
 
-# Widen the lanes that carry the halves', returns' and sinks' currents, because
-# their drop along a lane fed from one end unbalances the quads
+# Widen the halves' source lanes and the supply lanes, because their drop along
+# a lane fed from one end unbalances the quads
 set wide_lanes {ms 1.4 vdd 1.4}
 set trunk_pitch 0.8
 set device_gap 2.5
