@@ -171,3 +171,11 @@ Raising the drains into 0.75 to 0.85 V with the new `vcm` raised the output comm
 ## Longer triode device in the cascode replica
 
 A replica stack whose triode device was W = 1.1, L = 8 at the same W/L gave about 10 mV less sink margin than L = 4 and moved about 4 mV per 0.1 um of W, so L = 4 was kept.
+
+## Lane drops unbalanced the quads
+
+Extracted with resistance, the core's drains delivered -7.7 nA of imbalance at tt with no field and no mismatch (-2.4 mT, and -2.9 mT at slow_cold), because the 0.42 um metal1 lanes that feed the halves' sources and the returns' supplies are fed from one end, so the two sides' sources sat 92 and 56 uV apart. The capacitance-only extraction of every sign-off bench reads zero. The `ms` and `vdd` lanes are now 1.4 um wide, and the imbalance is -0.34 to +0.43 mT over the corners (`core_ir` on `signoff/core_rc.toml`).
+
+## Sine clock changed the comparator's decisions
+
+To cut the channel benches' run time, the bench clock was tried as a raised cosine without breakpoints, which halved the time points per clock and saved about a third of the run. With it, three of four zero-field codes at tt moved by up to 7 counts, and the comparator flipped in de-integration with 7 mV still on the integrator, so the coarser steps mis-simulated the latch. The pulse clock was kept, and the offset run now starts its conversion four clocks after the clock instead, which left its 30 codes at slow_cold unchanged and cut its CPU time by 14%.
