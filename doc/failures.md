@@ -178,4 +178,4 @@ Extracted with resistance, the core's drains delivered -7.7 nA of imbalance at t
 
 ## Sine clock changed the comparator's decisions
 
-To cut the channel benches' run time, the bench clock was tried as a raised cosine without breakpoints, which halved the time points per clock and saved about a third of the run. With it, three of four zero-field codes at tt moved by up to 7 counts, and the comparator flipped in de-integration with 7 mV still on the integrator, so the coarser steps mis-simulated the latch. The pulse clock was kept, and the offset run now starts its conversion four clocks after the clock instead, which left its 30 codes at slow_cold unchanged and cut its CPU time by 14%.
+To cut the channel benches' run time, the bench clock was tried as a raised cosine without breakpoints, which halved the time points per clock and saved about a third of the run. With it, three of four zero-field mismatch samples at tt read codes 2 to 7 counts from the pulse clock's, and the comparator flipped in de-integration with 7 mV still on the integrator, so the coarser steps mis-simulated the latch. The pulse clock was kept, and the offset run now starts its conversion four clocks after the clock instead, which left its 30 codes at slow_cold unchanged and cut its CPU time by 14%.
