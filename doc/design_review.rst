@@ -394,8 +394,11 @@ case says otherwise.
        about 120 uV between the two sides (about 0.7 mT), which a
        capacitance-only extraction does not show.
      - minor
-     - Not done yet.
-     - open, no RC extraction recorded
+     - Extracted with resistance, the core's drains delivered -1.6 to
+       -2.9 mT of imbalance at the corners, with no field and no
+       mismatch. The ``ms`` and ``vdd`` lanes are now 1.4 um wide, which
+       leaves -0.34 to +0.43 mT. The lanes are still fed from one end.
+     - ``core_ir`` on ``signoff/core_rc.toml``, outside CI (``doc/lane_drops.md``)
    * - Y8
      - ``ip`` and ``in`` ran beside the reset lanes for about 100 um and
        took 14.3 fC apart at the reset release, about 0.7 count.
