@@ -41,7 +41,7 @@ op
 
 * Find the smallest margin above saturation over the stacked devices of bias and core
 define margin(vds, vdsat) 1000*(abs(vds) - abs(vdsat))
-let margins = vector(42)
+let margins = vector(46)
 let margins[0] = margin(@m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xma.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[1] = margin(@m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vds], @m.xcore.xhalves.xmb.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[2] = margin(@m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmtc.msky130_fd_pr__nfet_01v8[vdsat])
@@ -82,8 +82,12 @@ let margins[36] = margin(@m.xcore.xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt[vds], @
 let margins[37] = margin(@m.xbias.xmsh.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmsh.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[38] = margin(@m.xbias.xmrc.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmrc.msky130_fd_pr__nfet_01v8[vdsat])
 let margins[39] = margin(@m.xbias.xmr.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmr.msky130_fd_pr__nfet_01v8[vdsat])
-let margins[40] = margin(@m.xbias.xmpcr_c.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmpcr_c.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[40] = margin(@m.xbias.xmps_c.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xbias.xmps_c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margins[41] = margin(@m.xbias.xmpcr_s.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmpcr_s.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[42] = margin(@m.xbias.xmps.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmps.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[43] = margin(@m.xbias.xmfs.msky130_fd_pr__nfet_01v8[vds], @m.xbias.xmfs.msky130_fd_pr__nfet_01v8[vdsat])
+let margins[44] = margin(@m.xbias.xmf.msky130_fd_pr__nfet_01v8_lvt[vds], @m.xbias.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margins[45] = margin(@m.xbias.xmpq.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xbias.xmpq.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let stack_margin_min_mv = vecmin(margins)
 let stack_margin_core_min_mv = margins[0]
 let k = 1

@@ -64,33 +64,35 @@ C {lab_pin.sym} 380 300 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 420 300 0 1 {name=l31 lab=vss}
 T {5 uA for the comparator} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mps L=2 W=2.5 nf=1 mult=2 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l32 lab=pdiode}
+C {lab_pin.sym} 820 270 0 1 {name=l32 lab=ps}
 C {lab_pin.sym} 820 330 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 820 300 0 1 {name=l35 lab=vss}
-T {no cascode, so the bias starts from a supply ramp} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mpd L=1 W=13.33 nf=1 mult=1 ad=3.866 pd=27.24 as=3.866 ps=27.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.5 uA into the p mirror} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=Mpd L=4 W=53.3 nf=1 mult=1 ad=15.457 pd=107.18 as=15.457 ps=107.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l36 lab=vdd}
 C {lab_pin.sym} 1220 330 0 1 {name=l37 lab=pdiode}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=pdiode}
 C {lab_pin.sym} 1220 300 0 1 {name=l39 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=Mpn L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L 4 like its copies, for matching} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 300 0 0 {name=Mpn L=4 W=29 nf=1 mult=1 ad=8.41 pd=58.58 as=8.41 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1620 330 0 1 {name=l41 lab=vbnc}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=pdiode}
 C {lab_pin.sym} 1620 300 0 1 {name=l43 lab=vdd}
+T {1.4 uA, L 4 so its mismatch leaves the sinks 56 mV of margin} 1660 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=Mncs L=4 W=1.1 nf=1 mult=1 ad=0.319 pd=2.78 as=0.319 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l44 lab=nc}
 C {lab_pin.sym} 2020 330 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=vbnc}
 C {lab_pin.sym} 2020 300 0 1 {name=l155 lab=vss}
-T {triode foot of the cascode bias stack, W/L about a fifth of a tail unit: it sets every sink 55 to 75 mV above its Vdsat, and follows Vdsat over process and temperature} 2060 240 0 0 0.2 0.2 {}
+T {triode foot of the cascode bias stack, W/L about a fifth of a tail unit: it sets every sink 60 to 65 mV above its Vdsat, and follows Vdsat over process and temperature} 2060 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=Mnc L=1 W=5.6 nf=1 mult=1 ad=1.624 pd=11.78 as=1.624 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l47 lab=vbnc}
 C {lab_pin.sym} 20 630 0 1 {name=l48 lab=nc}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=vbnc}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
-T {replica of one tail cascode at its current density, 1.3 to 1.5 uA from Mpn} 60 540 0 0 0.2 0.2 {}
+T {replica of one tail cascode near its current density} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=Mrrc L=1 W=10.87 nf=1 mult=1 ad=3.152 pd=22.32 as=3.152 ps=22.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=rr}
 C {lab_pin.sym} 420 630 0 1 {name=l52 lab=rd}
@@ -125,49 +127,64 @@ C {lab_pin.sym} 0 870 0 1 {name=l71 lab=pcr}
 C {lab_pin.sym} 0 930 0 1 {name=l72 lab=vbpc_return}
 C {lab_pin.sym} -20 900 0 0 {name=l73 lab=vss}
 T {return sources and cascodes each keep over 100 mV of margin} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mpcr_c L=1 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l74 lab=vbpc_return}
-C {lab_pin.sym} 420 930 0 1 {name=l75 lab=pcr_s}
-C {lab_pin.sym} 380 900 0 0 {name=l76 lab=vbnc}
-C {lab_pin.sym} 420 900 0 1 {name=l77 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mpcr_s L=2 W=2.5 nf=1 mult=1 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l78 lab=pcr_s}
+C {lab_pin.sym} 820 870 0 1 {name=l78 lab=vbpc_return}
 C {lab_pin.sym} 820 930 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 780 900 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 820 900 0 1 {name=l81 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=Mpg L=1 W=11 nf=1 mult=1 ad=3.19 pd=22.58 as=3.19 ps=22.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {one unit straight onto the cascode gate, with no cascode, so it keeps its room at 1.62 V and -10 C} 860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=Mps_c L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l159 lab=pdiode}
+C {lab_pin.sym} 1220 930 0 1 {name=l160 lab=ps}
+C {lab_pin.sym} 1180 900 0 0 {name=l161 lab=vbn}
+C {lab_pin.sym} 1220 900 0 1 {name=l162 lab=vss}
+T {cascode for Mps, lvt from vbn: it holds Mps near the reference's Vds, so the p mirror ignores the supply, and it needs no vbnc to start} 1260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=Mpg L=4 W=56 nf=1 mult=1 ad=16.24 pd=112.58 as=16.24 ps=112.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2020 1230 0 1 {name=l114 lab=vgr}
 C {lab_pin.sym} 1980 1200 0 0 {name=l115 lab=pdiode}
 C {lab_pin.sym} 2020 1200 0 1 {name=l116 lab=vdd}
+T {2.7 uA, the halves' density in the replica} 2060 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mrep L=18 W=6.25 nf=1 mult=1 ad=1.812 pd=13.08 as=1.812 ps=13.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l117 lab=vgr}
 C {lab_pin.sym} 20 1530 0 1 {name=l118 lab=msr}
 C {lab_pin.sym} -20 1500 0 0 {name=l119 lab=vgr}
 C {lab_pin.sym} 20 1500 0 1 {name=l120 lab=vss}
-T {replica half, 1/8 at 2.5 uA} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=Mmsr L=0.5 W=200 nf=1 mult=1 ad=58 pd=400.58 as=58 ps=400.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l121 lab=msr}
-C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=msr}
+T {replica half, at the halves' density} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=Mf L=2 W=17 nf=1 mult=1 ad=4.93 pd=34.58 as=4.93 ps=34.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=msr}
+C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=vbnc}
 C {lab_pin.sym} 420 1500 0 1 {name=l124 lab=vss}
-T {replica sink, holds the common source near 0.38 V at tt} 460 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpv L=1 W=23.5 nf=1 mult=10 ad=6.815 pd=47.58 as=6.815 ps=47.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vs}
-C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=vcmr}
+T {follower from vbnc, lvt in weak inversion: msr sits a fixed step above the tail sink's Vds and rises with the cascode's Vdsat, so the tail cascode keeps 57 to 76 mV} 460 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Mfs L=2 W=2.5 nf=1 mult=7 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l125 lab=msr}
+C {lab_pin.sym} 820 1530 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 780 1500 0 0 {name=l127 lab=vbn}
+C {lab_pin.sym} 820 1500 0 1 {name=l128 lab=vss}
+T {9 uA: the replica half and Mq return through it, and the follower supplies the rest} 860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpq L=4 W=85 nf=1 mult=1 ad=24.65 pd=170.58 as=24.65 ps=170.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=q}
 C {lab_pin.sym} 380 1800 0 0 {name=l147 lab=pdiode}
-C {lab_pin.sym} 420 1800 0 1 {name=l148 lab=vs}
-T {lvt, body on its own source, ten of 23.5 um against the 13.3 um diode, so it runs in weak inversion} 460 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rov L=148 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=vcmr}
-C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=msr}
+C {lab_pin.sym} 420 1800 0 1 {name=l148 lab=vdd}
+T {4 uA, 3 uA of it into Mq} 460 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=Mq L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l163 lab=q}
+C {lab_pin.sym} 20 1830 0 1 {name=l164 lab=msr}
+C {lab_pin.sym} -20 1800 0 0 {name=l165 lab=q}
+C {lab_pin.sym} 20 1800 0 1 {name=l166 lab=vss}
+T {strong inversion, Vgs 0.86 to 0.93 V, which falls only 7% from ss and -10 C to ff and 85 C} 60 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rd1 L=430 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=q}
+C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=vcmr}
 C {lab_pin.sym} 780 1800 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=Rpt L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1170 0 1 {name=l152 lab=vdd}
-C {lab_pin.sym} 1200 1230 0 1 {name=l153 lab=vs}
+T {with Rd2, 0.53 of Mq's Vgs sets the drains 0.48 to 0.51 V above the common source; a ratio of one poly, so the resistor corner drops out} 860 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=Rd2 L=480 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1170 0 1 {name=l152 lab=vcmr}
+C {lab_pin.sym} 1200 1230 0 1 {name=l153 lab=msr}
 C {lab_pin.sym} 1180 1200 0 0 {name=l154 lab=vss}
-T {Widlar degeneration. The drop across it is a weak-inversion Vgs difference, so the vcm current goes as UT/R and the drop in Rov holds within 4% over the resistor corner} 1260 1140 0 0 0.2 0.2 {}
-T {drain room above the common source, 0.38 V at ss and -10 C rising to 0.51 V at ff and 85 C as the replica source falls, so the drains stay between 0.76 and 0.84 V} 860 1740 0 0 0.2 0.2 {}
+T {1 uA, the divider's lower leg} 1260 1140 0 0 0.2 0.2 {}
 C {vg_buffer.sym} 1200 1500 0 0 {name=xvgbuf}
 C {lab_pin.sym} 1160 1500 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1160 1520 0 0 {name=l201 lab=vss}
@@ -249,9 +266,9 @@ C {capa.sym} 1820 2400 0 0 {name=Cw_pcr m=1 value=3f}
 C {lab_pin.sym} 1820 2370 0 0 {name=lw_pcr lab=pcr}
 C {lab_pin.sym} 1820 2430 0 0 {name=lw_pcr_vss lab=vss}
 T {estimate, 30 um, 3 fF} 1840 2390 0 0 0.2 0.2 {}
-C {capa.sym} 0 2600 0 0 {name=Cw_pcr_s m=1 value=1f}
-C {lab_pin.sym} 0 2570 0 0 {name=lw_pcr_s lab=pcr_s}
-C {lab_pin.sym} 0 2630 0 0 {name=lw_pcr_s_vss lab=vss}
+C {capa.sym} 0 2600 0 0 {name=Cw_ps m=1 value=1f}
+C {lab_pin.sym} 0 2570 0 0 {name=lw_ps lab=ps}
+C {lab_pin.sym} 0 2630 0 0 {name=lw_ps_vss lab=vss}
 T {estimate, 10 um, 1 fF} 20 2590 0 0 0.2 0.2 {}
 C {capa.sym} 1820 2600 0 0 {name=Cw_vgr m=1 value=4f}
 C {lab_pin.sym} 1820 2570 0 0 {name=lw_vgr lab=vgr}
@@ -288,7 +305,7 @@ C {capa.sym} 1040 2800 0 0 {name=Cw_rd m=1 value=2f}
 C {lab_pin.sym} 1040 2770 0 0 {name=lw_rd lab=rd}
 C {lab_pin.sym} 1040 2830 0 0 {name=lw_rd_vss lab=vss}
 T {estimate, 20 um, 2 fF} 1060 2790 0 0 0.2 0.2 {}
-C {capa.sym} 1300 2800 0 0 {name=Cw_vs m=1 value=2f}
-C {lab_pin.sym} 1300 2770 0 0 {name=lw_vs lab=vs}
-C {lab_pin.sym} 1300 2830 0 0 {name=lw_vs_vss lab=vss}
+C {capa.sym} 1300 2800 0 0 {name=Cw_q m=1 value=2f}
+C {lab_pin.sym} 1300 2770 0 0 {name=lw_q lab=q}
+C {lab_pin.sym} 1300 2830 0 0 {name=lw_q_vss lab=vss}
 T {estimate, 20 um, 2 fF} 1320 2790 0 0 0.2 0.2 {}

@@ -11,11 +11,11 @@ C {ipin.sym} -80 -80 0 0 {name=p3 lab=in}
 C {opin.sym} 440 -140 0 0 {name=p4 lab=out}
 C {ipin.sym} 440 -80 0 1 {name=p5 lab=fb}
 C {ipin.sym} -80 20 0 0 {name=p6 lab=vbn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 1 {name=Mgl1 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=Mgl2 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 1 {name=Mgl1 L=4 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=Mgl2 L=4 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -200 0 0 {name=lvdd_80_200 lab=vdd}
 C {lab_pin.sym} 320 -200 0 1 {name=lvdd_320_200 lab=vdd}
-T {weak inversion leaves the pair its headroom} 330 -250 0 0 0.2 0.2 {}
+T {weak inversion leaves the pair its headroom, and L 4 holds the offset within a few mV from 1.62 to 1.98 V} 330 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -80 0 0 {name=Mg1 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -80 0 1 {name=Mg2 L=1 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -80 0 1 {name=lvss_80_80 lab=vss}
