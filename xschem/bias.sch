@@ -92,7 +92,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l47 lab=vbnc}
 C {lab_pin.sym} 20 630 0 1 {name=l48 lab=nc}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=vbnc}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=vss}
-T {replica of one tail cascode near its current density} 60 540 0 0 0.2 0.2 {}
+T {replica of one tail cascode at its current density} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=Mrrc L=1 W=10.87 nf=1 mult=1 ad=3.152 pd=22.32 as=3.152 ps=22.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l51 lab=rr}
 C {lab_pin.sym} 420 630 0 1 {name=l52 lab=rd}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1220 870 0 1 {name=l159 lab=pdiode}
 C {lab_pin.sym} 1220 930 0 1 {name=l160 lab=ps}
 C {lab_pin.sym} 1180 900 0 0 {name=l161 lab=vbn}
 C {lab_pin.sym} 1220 900 0 1 {name=l162 lab=vss}
-T {cascode for Mps, lvt from vbn: it holds Mps near the reference's Vds, so the p mirror ignores the supply, and it needs no vbnc to start} 1260 840 0 0 0.2 0.2 {}
+T {lvt cascode from vbn, which holds Mps near the reference's Vds so the p mirror ignores the supply, and needs no vbnc to start} 1260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=Mpg L=4 W=56 nf=1 mult=1 ad=16.24 pd=112.58 as=16.24 ps=112.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 2020 1230 0 1 {name=l114 lab=vgr}
@@ -156,13 +156,13 @@ C {lab_pin.sym} 420 1470 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 420 1530 0 1 {name=l122 lab=msr}
 C {lab_pin.sym} 380 1500 0 0 {name=l123 lab=vbnc}
 C {lab_pin.sym} 420 1500 0 1 {name=l124 lab=vss}
-T {follower from vbnc, lvt in weak inversion: msr sits a fixed step above the tail sink's Vds and rises with the cascode's Vdsat, so the tail cascode keeps 57 to 76 mV} 460 1440 0 0 0.2 0.2 {}
+T {lvt follower from vbnc in weak inversion, so msr follows the tail stack's need and the tail cascode keeps 57 to 70 mV} 460 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Mfs L=2 W=2.5 nf=1 mult=7 ad=0.725 pd=5.58 as=0.725 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l125 lab=msr}
 C {lab_pin.sym} 820 1530 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 780 1500 0 0 {name=l127 lab=vbn}
 C {lab_pin.sym} 820 1500 0 1 {name=l128 lab=vss}
-T {9 uA: the replica half and Mq return through it, and the follower supplies the rest} 860 1440 0 0 0.2 0.2 {}
+T {9 uA, the replica half and Mq return through it and the follower makes up the rest} 860 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=Mpq L=4 W=85 nf=1 mult=1 ad=24.65 pd=170.58 as=24.65 ps=170.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 420 1830 0 1 {name=l146 lab=q}
@@ -174,17 +174,17 @@ C {lab_pin.sym} 20 1770 0 1 {name=l163 lab=q}
 C {lab_pin.sym} 20 1830 0 1 {name=l164 lab=msr}
 C {lab_pin.sym} -20 1800 0 0 {name=l165 lab=q}
 C {lab_pin.sym} 20 1800 0 1 {name=l166 lab=vss}
-T {strong inversion, Vgs 0.86 to 0.93 V, which falls only 7% from ss and -10 C to ff and 85 C} 60 1740 0 0 0.2 0.2 {}
+T {strong inversion, so its Vgs of 0.91 to 0.98 V falls only 7% from ss and -10 C to ff and 85 C} 60 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1800 0 0 {name=Rd1 L=430 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1770 0 1 {name=l149 lab=q}
 C {lab_pin.sym} 800 1830 0 1 {name=l150 lab=vcmr}
 C {lab_pin.sym} 780 1800 0 0 {name=l151 lab=vss}
-T {with Rd2, 0.53 of Mq's Vgs sets the drains 0.48 to 0.51 V above the common source; a ratio of one poly, so the resistor corner drops out} 860 1740 0 0 0.2 0.2 {}
+T {takes 0.53 of Mq's Vgs with Rd2, so the drains sit 0.48 to 0.51 V above the common source at every resistor corner} 860 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1200 0 0 {name=Rd2 L=480 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l152 lab=vcmr}
 C {lab_pin.sym} 1200 1230 0 1 {name=l153 lab=msr}
 C {lab_pin.sym} 1180 1200 0 0 {name=l154 lab=vss}
-T {1 uA, the divider's lower leg} 1260 1140 0 0 0.2 0.2 {}
+T {lower leg, 1 uA} 1260 1140 0 0 0.2 0.2 {}
 C {vg_buffer.sym} 1200 1500 0 0 {name=xvgbuf}
 C {lab_pin.sym} 1160 1500 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1160 1520 0 0 {name=l201 lab=vss}
