@@ -179,3 +179,15 @@ Extracted with resistance, the core's drains delivered -7.7 nA of imbalance at t
 ## Sine clock changed the comparator's decisions
 
 To cut the channel benches' run time, the bench clock was tried as a raised cosine without breakpoints, which halved the time points per clock and saved about a third of the run. With it, three of four zero-field mismatch samples at tt read codes 2 to 7 counts from the pulse clock's, and the comparator flipped in de-integration with 7 mV still on the integrator, so the coarser steps mis-simulated the latch. The pulse clock was kept, and the offset run now starts its conversion four clocks after the clock instead, which left its 30 codes at slow_cold unchanged and cut its CPU time by 14%.
+
+## Stack margins over mismatch set by the replica's current
+
+Over 30 mismatch samples the smallest stack margin read 43.0 mV at slow_cold and 46.2 mV at fast_hot (`bias`, rows judged at all three corners). The `vbnc` replica's current came from short pfets (Mpd and Mpn at L = 1) and an uncascoded sink (Mps), and spread with σ about 8%, which moved every sink's Vds together, while the return cascode gate's own cascoded sink ran out of room at slow_cold. Tried first and dropped: the replica at m = 4 (45.9 mV worst), the reference cascode widened (tail 39.58 uA, because the reference and the tail lost their equal Vds), the return replica's sink at twice W and L (drains at 1.3 V), that branch's sink at L = 4 (`vbpc_return` at 0.09 V), Mpn at L = 4, W = 20 (27 to 35 mV), every cascode at twice W (their Vdsat fell only 7 mV), Mps at L = 4 instead of a cascode (currents ±11% over the corners), and Mpg at L = 8 (no change). The mirror pfets are now L = 4, Mps has an lvt cascode gated from `vbn`, and the return cascode gate's sink drives it directly with no cascode. The worst sample reads 56.0 to 56.7 mV at the three corners.
+
+## Halves' room set by a Widlar drop
+
+The halves' drain-source voltage is the drop from `vcm` to `ms`, which a Widlar current through poly set: it spread from 0.396 V at slow_low_rc to 0.503 V at fast_high_rc, because the Widlar read the resistor corner through its own ΔVgs and the supply through its pfet. Neither a larger Widlar pfet (m = 3, 5 and 20, ratio 1.08 to 1.12 over the corners), nor a follower for `ms` with the lvt diode kept for `vcm` (0.387 V at fast_hot_low_supply), nor an lvt diode as the drop (a 92 mV tilt over the corners) held 0.46 V with the drains in 0.75 to 0.85 V. The drop is now 0.53 of a strong-inversion nfet's Vgs through a high_po divider, and `ms` follows `vbnc` through an lvt follower, so the halves keep 0.48 to 0.51 V at the corners and crossings. An xhigh_po divider was tried first and dropped, because one fast_hot_low_supply sample converged with `vcmr` at 1.5e15 V: the kit's xhigh_po model admits a runaway solution.
+
+## A removed net kept its wire capacitor
+
+Removing the return cascode gate's cascode left its source net held by its estimated wire capacitor alone, so the operating point was singular and ngspice fell back to a transient operating point. The bias bench's `tail_ua` then read 40.5 to 42.5 uA while the tail devices carried 39.99 uA. A net that is removed now takes its wire capacitor with it.
