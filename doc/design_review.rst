@@ -362,11 +362,14 @@ case says otherwise.
      - serious
      - The tail cascode gate comes from a replica stack at the
        cascode's density over a triode device that tracks the sink's
-       saturation voltage, and ``vcm``'s drop above the halves' replica is
-       fed by a Widlar current on the same poly, which moves ±3.5% with
-       the resistor corner. The drains sit between 0.76 and 0.84 V at the
-       corners and crossings.
-     - ``stack_margin`` and ``integrator_loss`` at the crossings
+       saturation voltage. ``vcm``'s drop above the halves' replica was
+       first fed by a Widlar current on the same poly, which spread the
+       halves' room from 0.40 to 0.50 V over the crossings. It is now 0.53
+       of a strong-inversion nfet's Vgs through a high_po divider, and
+       ``ms`` follows ``vbnc`` through a follower, so the halves keep 0.48
+       to 0.51 V with the drains at 0.77 to 0.81 V.
+     - ``stack_margin``, ``halves_vds`` and ``integrator_loss`` at the
+       corners and crossings
    * - Y5
      - The core's own row stood as a ``tool:`` item, but signoff was right:
        a row of kind analog counts as extracted only when every listed
