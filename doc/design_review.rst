@@ -574,3 +574,106 @@ figures are device-level evidence, not sign-off figures.
      - The ``vcm`` current is fed from the bias mirror, so it is not
        self-biased. The cell's start-up was unchanged.
      - ``cgm_startup``, ``startup_settle``
+
+Review of the bias margins and the third lag attempt
+----------------------------------------------------
+
+The planned changes to the bias cell (a larger ``vbnc`` replica, the
+return cascode gate's drop from a current that scales as 1/R, and an
+``ms`` replica that follows the tail stack's need) and the two options for
+a third lag attempt were reviewed before they were built, by a reviewer
+that saw only the customer's requirements and the plan. It worked by hand
+and with arithmetic, so its figures are estimates, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A four-times ``vbnc`` replica narrows only the spread that every
+       sink shares. At slow_cold the failing sinks are single units whose
+       own mismatch stays, so the worst of 30 samples would still sit near
+       47 mV.
+     - serious
+     - Confirmed: the replica at m = 4 left 45.9 mV. The spread came
+       mostly from the replica's current, so its mirror pfets went to
+       L = 4 and its sink got a cascode, and the return cascode gate's
+       sink lost its cascode and gained 150 mV of room. Worst sample 56.0
+       to 56.7 mV.
+     - ``stack_margin_mismatch`` at the three corners
+   * - T2
+     - A replica that sets a device at Vdsat plus exactly 50 mV fails in
+       about half of the mismatch samples.
+     - serious
+     - The replicas leave the tail cascode 57 to 70 mV and every sink at
+       least 56 mV over the samples.
+     - ``stack_margin``, ``stack_margin_mismatch``
+   * - T3
+     - A pfet diode fed from a current that scales as 1/R no longer runs at
+       the return cascode's density, so its Vgs misses by 14 to 34 mV
+       over the corners.
+     - serious
+     - Not built that way: the return cascode gate keeps its diode and
+       fixed current, and its sink drives the gate directly, with 199 mV
+       of margin at slow_cold.
+     - ``stack_margin`` at the corners and crossings
+   * - T4
+     - The plan's new loops and its 50 mV source had no stability or
+       start-up bench.
+     - minor
+     - The ``ms`` follower and the divider add no loop. The ``vg``
+       buffer's margin is 73 to 76 degrees with its new loads, and the
+       channel starts within 3.8 to 4.7 us.
+     - ``pm_vg_buffer``, ``startup_settle``
+   * - T5
+     - Lowering ``ms`` moves the binding corner of the halves' room to
+       fast and hot at the low supply.
+     - minor
+     - Measured there: 0.481 V at fast_hot_low_supply, with the tail
+       cascode at 56.6 mV.
+     - ``halves_vds`` at the crossings
+   * - T6
+     - The 0.46 V budget for the halves does not follow from their drain
+       conductance alone, because the current that it diverts is set by
+       the residual voltage at the virtual ground, the output over the
+       OTA's gain.
+     - minor
+     - The budget stays as a row, and the loss is judged directly beside
+       it (0.12 to 0.17% at the corners).
+     - ``halves_vds``, ``integrator_loss``
+   * - T7
+     - A triode MOS lag resistor does not track 1/gm of a pair in moderate
+       inversion (about ±8% over temperature and the resistor corner), and
+       an nfet at the virtual ground needs a gate near the supply at ss,
+       1.62 V, -10 C.
+     - serious
+     - Not built: the third attempt kept the poly resistor.
+     - ``ota_lag``
+   * - T8
+     - Lengthening the constant-gm cell and the pair at a fixed W/L leaves
+       their inversion level, so the drift stays, and the lag model leaves
+       out the capacitance at the virtual ground, about 3.3 ns a pF.
+     - serious
+     - The third attempt is recorded under Y2 and in ``doc/failures.md``.
+     - ``ota_lag``
+   * - T9
+     - The 6 ns lag budget is not traced to a row: a fixed delay adds
+       about 0.1 count a side, and the worst crossing (-15.8 ns) about
+       0.25 count.
+     - minor
+     - The budget stays as the project's row, because the model's
+       agreement with the transistors (2 counts) carries the lag as a
+       term.
+     - ``ota_lag``, model agreement
+   * - T10
+     - The plan's notes called the return cascode gate's resistor about a
+       megohm, which its drop does not allow.
+     - minor
+     - The resistor is 450 um of high_po_0p35, about 0.41 MOhm at the
+       kit's 318 Ohm/sq, and its branch was rebuilt as T3 says.
+     - this record
