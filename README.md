@@ -72,7 +72,7 @@ Outside CI, `make linearity` converted nine fields at 512 clocks on transistors 
 
 | Cell | Source | Contents |
 |---|---|---|
-| `bias` | `xschem/bias.sch`, with `vg_buffer` and `vcm_buffer` | cascode mirror from the 10 uA bench reference, 40 uA cascoded tail sink, return bias from tail units, `vg`, replica-based `vcm`, currents for refgen and the comparator |
+| `bias` | `xschem/bias.sch`, with `vg_buffer` and `vcm_buffer` | cascode mirror from the 10 uA bench reference with L = 4 pfet mirrors, 40 uA cascoded tail sink, return bias from tail units, `vg` from a replica half over a follower that tracks the tail stack's need, `vcm` 0.53 of an nfet's Vgs above it through a poly divider, currents for refgen and the comparator |
 | `core` (drawn) | `xschem/core.sch` and its sub-blocks, `layout/core.tcl` | MAGFET halves and current returns as common-centroid quads, folded-cascode OTA with its own constant-gm bias and start-up (`ota`, `cgm`), CMFB with 20 MOhm average sense (`cmfb`), two 24 pF arrays of 14 MIM units with their lag-cancelling resistors and reset switches (`intcap`) |
 | `steer` | `xschem/steer.sch` | the drain steering switches `si` and `ss` with their make-before-break drivers |
 | `dcm_amp` | `xschem/dcm_amp.sch` | the drain common-mode amplifier that trims the returns |
@@ -91,7 +91,7 @@ The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The picture is drawn by `make layout-png`. The core covers 0.081 mm² (80,753 um², `signoff run signoff/core.toml`), about 1% over the 0.08 mm² of the plan, because the halves doubled their area.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.082 mm² (82,193 um², `signoff run signoff/core.toml` with the widened lanes), about 3% over the 0.08 mm² of the plan, because the halves doubled their area and the lanes widened.
 
 ## Using it
 
@@ -144,13 +144,14 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 | `loops` | loop gain of the differential, drain CM and output CM loops in reset, integrate and de-integrate, the OTA's DC gain with the outputs 0.35 and 0.48 V either side of their common mode, the output CM error there, the linear output range and the drain CM static error | `pm_diff_deg`, `pm_drain_cm_deg`, `pm_output_cm_deg`, `ota_gain_mid_db`, `ota_gain_ends_db`, `output_cm_error_ends_mv`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv` |
 | `lag` | two integrators stepped with opposite reference currents after reset | `ota_lag_ns` |
 | `loss` | 512 clocks of a 50 mT drain current through the halves and returns, against the same current fed straight to the integrator | `loss_pct` |
-| `bias` | operating point of bias and core in reset | `stack_margin_min_mv` and each stack's margin, the bias voltages, `tail_ua`, `tail_ref_ratio` |
+| `bias` | operating point of bias and core in reset, also over 30 mismatch samples at each corner | `stack_margin_min_mv` and each stack's margin, `halves_vds_v`, the bias voltages, `tail_ua`, `tail_ref_ratio` |
 | `cgm_start` | the constant-gm cell from a supply ramp, and its return ratio by voltage and current injection | `settle_us`, `cgm_return_ratio_dc`, `cgm_return_ratio` |
 | `buffers` | loop gain of the bias cell's `vg` and `vcm` buffers into their loads | `pm_vg_deg`, `pm_vcm_deg` |
 | `refgen` | reference and injector currents into fixed voltages, and their switching | `ratio_ref_inj`, `ratio_tail_ref` |
 | `comparator` | gain, lag, noise, trip point, delay and kickback | `noise_uv`, `delay_ns`, `lag_ns` |
 | `deint_cm` | a 1024-clock de-integration from reset | `icm_shift_mv`, the move of the integrator input common mode |
 | `core_loop` | the drawn core, its differential loop in every phase (`signoff/core.toml`); bias, steer and dcm_amp are the bench's own schematic fixtures from `make fixtures`, not cells of that configuration, so the row is judged on the core's extraction | `pm_diff_deg` |
+| `core_ir` | the drawn core extracted with resistance (`signoff/core_rc.toml`, outside CI), in the integrate phase with both integrator inputs held at the drain CM target; `benches/core_ir.py` reads each side's source voltages from the extraction | `drain_imbalance_na`, `imbalance_mt` with 81 nA read as 25 mT beside it, `halves_source_diff_uv`, `returns_source_diff_uv` |
 | `model` | command bench `benches/model.py`: short block runs give the model's parameters at the corner, Icarus converts 41 fields at 512 clocks on the model, and ±25 mT at 128 clocks is converted on the model and on transistors | `inl_counts`, `agree_counts`, the parameters and the codes |
 | `logic` | command bench `benches/logic.sh`: the sequencer's self-checking bench around the model and its reset test, in Icarus (`doc/logic.md`) | `failures`, `reset_unknowns` |
 | `flow` | command bench `flow/run.sh`: the sequencer through the stock OpenROAD flow for sky130hd at 16 MHz, timed at the slow and fast corners with a 5% derate | `route_violations`, `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns`, power |
