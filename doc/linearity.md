@@ -14,21 +14,21 @@ You can convert fewer fields or corners, for example `make linearity LINEARITY_C
 
 ## Results
 
-Run on commit b58ca21, 2026-12-24 07:54 UTC, on the transistor netlists, the core extracted. 18 of 18 conversions gave a code.
+Run on commit 67886fd, 2026-12-25 01:18 UTC, on the transistor netlists, the core extracted. 18 of 18 conversions gave a code.
 
 | Field, mT | Ideal code | slow_cold code | slow_cold residue | fast_hot code | fast_hot residue |
 |---|---|---|---|---|---|
-| -50 | -512 | -511 | +0.000 | -509 | +0.267 |
-| -37.5 | -384 | -383 | +0.000 | -382 | -0.300 |
-| -25 | -256 | -255 | +0.000 | -254 | +0.133 |
-| -12.5 | -128 | -127 | +0.000 | -127 | -0.433 |
-| 0 | 0 | 1 | +0.000 | 1 | +0.000 |
-| 12.5 | 128 | 129 | +0.000 | 129 | +0.433 |
-| 25 | 256 | 257 | +0.000 | 256 | -0.133 |
-| 37.5 | 384 | 385 | +0.000 | 384 | +0.300 |
-| 50 | 512 | 513 | +0.000 | 511 | -0.267 |
+| -50 | -512 | -512 | +0.267 | -511 | +0.000 |
+| -37.5 | -384 | -384 | +0.033 | -383 | +0.000 |
+| -25 | -256 | -256 | -0.200 | -255 | +0.000 |
+| -12.5 | -128 | -128 | -0.433 | -127 | +0.000 |
+| 0 | 0 | 1 | +0.333 | 1 | +0.000 |
+| 12.5 | 128 | 129 | +0.100 | 129 | +0.000 |
+| 25 | 256 | 257 | -0.133 | 257 | +0.000 |
+| 37.5 | 384 | 385 | -0.367 | 385 | +0.000 |
+| 50 | 512 | 514 | +0.400 | 513 | +0.000 |
 
 | Corner | INL, counts | Worst at, mT | Gain, counts/mT | Offset, counts |
 |---|---|---|---|---|
-| slow_cold | 0.000 | -50 | 10.2400 | 1.000 |
-| fast_hot | 0.433 | 12.5 | 10.2053 | 1.000 |
+| slow_cold | 0.433 | -12.5 | 10.2587 | 0.667 |
+| fast_hot | 0.000 | -50 | 10.2400 | 1.000 |
