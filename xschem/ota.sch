@@ -63,7 +63,7 @@ N -1700 -300 -1740 -300 {}
 C {lab_pin.sym} -1740 -300 0 0 {name=l10 lab=vss}
 N -1720 -520 -1760 -520 {}
 C {lab_pin.sym} -1760 -520 0 0 {name=l11 lab=vp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1420 -520 0 0 {name=Mb3d L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1420 -520 0 0 {name=Mb3d L=3 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {replica of the
 pfet cascodes} -1360 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -1400 -340 0 0 {name=Rcp L=41 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -110,18 +110,19 @@ T {four units, pair
 current} -700 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -520 0 1 {name=Mcn L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one unit set by the CMFB} -450 -425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -340 0 0 {name=Mqn L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {pfet cascode, long for
-output resistance} -740 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -340 0 0 {name=Mqn L=3 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pfet cascode; L = 3 trades output
+resistance against the gate
+capacitance at the fold} -740 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -100 0 0 {name=Mkn L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nfet cascode, wide for
 the low output end} -420 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 80 0 0 {name=Msn L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one sink unit, output
 branch current} -420 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 200 0 0 {name=M1 L=2 W=40 nf=1 mult=4 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, 4 units of
-the cell density} -400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 200 0 0 {name=M1 L=1 W=20 nf=1 mult=4 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, 4 units of W/L 20,
+short for a small input capacitance} -400 250 0 0 0.2 0.2 {}
 N -480 -490 -480 -440 {}
 N -280 -490 -280 -440 {}
 N -480 -440 -380 -440 {}
@@ -185,18 +186,19 @@ T {four units, pair
 current} 560 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -520 0 0 {name=Mcp L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one unit set by the CMFB} 306 -425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -340 0 1 {name=Mqp L=4 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {pfet cascode, long for
-output resistance} 580 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -340 0 1 {name=Mqp L=3 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pfet cascode; L = 3 trades output
+resistance against the gate
+capacitance at the fold} 580 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 1 {name=Mkp L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nfet cascode, wide for
 the low output end} 300 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 1 {name=Msp L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one sink unit, output
 branch current} 300 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 200 0 1 {name=M2 L=2 W=40 nf=1 mult=4 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, 4 units of
-the cell density} 190 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 200 0 1 {name=M2 L=1 W=20 nf=1 mult=4 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair, 4 units of W/L 20,
+short for a small input capacitance} 190 250 0 0 0.2 0.2 {}
 N 480 -490 480 -440 {}
 N 280 -490 280 -440 {}
 N 480 -440 380 -440 {}
