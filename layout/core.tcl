@@ -13,11 +13,15 @@ set sizes {
   drive_p     pfet_01v8          0.84  0.15
   reset_n     nfet_01v8_lvt      4     0.5
   reset_p     pfet_01v8_lvt      10    0.35
-  series      res_high_po_0p69   0.69  7.08
-  pair        nfet_01v8_lvt      40    2
+  series      res_high_po_0p69   0.69  6.56
+  pair        nfet_01v8_lvt      20    1
+  gm_unit     nfet_01v8_lvt      30    4
+  gm_cas      nfet_01v8_lvt      40    1
+  cas_diode   nfet_01v8_lvt      2     2
   sink        nfet_01v8          40    2
   sink_cas    nfet_01v8          40    1
   top         pfet_01v8_lvt      40    4
+  top_cas     pfet_01v8_lvt      40    3
   start_pull  pfet_01v8          0.42  20
   start_sense nfet_01v8_lvt      10    1
   start_kick  nfet_01v8          1     1
@@ -46,7 +50,8 @@ proc pattern {order devices} {
 set rows {}
 lappend rows [concat \
   {{kick_pull vss vdd kick vdd} {kick kick vss vbp_return vss} {kick_sense da vss kick vss} {kick_sense db vss kick vss}} \
-  {{start_pull vss vdd su vdd}} \
+  {{start_pull vss vdd su vdd} {start_pull vss vdd vcas vdd}} \
+  {{cas_diode vcas dmid vcas vss} {cas_diode dmid vss dmid vss}} \
   {{start_sense rb vss su vss} {start_kick su vn vp vss} {gm_res rb vn vss}} \
   {{trim trim vdd sa vdd}} \
   [pattern ABBA {A {cascode vbpc_return sa da vdd} B {cascode vbpc_return sb db vdd}}] \
@@ -59,13 +64,13 @@ lappend rows [concat \
   [pattern ACBDDBCA {A {half vg mid_a da vss} C {half vg ms mid_a vss} B {half vg mid_b db vss} D {half vg ms mid_b vss}}]]
 lappend rows [concat \
   {{sink vbn vss vbn vss} {sink vbn vss vbpc vss} {sink_cas vbncd vss vbncd vss}} \
-  {{pair rb vss vn vss} {pair vn vss vp vss} {pair vn vss vp vss}} \
+  {{gm_unit rb vss vn vss} {gm_unit vn vss d2 vss} {gm_unit vn vss d2 vss} {gm_cas vcas d2 vp vss}} \
   {{sink vbn vss kn vss} {sink_cas vbnc kn outn vss}} \
   [lrepeat 4 {sink vbn vss tail vss}] \
   [pattern ABBABAAB {A {pair ip_g tail fn vss} B {pair in_g tail fp vss}}] \
   [lrepeat 4 {sink vbn vss tail vss}] \
   {{sink_cas vbnc kp outp vss} {sink vbn vss kp vss}} \
-  {{pair vn vss vp vss} {pair vn vss vp vss}} \
+  {{gm_cas vcas d2 vp vss} {gm_unit vn vss d2 vss} {gm_unit vn vss d2 vss}} \
   [lrepeat 2 {sink vbn vss ctail vss}]]
 lappend rows [concat \
   [lrepeat 2 {top vp vdd vbn vdd}] \
@@ -74,11 +79,11 @@ lappend rows [concat \
   [pattern DC {C {top cmc_g vdd fn vdd} D {top cmc_g vdd fp vdd}}] \
   [lrepeat 2 {top vp vdd rb vdd}]]
 lappend rows [concat \
-  [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top vbpcd vdd vbpcd vdd}] \
+  [lrepeat 2 {top vp vdd vbnc vdd}] [lrepeat 2 {top_cas vbpcd vdd vbpcd vdd}] \
   [lrepeat 2 {top other vdd other vdd}] \
-  [pattern ABBABAAB {A {top vbpc fn outn vdd} B {top vbpc fp outp vdd}}] \
+  [pattern ABBABAAB {A {top_cas vbpc fn outn vdd} B {top_cas vbpc fp outp vdd}}] \
   [lrepeat 2 {top cmc vdd cmc vdd}] \
-  [lrepeat 2 {top vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
+  [lrepeat 2 {top_cas vbpcd vdd vbpcd vdd}] [lrepeat 2 {top vp vdd vp vdd}]]
 lappend rows {
   {cm_sense outp sense vss}
   {series rp ip vss}
@@ -95,8 +100,8 @@ lappend rows {
 }
 
 # Trunk order, innermost first
-set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su mid_a}
-set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail mid_b}
+set left_nets  {vss outn rp da ip ip_g fn kn sa reset int_rst vg vbp_return trim vbn vp rb vbncd other ctail su mid_a d2 dmid}
+set right_nets {vdd outp rn db in in_g fp kp sb reset_b ms kick vbpc_return cmc_g vbnc vbpc vbpcd vn cmc sense vcm tail mid_b vcas}
 
 # Capacitor array over the devices: columns of A (rp to outn) and B (rn to outp)
 # units, a ring of dummies, and the drain capacitors at the bottom corners

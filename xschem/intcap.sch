@@ -49,7 +49,7 @@ N -980 100 -940 100 {}
 C {lab_pin.sym} -940 100 0 1 {name=l5 lab=vss}
 N -780 100 -740 100 {}
 C {lab_pin.sym} -740 100 0 1 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} -560 -520 3 0 {name=Rp L=6.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -560 -520 3 0 {name=Rp L=6.56 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {(1 + Co/Cf)/gm, sized from the simulated
 lag; same width as Rb, so it tracks 1/gm} -1000 -570 0 0 0.2 0.2 {}
 N -1300 -520 -700 -520 {}
@@ -152,7 +152,7 @@ N -300 -250 -260 -250 {}
 C {lab_pin.sym} -260 -250 0 1 {name=l11 lab=vss}
 N -60 -250 -100 -250 {}
 C {lab_pin.sym} -100 -250 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} -560 520 3 0 {name=Rn L=6.52 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -560 520 3 0 {name=Rn L=6.56 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {(1 + Co/Cf)/gm, sized from the simulated
 lag; same width as Rb, so it tracks 1/gm} -1000 540 0 0 0.2 0.2 {}
 N -1300 520 -700 520 {}
