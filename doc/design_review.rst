@@ -336,8 +336,12 @@ case says otherwise.
      - The lag benches carry the comparator and the wire. A cascode on
        the cell's four-unit transistor narrowed gm·Rb to ±2.4% and the
        worst crossing to -9.7 ns, but left the channel unsettled at
-       slow_cold and was taken back out (``doc/failures.md``). The
-       crossings stay open.
+       slow_cold and was taken back out. The third attempt gates that
+       cascode from an always-on diode stack, lengthens the cell's
+       transistors to L = 4, shortens the pair to L = 1 and its pfet
+       cascodes to L = 3, and sets the lag resistors to 6.56 um: the lag
+       reads -4.4 to +5.4 ns at the corners and crossings
+       (``doc/failures.md``).
      - ``ota_lag`` in ``kelmag.toml`` and ``crossings.toml``
    * - Y3
      - The swing rows judged a fixed 0.32 to 1.28 V window while the
@@ -652,14 +656,18 @@ and with arithmetic, so its figures are estimates, not simulations.
        an nfet at the virtual ground needs a gate near the supply at ss,
        1.62 V, -10 C.
      - serious
-     - Not built: the third attempt kept the poly resistor.
+     - Not built: the third attempt kept the poly resistor, of the
+       same high_po_0p69 as Rb, and met the lag row.
      - ``ota_lag``
    * - T8
      - Lengthening the constant-gm cell and the pair at a fixed W/L leaves
        their inversion level, so the drift stays, and the lag model leaves
        out the capacitance at the virtual ground, about 3.3 ns a pF.
      - serious
-     - The third attempt is recorded under Y2 and in ``doc/failures.md``.
+     - The pair's geometry was not scaled up. The third attempt cascodes
+       the cell from a diode stack, as the review suggests, and sets the
+       resistor from the extracted lag, which holds the virtual ground's
+       capacitance (Y2).
      - ``ota_lag``
    * - T9
      - The 6 ns lag budget is not traced to a row: a fixed delay adds

@@ -191,3 +191,7 @@ The halves' drain-source voltage is the drop from `vcm` to `ms`, which a Widlar 
 ## A removed net kept its wire capacitor
 
 Removing the return cascode gate's cascode left its source net held by its estimated wire capacitor alone, so the operating point was singular and ngspice fell back to a transient operating point. The bias bench's `tail_ua` then read 40.5 to 42.5 uA while the tail devices carried 39.99 uA. A net that is removed now takes its wire capacitor with it.
+
+## Lag spread of 25 ns, third attempt
+
+With the comparator and wire on the outputs, the lag still read +7.1 and +8.2 ns at ss, 1.62 V, -10 C and -15.8 ns at fast_high_rc. The constant-gm cell's four-unit transistor is now held under an lvt cascode whose gate comes from two stacked diodes fed by an always-on weak pull-up, so the cell starts from a supply ramp without waiting for its own current, unlike the cascode of the second attempt, which left the channel unsettled at slow_cold. The cell's transistors are L = 4 against drain-induced barrier lowering, the OTA's input pair is W = 20, L = 1 (four units) and its pfet cascodes L = 3, and the lag resistors are 6.56 um, sized from the extracted lag. The lag reads +0.66, +5.44 and -1.62 ns at tt, slow_cold and fast_hot and -4.42 to +5.07 ns at the crossings (`lag` on the extracted core, `signoff sim` of both configurations on commit 3152e09), and the channel starts within 4.3 to 5.1 us.
