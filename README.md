@@ -85,7 +85,7 @@ Outside CI, `make linearity` converted nine fields at 512 clocks on transistors 
 
 The cells that stay schematic carry an estimated wire capacitance on each net, commented with its length. The core is drawn, so its wiring comes from extraction instead.
 
-The OTA biases itself from a constant-gm cell. Its input pair runs at the cell's current density, so the pair's 1/gm follows the cell's res_high_po resistor, and the resistor in series with each integrating capacitor is the same type and width. The cell's resistor carries its current between the gate and the drain of its one-unit transistor, and both of the cell's transistors have their sources at vss, so gm·R holds no factor of the body effect. The lag of the de-integration ramp then stays within a few nanoseconds over the corners. Every other OTA current is mirrored from the same cell in fixed ratios.
+The OTA biases itself from a constant-gm cell. Its input pair runs near the cell's current density, so the pair's 1/gm follows the cell's res_high_po resistor, and the resistor in series with each integrating capacitor is the same type and width. The cell's resistor carries its current between the gate and the drain of its one-unit transistor, and both of the cell's transistors have their sources at vss, so gm·R holds no factor of the body effect. The four-unit transistor sits under an lvt cascode, gated from two stacked diodes on an always-on weak pull-up, so that its drain does not follow the supply and gm·R stays within a narrow band at every supply. The lag of the de-integration ramp then stays within ±6 ns at the corners and the crossings. Every other OTA current is mirrored from the same cell in fixed ratios.
 
 ## Layout
 
@@ -162,10 +162,8 @@ The constant-gm cell's loop has a return ratio of 0.49 to 0.59 at DC and at most
 
 `signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The drawn core's own row, `core_pm_diff`, is judged on the core's extraction, with bias, steer and dcm_amp as the bench's own fixtures. The open rows are these:
 
-- At the crossings, the OTA lag (one attempt, a cascoded constant-gm cell, was taken back out because it left the channel unsettled at slow_cold), and the top of the output range and the gain at the range ends at fast_hot_low_supply, where the output stacks leave 0.936 V of range against the 0.96 V needed.
-- The top of the output range judged about the output common mode at slow_cold, where the common mode follows the raised drains to 0.82 V. An output CM reference of its own is planned, with the capacitors preset in reset (design review Q3).
-- The stack margin over 30 mismatch samples at slow_cold, on the single-unit sinks of the bias cell.
-- Not built yet: the layout lanes of design review Y7 to Y9 (quad feeds from the centre, a vss lane between the integrator inputs and the reset lanes, mirrored drain lanes) with a recorded RC extraction, and lower offsets of the drain CM amplifier and the CMFB (Y15).
+- At fast_hot_low_supply, the top of the output range, its margin about the output common mode and the gain at the range ends, because the output stacks leave about 0.94 V of range there against the 0.96 V needed, and the top of the range at slow_low_rc, 0.6 mV short. An output CM reference of its own is planned, with the capacitors preset in reset (design review Q3), and the output devices need a saturation-voltage budget.
+- Not built yet: a vss lane between the integrator inputs and the reset lanes, mirrored drain lanes and a centre feed of the quads (design review Y7 to Y9), lower offsets of the drain CM amplifier and the CMFB (Y15), and the loss judged over mismatch samples.
 
 The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.
 
