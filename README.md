@@ -101,7 +101,7 @@ You need the tools of this machine: ngspice 45 with XSPICE `d_cosim` and its Ica
 |---|---|
 | `make` | netlists the schematics, builds the logic and converts +25 mT at tt, printing the code |
 | `make layout` | draws the core into `build/layout/core.gds` |
-| `make test` | what CI runs: builds everything from source, runs the script tests, `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` whole, and prints `signoff/pending` |
+| `make test` | what CI runs: builds everything from source, runs the script tests, `signoff run signoff/kelmag.toml`, `signoff run signoff/core.toml` and `signoff run signoff/crossings.toml` whole, and prints `signoff/pending` |
 | `make crossings` | the block benches at the four crossings, two at a time, recorded in `doc/crossings.md` (CI runs the same configuration, `signoff/crossings.toml`, whole) |
 | `make fixtures` | netlists bias, steer and dcm_amp as subcircuits, which the drawn core's bench holds as its own fixtures |
 | `make linearity` | nine 512-clock conversions at slow_cold and fast_hot, outside CI, recorded in `doc/linearity.md` |
@@ -133,7 +133,7 @@ A conversion starts on the first rising clock edge that sees `start` high while 
 
 ## Benches
 
-Every analog bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The model, logic and flow benches are commands that print their figures the same way. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. `bias` reads device operating points, which the flat extraction does not name, so it rebuilds the core from its schematic sub-blocks for the stack margins. `cgm_start` runs the start-up on the extracted core, but breaks the constant-gm loop in a schematic copy of the OTA, because that loop is closed inside the drawn core.
+Every analog bench is a plain ngspice deck under `benches/` that prints its figures as `name = value`. The model, logic and flow benches are commands that print their figures the same way. The conversion benches share `benches/channel.spice`, which ramps the supply over 2 us, releases `rst_n` at 0.5 us, starts the clock at 6 us and pulses `start` at 8 us, except the offset run, which starts at 6.25 us because the clock edges cost most of its time. Every logic input and the clock reach the chip through 200 Ohm and a kit buffer. In `signoff/kelmag.toml` the core is simulated from its extraction, while the other cells are schematics. `bias` reads device operating points, which the flat extraction does not name, so it rebuilds the core from its schematic sub-blocks for the stack margins. `cgm_start` runs the start-up on the extracted core, but breaks the constant-gm loop in a schematic copy of the OTA, because that loop is closed inside the drawn core.
 
 | Bench | What it runs | Figures |
 |---|---|---|
