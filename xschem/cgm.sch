@@ -12,10 +12,10 @@ C {iopin.sym} -700 300 0 1 {name=p5 lab=vn_g}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 1 {name=Mp1 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror of Mp2} -180 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 1 {name=Mn1 L=4 W=30 nf=1 mult=1 ad=8.7 pd=60.58 as=8.7 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {one unit, long against DIBL; W/L 7.5
-against the pair's 20, which sets how
-gm*R moves between the corners; its
-gate sits I*Rb above that of Mn2} -160 150 0 0 0.2 0.2 {}
+T {one unit, long against DIBL. W/L 7.5
+against the pair's 20 sets how gm*R
+moves over the corners. Its gate
+sits I*Rb above that of Mn2} -160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=Mp2 L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one current unit, same as
 every OTA source} 60 -300 0 0 0.2 0.2 {}
@@ -123,9 +123,9 @@ N 220 0 260 0 {}
 C {lab_pin.sym} 260 0 0 1 {name=l21 lab=vss}
 C {lab_wire.sym} 220 50 3 0 {name=l22 lab=d2}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=Mpb L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up, about 0.5 uA; on from
-power-up, so the cascode adds no
-state at zero current} 960 -300 0 0 0.2 0.2 {}
+T {weak pull-up, about 0.5 uA. It is on
+from power-up, so the cascode adds
+no state at zero current} 960 -300 0 0 0.2 0.2 {}
 N 880 -200 840 -200 {}
 C {lab_pin.sym} 840 -200 0 0 {name=l23 lab=vss}
 N 920 -230 920 -260 {}

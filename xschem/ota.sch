@@ -111,9 +111,9 @@ current} -700 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -260 -520 0 1 {name=Mcn L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one unit set by the CMFB} -450 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -340 0 0 {name=Mqn L=3 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {pfet cascode; L = 3 trades output
-resistance against the gate
-capacitance at the fold} -740 -410 0 0 0.2 0.2 {}
+T {pfet cascode, L = 3 to trade output
+resistance against gate capacitance
+at the fold} -740 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -100 0 0 {name=Mkn L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nfet cascode, wide for
 the low output end} -420 -170 0 0 0.2 0.2 {}
@@ -187,9 +187,9 @@ current} 560 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -520 0 0 {name=Mcp L=4 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one unit set by the CMFB} 306 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -340 0 1 {name=Mqp L=3 W=160 nf=1 mult=1 ad=46.4 pd=320.58 as=46.4 ps=320.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {pfet cascode; L = 3 trades output
-resistance against the gate
-capacitance at the fold} 580 -410 0 0 0.2 0.2 {}
+T {pfet cascode, L = 3 to trade output
+resistance against gate capacitance
+at the fold} 580 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 1 {name=Mkp L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {nfet cascode, wide for
 the low output end} 300 -170 0 0 0.2 0.2 {}
