@@ -194,4 +194,4 @@ Removing the return cascode gate's cascode left its source net held by its estim
 
 ## Lag spread of 25 ns, third attempt
 
-With the comparator and wire on the outputs, the lag still read +7.1 and +8.2 ns at ss, 1.62 V, -10 C and -15.8 ns at fast_high_rc. The constant-gm cell's four-unit transistor is now held under an lvt cascode whose gate comes from two stacked diodes fed by an always-on weak pull-up, so the cell starts from a supply ramp without waiting for its own current, unlike the cascode of the second attempt, which left the channel unsettled at slow_cold. The cell's transistors are L = 4 against drain-induced barrier lowering, the OTA's input pair is W = 20, L = 1 (four units) and its pfet cascodes L = 3, and the lag resistors are 6.56 um, sized from the extracted lag. The lag reads +0.66, +5.44 and -1.62 ns at tt, slow_cold and fast_hot and -4.42 to +5.07 ns at the crossings (`lag` on the extracted core, `signoff sim` of both configurations on commit 3152e09), and the channel starts within 4.3 to 5.1 us.
+With the comparator and wire on the outputs, the lag still read +7.1 and +8.2 ns at ss, 1.62 V, -10 C and -15.8 ns at fast_high_rc. The constant-gm cell's four-unit transistor is now held under an lvt cascode whose gate comes from two stacked diodes fed by an always-on weak pull-up, so the cell starts from a supply ramp without waiting for its own current, unlike the cascode of the second attempt, which left the channel unsettled at slow_cold. The spread had three parts of 2 to 3% each: the four-unit transistor's drain conductance as its drain followed the supply (gm·Rb rose 3.7% from 1.62 to 1.98 V), the pair current lost at the fold, and the pair's gate capacitance against the capacitor corner. Lengthening the cell's transistors alone (L = 4 and 8) left a predicted -7.0 to +11.4 ns, the cell and the pair at L = 4 the same spread shifted by the pair's capacitance, both deeper in weak inversion a non-linear ramp, a cascode gated from a third pfet unit a cell latched at its start-up current at slow_cold, and the small pair under the L = 4 pfet cascodes 49.3 degrees of differential margin at fast_hot. The cell's transistors are now W = 30, L = 4, the OTA's input pair W = 20, L = 1 (four units) and its pfet cascodes L = 3, and the lag resistors are 6.56 um, sized from the extracted lag. The lag reads +0.66, +5.44 and -1.62 ns at tt, slow_cold and fast_hot and -4.42 to +5.07 ns at the crossings (`lag` on the extracted core, `signoff sim` of both configurations on commit 3152e09), and the channel starts within 4.3 to 5.1 us.
