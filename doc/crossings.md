@@ -21,68 +21,72 @@ The core is simulated from its extraction, except in `bias` and `cgm_start`, whi
 
 ## Results
 
-Run on commit b58ca21, 2026-12-24 07:05 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 5 of 21 rows were not met.
+Run on commit 2ff8cef, 2026-12-25 02:52 UTC, at slow_cold_typical_rc, fast_hot_low_supply, slow_low_rc, fast_high_rc. 3 of 25 rows were not met.
 
 | Row | Limit | slow_cold_typical_rc | fast_hot_low_supply | slow_low_rc | fast_high_rc | Status |
 |---|---|---|---|---|---|---|
-| `tail_current` | at least 39.6, at most 40.4 uA | 40.073 | 39.813 | 40.049 | 39.854 | met on the schematic (worst at fast_hot_low_supply) |
-| `tail_ref_ratio` | at least 121.65, at most 125.35 | 123.88 | 123.67 | 123.83 | 123.8 | met on the schematic (worst at slow_cold_typical_rc) |
+| `tail_current` | at least 39.6, at most 40.4 uA | 40.055 | 39.864 | 40.055 | 39.871 | met on the schematic (worst at fast_hot_low_supply) |
+| `tail_ref_ratio` | at least 121.65, at most 125.35 | 123.82 | 123.82 | 123.82 | 123.84 | met on the schematic (worst at fast_high_rc) |
 | `tail_ref_ratio_refgen` | at least 121.65, at most 125.35 | 124.03 | 124.01 | 124.03 | 123.98 | met on the schematic (worst at slow_low_rc) |
 | `ref_inj_ratio` | at least 1.98, at most 2.02 | 1.9999 | 2 | 1.9999 | 2 | met on the schematic (worst at slow_low_rc) |
 | `comparator_noise` | at most 200 uV rms | 127.62 | 187.84 | 143.75 | 149.78 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_differential` | at least 55 deg | 70.993 | 60.495 | 70.124 | 61.476 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_drain_cm` | at least 55 deg | 77.39 | 74.178 | 76.067 | 75.963 | met on the schematic (worst at fast_hot_low_supply) |
-| `pm_output_cm` | at least 55 deg | 86.387 | 83.306 | 86.374 | 83.579 | met on the schematic (worst at fast_hot_low_supply) |
-| `drain_cm_error` | at least -15, at most 15 mV | 0.29634 | 3.144 | 2.0942 | 4.8349 | met on the schematic (worst at fast_high_rc) |
-| `ota_swing_low` | at most 0.32 V | 0.17916 | 0.23256 | 0.050501 | 0.24119 | met on the schematic (worst at fast_high_rc) |
-| `ota_swing_high` | at least 1.28 V | 1.2959 | 1.1894 | 1.2893 | 1.5364 | missed on the schematic (worst at fast_hot_low_supply) |
-| `ota_lag` | at least -6, at most 6 ns | 14.339 | 5.3076 | 14.63 | -13.68 | missed on the schematic (worst at slow_low_rc) |
-| `pm_vg_buffer` | at least 55 deg | 87.104 | 84.722 | 87.914 | 82.355 | met on the schematic (worst at fast_high_rc) |
-| `pm_vcm_buffer` | at least 55 deg | 88.717 | 88.039 | 88.45 | 88.551 | met on the schematic (worst at fast_hot_low_supply) |
-| `ota_gain_mid` | at least 66 dB | 68.659 | 69.127 | 68.488 | 72.753 | met on the schematic (worst at slow_low_rc) |
-| `ota_gain_ends` | at least 60 dB | 65.851 | 54.462 | 66.209 | 71.847 | missed on the schematic (worst at fast_hot_low_supply) |
-| `output_cm_error_ends` | at most 50 mV | 12.591 | 10.222 | 10.666 | 18.729 | met on the schematic (worst at fast_high_rc) |
-| `integrator_loss` | at most 0.5 % | 0.4667 | 0.60239 | 0.63987 | 0.20378 | missed on the schematic (worst at slow_low_rc) |
-| `stack_margin` | at least 50 mV | 51.984 | 42.655 | 34.045 | 9.0851 | missed on the schematic (worst at fast_high_rc) |
-| `cgm_startup` | at most 10 us | 3.5581 | 1.9564 | 3.3559 | 1.349 | met on the schematic (worst at slow_cold_typical_rc) |
-| `cgm_return_ratio_peak` | at most 0.9 | 0.8069 | 0.80387 | 0.80699 | 0.80978 | met on the schematic (worst at fast_high_rc) |
+| `pm_differential` | at least 55 deg | 67.792 | 60.197 | 66.135 | 63.827 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_drain_cm` | at least 55 deg | 66.667 | 63.453 | 64.325 | 65.204 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_output_cm` | at least 55 deg | 87.059 | 82.864 | 86.311 | 85.483 | met on the schematic (worst at fast_hot_low_supply) |
+| `drain_cm_error` | at least -15, at most 15 mV | -4.4609 | -4.5452 | -5.9722 | 5.5908 | met on the schematic (worst at slow_low_rc) |
+| `ota_swing_low` | at most 0.32 V | 0.1907 | 0.24627 | 0.19346 | 0.2382 | met on the schematic (worst at fast_hot_low_supply) |
+| `ota_swing_high` | at least 1.28 V | 1.2882 | 1.1932 | 1.2794 | 1.5497 | missed on the schematic (worst at fast_hot_low_supply) |
+| `ota_swing_low_margin` | at least 0 mV | 107.49 | 50.664 | 100.66 | 74.77 | met on the schematic (worst at fast_hot_low_supply) |
+| `ota_swing_high_margin` | at least 0 mV | 30.031 | -63.724 | 25.302 | 276.68 | missed on the schematic (worst at fast_hot_low_supply) |
+| `ota_lag` | at least -6, at most 6 ns | 5.0715 | 0.50533 | 4.4318 | -4.4153 | met on the schematic (worst at slow_cold_typical_rc) |
+| `pm_vg_buffer` | at least 55 deg | 75.673 | 73.299 | 75.857 | 74.268 | met on the schematic (worst at fast_hot_low_supply) |
+| `pm_vcm_buffer` | at least 55 deg | 88.771 | 88.067 | 88.51 | 88.577 | met on the schematic (worst at fast_hot_low_supply) |
+| `ota_gain_mid` | at least 66 dB | 68.717 | 67.513 | 68.664 | 71.38 | met on the schematic (worst at fast_hot_low_supply) |
+| `ota_gain_ends` | at least 60 dB | 65.29 | 54.931 | 64.873 | 70.4 | missed on the schematic (worst at fast_hot_low_supply) |
+| `output_cm_error_ends` | at most 50 mV | 6.7451 | 11.487 | 5.563 | 17.524 | met on the schematic (worst at fast_high_rc) |
+| `integrator_loss` | at most 0.5 % | 0.14556 | 0.13338 | 0.12954 | 0.13933 | met on the schematic (worst at slow_cold_typical_rc) |
+| `stack_margin` | at least 50 mV | 62.186 | 56.572 | 62.187 | 62.365 | met on the schematic (worst at fast_hot_low_supply) |
+| `halves_vds` | at least 0.46 V | 0.50756 | 0.48093 | 0.50063 | 0.50197 | met on the schematic (worst at fast_hot_low_supply) |
+| `drain_level` | at least 0.75, at most 0.85 V | 0.77872 | 0.7806 | 0.77183 | 0.81372 | met on the schematic (worst at slow_low_rc) |
+| `cgm_startup` | at most 10 us | 2.398 | 1.4817 | 2.3788 | 0.83636 | met on the schematic (worst at slow_cold_typical_rc) |
+| `cgm_return_ratio_peak` | at most 0.9 | 0.71184 | 0.71297 | 0.71144 | 0.71492 | met on the schematic (worst at fast_high_rc) |
 
 Every figure that the benches printed:
 
 | Figure | slow_cold_typical_rc | fast_hot_low_supply | slow_low_rc | fast_high_rc |
 |---|---|---|---|---|
-| `bias.stack_margin_min_mv` | 51.984 | 42.655 | 34.045 | 9.0851 |
-| `bias.stack_margin_core_min_mv` | 51.984 | 46.42 | 34.588 | 91.346 |
-| `bias.margin_half_mv` | 168.69 | 112.22 | 126.07 | 244.22 |
-| `bias.margin_tail_cascode_mv` | 202.72 | 55.245 | 222.07 | 9.0851 |
-| `bias.margin_tail_sink_mv` | 52.41 | 42.655 | 34.306 | 104.63 |
-| `bias.margin_return_mv` | 182.28 | 119.58 | 117.42 | 264.71 |
-| `bias.margin_ota_top_mv` | 72.979 | 83.583 | 67.978 | 120.66 |
-| `bias.margin_ota_pcascode_mv` | 622.63 | 622.33 | 658.33 | 828.58 |
-| `bias.margin_ota_ncascode_mv` | 608.39 | 443.98 | 565.44 | 576.72 |
-| `bias.margin_ota_sink_mv` | 63.043 | 77.669 | 61.513 | 91.346 |
-| `bias.margin_dcm_tail_mv` | 124.28 | 104.29 | 88.257 | 235.07 |
-| `bias.stack_margin_index` | 41 | 3 | 7 | 2 |
-| `bias.vcm_v` | 0.78071 | 0.67432 | 0.73802 | 0.82128 |
-| `bias.vg_v` | 1.293 | 1.1099 | 1.295 | 1.1298 |
-| `bias.ms_v` | 0.4113 | 0.30071 | 0.41281 | 0.31775 |
-| `bias.drain_cm_v` | 0.77951 | 0.67513 | 0.73861 | 0.82384 |
-| `bias.output_cm_v` | 0.77017 | 0.66589 | 0.72954 | 0.80467 |
-| `bias.return_gate_v` | 0.23228 | 0.35517 | 0.23136 | 0.71558 |
-| `bias.replica_drain_v` | 0.41012 | 0.52748 | 0.38508 | 0.94771 |
-| `bias.return_cascode_gate_v` | 0.38239 | 0.72865 | 0.46103 | 0.91699 |
-| `bias.trim_gate_v` | 0.7085 | 0.97585 | 0.71554 | 1.3446 |
-| `bias.ota_top_gate_v` | 0.94096 | 1.2351 | 0.92957 | 1.6174 |
-| `bias.ota_cascode_gate_v` | 0.78674 | 1.0158 | 0.77602 | 1.3639 |
-| `bias.ncascode_gate_v` | 0.72958 | 0.69495 | 0.73761 | 0.69333 |
-| `bias.halves_vds_v` | 0.36821 | 0.37442 | 0.3258 | 0.50609 |
-| `bias.tail_ua` | 40.073 | 39.813 | 40.049 | 39.854 |
-| `bias.ibref_ua` | -1.2939 | -1.2878 | -1.2937 | -1.2876 |
-| `bias.ibcmp_ua` | -5.392 | -5.3588 | -5.4678 | -5.2295 |
-| `bias.tail_ref_ratio` | 123.88 | 123.67 | 123.83 | 123.8 |
-| `bias.bias_supply_ua` | 32.998 | 33.731 | 33.254 | 33.953 |
-| `bias.core_supply_ua` | 125.84 | 160.13 | 139.57 | 139.68 |
-| `bias.ota_supply_ua` | 77.494 | 111.72 | 91.164 | 90.279 |
+| `bias.stack_margin_min_mv` | 62.186 | 56.572 | 62.187 | 62.365 |
+| `bias.stack_margin_core_min_mv` | 65.354 | 63.127 | 65.354 | 64.821 |
+| `bias.margin_half_mv` | 302.91 | 211.74 | 295.98 | 232.59 |
+| `bias.margin_tail_cascode_mv` | 67.565 | 56.572 | 67.6 | 66.801 |
+| `bias.margin_tail_sink_mv` | 62.186 | 60.386 | 62.187 | 62.365 |
+| `bias.margin_return_mv` | 205.11 | 152.87 | 141.45 | 317.76 |
+| `bias.margin_ota_top_mv` | 86.957 | 96.602 | 84.1 | 120.18 |
+| `bias.margin_ota_pcascode_mv` | 597.5 | 497.45 | 593.19 | 847.03 |
+| `bias.margin_ota_ncascode_mv` | 602.52 | 540.9 | 592.83 | 567.98 |
+| `bias.margin_ota_sink_mv` | 75.301 | 90.1 | 76.136 | 90.69 |
+| `bias.margin_dcm_tail_mv` | 124.72 | 195.86 | 119.6 | 223.72 |
+| `bias.stack_margin_index` | 3 | 2 | 3 | 3 |
+| `bias.vcm_v` | 0.78484 | 0.78798 | 0.77958 | 0.8105 |
+| `bias.vg_v` | 1.1295 | 1.1197 | 1.1296 | 1.1343 |
+| `bias.ms_v` | 0.27116 | 0.29967 | 0.2712 | 0.31175 |
+| `bias.drain_cm_v` | 0.77872 | 0.7806 | 0.77183 | 0.81372 |
+| `bias.output_cm_v` | 0.77936 | 0.7784 | 0.77518 | 0.79514 |
+| `bias.return_gate_v` | 0.23258 | 0.35586 | 0.2322 | 0.71508 |
+| `bias.replica_drain_v` | 0.40935 | 0.52662 | 0.38288 | 0.95061 |
+| `bias.return_cascode_gate_v` | 0.35504 | 0.68676 | 0.43205 | 0.85297 |
+| `bias.trim_gate_v` | 0.47983 | 0.67658 | 0.47153 | 1.1042 |
+| `bias.ota_top_gate_v` | 0.93293 | 1.2268 | 0.91978 | 1.6178 |
+| `bias.ota_cascode_gate_v` | 0.77037 | 1.007 | 0.75442 | 1.3852 |
+| `bias.ncascode_gate_v` | 0.75175 | 0.71663 | 0.76402 | 0.69225 |
+| `bias.halves_vds_v` | 0.50756 | 0.48093 | 0.50063 | 0.50197 |
+| `bias.tail_ua` | 40.055 | 39.864 | 40.055 | 39.871 |
+| `bias.ibref_ua` | -1.294 | -1.2878 | -1.294 | -1.2878 |
+| `bias.ibcmp_ua` | -5.3597 | -5.3104 | -5.3597 | -5.3064 |
+| `bias.tail_ref_ratio` | 123.82 | 123.82 | 123.82 | 123.84 |
+| `bias.bias_supply_ua` | 37.311 | 37.373 | 37.321 | 37.468 |
+| `bias.core_supply_ua` | 135.73 | 171.76 | 153.6 | 140.19 |
+| `bias.ota_supply_ua` | 87.197 | 122.94 | 105.12 | 89.742 |
 | `refgen.ref_neg_na` | -322.5 | -322.54 | -322.5 | -322.62 |
 | `refgen.ref_cm_neg_na` | -0.035369 | -0.034694 | -0.020496 | -0.040413 |
 | `refgen.inj_na` | 161.26 | 161.27 | 161.25 | 161.31 |
@@ -134,68 +138,71 @@ Every figure that the benches printed:
 | `comparator.kick_diff_uv` | 2.6952 | 5.2346 | 2.5727 | 5.9344 |
 | `comparator.kick_cm_uv` | 56.284 | 78.812 | 64.805 | 92.96 |
 | `comparator.idd_ua` | 19.39 | 19.966 | 19.411 | 20.501 |
-| `loops.drain_cm_error_mv` | 0.29634 | 3.144 | 2.0942 | 4.8349 |
-| `loops.output_cm_error_mv` | -12.507 | -10.556 | -10.618 | -18.741 |
-| `loops.ota_gain_rest_db` | 69.423 | 70.727 | 69.121 | 73.034 |
-| `loops.swing_low_v` | 0.17916 | 0.23256 | 0.050501 | 0.24119 |
-| `loops.swing_high_v` | 1.2959 | 1.1894 | 1.2893 | 1.5364 |
-| `loops.ota_gain_mid_db` | 68.659 | 69.127 | 68.488 | 72.753 |
-| `loops.mid_low_v` | 0.41818 | 0.31376 | 0.37739 | 0.45254 |
-| `loops.mid_high_v` | 1.1182 | 1.0138 | 1.0774 | 1.1525 |
-| `loops.ota_gain_ends_db` | 65.851 | 54.462 | 66.209 | 71.847 |
-| `loops.output_cm_error_ends_mv` | 12.591 | 10.222 | 10.666 | 18.729 |
-| `loops.ends_low_v` | 0.28812 | 0.1841 | 0.24735 | 0.32255 |
-| `loops.ends_high_v` | 1.2481 | 1.1441 | 1.2074 | 1.2825 |
-| `loops.fu` | 2.6206e+05 to 4.5466e+06 | 1.6352e+05 to 5.3373e+06 | 2.463e+05 to 5.5191e+06 | 1.646e+05 to 3.8369e+06 |
-| `loops.pu` | -109.01 to -53.052 | -119.5 to -65.184 | -109.88 to -55.204 | -118.52 to -57.308 |
-| `loops.pm_diff_reset_deg` | 89.539 | 90.365 | 91.144 | 116.19 |
-| `loops.pm_diff_integrate_deg` | 70.993 | 60.495 | 70.124 | 61.476 |
-| `loops.pm_diff_deintegrate_deg` | 75.772 | 63.372 | 74.147 | 66.737 |
-| `loops.pm_output_cm_reset_deg` | 86.387 | 83.306 | 86.374 | 83.579 |
-| `loops.pm_output_cm_integrate_deg` | 124.17 | 114.41 | 124.8 | 121.1 |
-| `loops.pm_output_cm_deintegrate_deg` | 87.57 | 92.118 | 87.551 | 85.066 |
-| `loops.pm_drain_cm_short_deg` | 77.391 | 74.178 | 76.068 | 75.963 |
-| `loops.pm_drain_cm_int_deg` | 126.95 | 114.82 | 122.54 | 122.69 |
-| `loops.pm_diff_deg` | 70.993 | 60.495 | 70.124 | 61.476 |
-| `loops.pm_output_cm_deg` | 86.387 | 83.306 | 86.374 | 83.579 |
-| `loops.pm_drain_cm_deg` | 77.39 | 74.178 | 76.067 | 75.963 |
-| `loops.fu_diff_reset_mhz` | 4.5466 | 5.3373 | 5.5191 | 3.3119 |
-| `loops.fu_diff_integrate_mhz` | 3.4302 | 4.1704 | 4.1992 | 3.1356 |
-| `loops.fu_diff_deintegrate_mhz` | 4.2643 | 5.117 | 5.2316 | 3.8369 |
-| `loops.fu_output_cm_integrate_mhz` | 0.26206 | 0.55397 | 0.37915 | 0.38831 |
-| `loops.fu_drain_cm_short_mhz` | 1.2081 | 0.96068 | 1.2149 | 0.91671 |
-| `loops.fu_drain_cm_int_mhz` | 0.27605 | 0.16352 | 0.2463 | 0.1646 |
-| `buffers.vg_v` | 1.2851 | 1.1151 | 1.2871 | 1.1425 |
-| `buffers.vcm_v` | 0.78218 | 0.68199 | 0.7401 | 0.83167 |
-| `buffers.tail_ua` | 40.071 | 39.817 | 40.046 | 39.864 |
-| `buffers.fu_vg` | 3.7758e+06 | 3.0276e+06 | 3.6209e+06 | 3.2939e+06 |
-| `buffers.phase_vg` | -92.896 | -95.278 | -92.086 | -97.645 |
-| `buffers.dc_gain_vg_db` | 31.285 | 32.312 | 31.275 | 32.865 |
-| `buffers.fu_vg_mhz` | 3.7758 | 3.0276 | 3.6209 | 3.2939 |
-| `buffers.fu_vcm` | 2.6328e+06 | 2.4062e+06 | 2.976e+06 | 1.9217e+06 |
-| `buffers.phase_vcm` | -91.283 | -91.961 | -91.55 | -91.449 |
-| `buffers.dc_gain_vcm_db` | 36.273 | 36.172 | 36.283 | 36.346 |
-| `buffers.fu_vcm_mhz` | 2.6328 | 2.4062 | 2.976 | 1.9217 |
-| `buffers.pm_vg_deg` | 87.104 | 84.722 | 87.914 | 82.355 |
-| `buffers.pm_vcm_deg` | 88.717 | 88.039 | 88.45 | 88.551 |
-| `lag.v0` | 1.6793e-12 | -1.0601e-12 | 3.6625e-12 | 1.7163e-12 |
-| `lag.v1` | 0.012843 | 0.014577 | 0.014439 | 0.011825 |
-| `lag.v2` | 0.038902 | 0.043886 | 0.043746 | 0.035157 |
-| `lag.ota_lag_ns` | 14.339 | 5.3076 | 14.63 | -13.68 |
-| `lag.ramp_mv_per_us` | 13.03 | 14.655 | 14.654 | 11.666 |
-| `loss.h0` | -0.0047475 | -0.0050902 | -0.0052219 | -0.0043146 |
-| `loss.h1` | -0.41974 | -0.47116 | -0.47113 | -0.37687 |
-| `loss.d0` | -0.0047495 | -0.0051217 | -0.0052004 | -0.0044141 |
-| `loss.d1` | -0.42169 | -0.47402 | -0.4741 | -0.37774 |
-| `loss.step_h_mv` | -415 | -466.07 | -465.9 | -372.56 |
-| `loss.step_d_mv` | -416.94 | -468.89 | -468.9 | -373.32 |
-| `loss.loss_pct` | 0.4667 | 0.60239 | 0.63987 | 0.20378 |
-| `cgm_start.cgm_return_ratio` | 0.8069 | 0.80387 | 0.80699 | 0.80978 |
-| `cgm_start.cgm_return_ratio_dc` | 0.42325 | 0.41213 | 0.42737 | 0.39073 |
+| `loops.drain_cm_error_mv` | -4.4609 | -4.5452 | -5.9722 | 5.5908 |
+| `loops.output_cm_error_mv` | -6.6517 | -11.047 | -5.4582 | -17.534 |
+| `loops.output_cm_v` | 0.77819 | 0.77694 | 0.77412 | 0.79297 |
+| `loops.ota_gain_rest_db` | 69.546 | 70.466 | 69.566 | 71.634 |
+| `loops.swing_low_v` | 0.1907 | 0.24627 | 0.19346 | 0.2382 |
+| `loops.swing_high_v` | 1.2882 | 1.1932 | 1.2794 | 1.5497 |
+| `loops.swing_low_margin_mv` | 107.49 | 50.664 | 100.66 | 74.77 |
+| `loops.swing_high_margin_mv` | 30.031 | -63.724 | 25.302 | 276.68 |
+| `loops.ota_gain_mid_db` | 68.717 | 67.513 | 68.664 | 71.38 |
+| `loops.mid_low_v` | 0.42817 | 0.42688 | 0.4241 | 0.44297 |
+| `loops.mid_high_v` | 1.1282 | 1.1269 | 1.1241 | 1.143 |
+| `loops.ota_gain_ends_db` | 65.29 | 54.931 | 64.873 | 70.4 |
+| `loops.output_cm_error_ends_mv` | 6.7451 | 11.487 | 5.563 | 17.524 |
+| `loops.ends_low_v` | 0.2981 | 0.2965 | 0.29402 | 0.31298 |
+| `loops.ends_high_v` | 1.2581 | 1.2565 | 1.254 | 1.273 |
+| `loops.fu` | 1.7912e+05 to 5.6821e+06 | 1.2293e+05 to 6.9719e+06 | 1.6476e+05 to 7.2898e+06 | 1.3833e+05 to 4.4064e+06 |
+| `loops.pu` | -113.33 to -59.979 | -119.8 to -72.885 | -115.67 to -67.467 | -116.17 to -60.297 |
+| `loops.pm_diff_reset_deg` | 84.27 | 78.42 | 80.675 | 118.7 |
+| `loops.pm_diff_integrate_deg` | 67.792 | 60.197 | 66.135 | 63.827 |
+| `loops.pm_diff_deintegrate_deg` | 72.895 | 64.001 | 70.587 | 69.451 |
+| `loops.pm_output_cm_reset_deg` | 87.059 | 82.864 | 86.311 | 85.483 |
+| `loops.pm_output_cm_integrate_deg` | 114.79 | 95.313 | 103.74 | 108.62 |
+| `loops.pm_output_cm_deintegrate_deg` | 88.403 | 86.491 | 87.849 | 87.185 |
+| `loops.pm_drain_cm_short_deg` | 66.668 | 63.454 | 64.326 | 65.205 |
+| `loops.pm_drain_cm_int_deg` | 120.02 | 107.11 | 112.53 | 119.7 |
+| `loops.pm_diff_deg` | 67.792 | 60.197 | 66.135 | 63.827 |
+| `loops.pm_output_cm_deg` | 87.059 | 82.864 | 86.311 | 85.483 |
+| `loops.pm_drain_cm_deg` | 66.667 | 63.453 | 64.325 | 65.204 |
+| `loops.fu_diff_reset_mhz` | 5.6821 | 6.9718 | 7.2898 | 3.4527 |
+| `loops.fu_diff_integrate_mhz` | 4.2806 | 5.199 | 5.4741 | 3.4049 |
+| `loops.fu_diff_deintegrate_mhz` | 5.562 | 6.7363 | 7.0982 | 4.4064 |
+| `loops.fu_output_cm_integrate_mhz` | 0.63192 | 0.77363 | 0.81499 | 0.53646 |
+| `loops.fu_drain_cm_short_mhz` | 0.9395 | 0.75143 | 0.9569 | 0.71546 |
+| `loops.fu_drain_cm_int_mhz` | 0.17912 | 0.12293 | 0.16476 | 0.13833 |
+| `buffers.vg_v` | 1.126 | 1.1206 | 1.1261 | 1.1396 |
+| `buffers.vcm_v` | 0.78626 | 0.79406 | 0.78107 | 0.821 |
+| `buffers.tail_ua` | 40.054 | 39.864 | 40.054 | 39.873 |
+| `buffers.fu_vg` | 1.9615e+06 | 1.6775e+06 | 1.9672e+06 | 1.6774e+06 |
+| `buffers.phase_vg` | -104.33 | -106.7 | -104.14 | -105.73 |
+| `buffers.dc_gain_vg_db` | 37.059 | 36.944 | 37.059 | 37.501 |
+| `buffers.fu_vg_mhz` | 1.9615 | 1.6775 | 1.9672 | 1.6774 |
+| `buffers.fu_vcm` | 2.6255e+06 | 2.4049e+06 | 2.9365e+06 | 1.949e+06 |
+| `buffers.phase_vcm` | -91.229 | -91.933 | -91.49 | -91.423 |
+| `buffers.dc_gain_vcm_db` | 36.268 | 36.174 | 36.268 | 36.355 |
+| `buffers.fu_vcm_mhz` | 2.6255 | 2.4049 | 2.9365 | 1.949 |
+| `buffers.pm_vg_deg` | 75.673 | 73.299 | 75.857 | 74.268 |
+| `buffers.pm_vcm_deg` | 88.771 | 88.067 | 88.51 | 88.577 |
+| `lag.v0` | -1.631e-12 | -1.5892e-12 | -4.1815e-13 | 6.2045e-13 |
+| `lag.v1` | 0.012963 | 0.014646 | 0.014588 | 0.011717 |
+| `lag.v2` | 0.039023 | 0.043954 | 0.043895 | 0.035047 |
+| `lag.ota_lag_ns` | 5.0715 | 0.50533 | 4.4318 | -4.4153 |
+| `lag.ramp_mv_per_us` | 13.03 | 14.654 | 14.653 | 11.665 |
+| `loss.h0` | -0.0040294 | -0.0042695 | -0.004477 | -0.0034714 |
+| `loss.h1` | -0.42037 | -0.47257 | -0.47278 | -0.37624 |
+| `loss.d0` | -0.0048678 | -0.0051724 | -0.0053996 | -0.0043169 |
+| `loss.d1` | -0.42181 | -0.4741 | -0.47431 | -0.3776 |
+| `loss.step_h_mv` | -416.34 | -468.3 | -468.31 | -372.76 |
+| `loss.step_d_mv` | -416.94 | -468.93 | -468.91 | -373.28 |
+| `loss.loss_pct` | 0.14556 | 0.13338 | 0.12954 | 0.13933 |
+| `cgm_start.cgm_return_ratio` | 0.71184 | 0.71297 | 0.71144 | 0.71492 |
+| `cgm_start.cgm_return_ratio_dc` | 0.31075 | 0.29051 | 0.29399 | 0.34481 |
 | `cgm_start.vfinal` | 1.62 | 1.62 | 1.62 | 1.98 |
 | `cgm_start.t90` | 1.8e-06 | 1.8e-06 | 1.8e-06 | 1.8e-06 |
-| `cgm_start.vn_final` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
-| `cgm_start.vn_err_end` | 7.9161e-09 | 1.4103e-08 | 3.3136e-08 | 3.0405e-08 |
-| `cgm_start.t_settle` | 5.3581e-06 | 3.7564e-06 | 5.1559e-06 | 3.149e-06 |
-| `cgm_start.settle_us` | 3.5581 | 1.9564 | 3.3559 | 1.349 |
-| `cgm_start.cgm_vn_v` | 0.48793 | 0.40364 | 0.49483 | 0.39189 |
+| `cgm_start.vn_final` | 0.45711 | 0.3653 | 0.46476 | 0.34822 |
+| `cgm_start.vn_err_end` | 2.2275e-08 | 3.3547e-08 | 2.3352e-08 | 1.3287e-08 |
+| `cgm_start.t_settle` | 4.198e-06 | 3.2817e-06 | 4.1788e-06 | 2.6364e-06 |
+| `cgm_start.settle_us` | 2.398 | 1.4817 | 2.3788 | 0.83636 |
+| `cgm_start.cgm_vn_v` | 0.45711 | 0.3653 | 0.46476 | 0.34822 |
