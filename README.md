@@ -16,7 +16,7 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit c0c8d13 (2026-12-24, 1,844 s on 8 cores with nothing else running), the commit that rewired the constant-gm cell. Earlier CI runs, of commits 5ce1f1a and 8781ef8, took 1,826 and 1,825 s. `signoff run signoff/kelmag.toml` ended in SIGNOFF PASS. `signoff run signoff/core.toml` ended in SIGNOFF OPEN, which is not a sign-off, on its one `tool:` row (see below). The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
+The figures below come from the CI run of `make test` on a clean clone of commit 2ff8cef (2026-12-25, 1,267 s on 8 cores with nothing else running). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` ended in SIGNOFF PASS. `signoff run signoff/crossings.toml` ended in SIGNOFF OPEN, which is not a sign-off, on three rows of the output range at one crossing (see Open items). The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
@@ -24,49 +24,54 @@ The figures below come from the CI run of `make test` on a clean clone of commit
 | 2: code of +25 mT, 128 clocks | 60 to 68 | 65 | 65 | 65 | `convert_pos`, extracted |
 | 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -63 | `convert_neg`, extracted |
 | 3: test-mode difference, counts | 61 to 67 | 64 | 64 | 64 | `testmode`, extracted |
-| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.51 | 0.58 | 0.51 | `model`, model |
-| 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.060 | 0.062 | 0.057 | `noise`, extracted |
-| 6: offset sigma, 30 samples, mT | at most 8 | 6.66 | 7.37 | 6.00 | `offset`, extracted |
-| 7: supply current, uA | at most 250 at tt | 194.4 | | | `convert_pos`, extracted |
+| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.55 | 0.62 | 0.54 | `model`, model |
+| 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.091 | 0.093 | 0.090 | `noise`, extracted |
+| 6: offset sigma, 30 samples, mT | at most 8 | 3.81 | 4.11 | 3.49 | `offset`, extracted |
+| 7: supply current, uA | at most 250 at tt | 199.2 | | | `convert_pos`, extracted |
 | model against transistors, ±25 mT, counts | at most 2 | 0 | 0 | 0 | `model`, model and extracted |
-| start-up settling, us | at most 10 | 4.14 | 3.88 | 4.16 | `convert_pos`, extracted |
-| differential loop margin, degrees | at least 55 | 64.3 | 70.4 | 56.8 | `loops`, extracted |
-| drain CM loop margin, degrees | at least 55 | 76.0 | 78.6 | 73.0 | `loops`, extracted |
-| output CM loop margin, degrees | at least 55 | 84.5 | 86.4 | 82.2 | `loops`, extracted |
-| drawn core's differential margin, degrees | at least 55 | 64.3 | 70.4 | 56.8 | `core_loop`, extracted (open, see below) |
+| start-up settling, us | at most 10 | 4.70 | 4.21 | 5.33 | `convert_pos`, extracted |
+| differential loop margin, degrees | at least 55 | 64.8 | 69.1 | 59.4 | `loops`, extracted |
+| drain CM loop margin, degrees | at least 55 | 64.9 | 68.5 | 60.8 | `loops`, extracted |
+| output CM loop margin, degrees | at least 55 | 85.9 | 87.7 | 83.1 | `loops`, extracted |
+| drawn core's differential margin, degrees | at least 55 | 64.8 | 69.1 | 59.4 | `core_loop`, extracted |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
 | route violations | 0 | 0 | | | `flow` |
 | setup and hold slack at slow and fast, ns | at least 0 | 15.24, 0.37 (slow); 17.86, 0.10 (fast) | | | `flow` |
 
-Row 7 is the analog channel's current. The sequencer's power at 16 MHz from the flow's report is 79.9 uW at typical (64.6 at slow, 92.8 at fast), about 44 uA at 1.8 V, which gives about 238 uA for the whole channel at tt.
+Row 7 is the analog channel's current. The sequencer's power at 16 MHz from the flow's report is 79.9 uW at typical (64.6 at slow, 92.8 at fast), about 44 uA at 1.8 V, which gives about 243 uA for the whole channel at tt.
 
 The project adds its own rows on the block benches, from the same run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
-| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 71.7 | 69.5 | 72.1 | `loops`, extracted |
-| OTA gain, outputs at 0.32 and 1.28 V, dB | at least 60 | 70.4 | 64.3 | 60.2 | `loops`, extracted |
-| OTA output range, V | 0.32 to 1.28 inside it | 0.21 to 1.41 | 0.19 to 1.29 | 0.25 to 1.50 | `loops`, extracted |
-| output CM error, outputs at 0.32 and 1.28 V, mV | at most 50 | | 11.9 | | `loops`, extracted |
-| drain CM static error, mV | -15 to 15 | 3.0 | -0.8 | 7.4 | `loops`, extracted |
-| OTA lag in de-integration, ns | -6 to 6 | -2.8 | 4.1 | -4.7 | `lag`, extracted |
-| loss between drains and capacitors, % | at most 0.5 | 0.32 | 0.37 | 0.43 | `loss`, extracted |
-| input CM move over 1024 clocks, mV | -50 to 50 | | -0.7 | | `deint_cm`, extracted |
-| smallest stack margin, mV | at least 50 | 68.0 | 67.8 | 58.4 | `bias`, schematic |
-| tail current, uA | 39.6 to 40.4 | 39.97 | 40.08 | 39.85 | `bias`, schematic |
-| tail over reference current | 121.65 to 125.35 | 123.9 | 123.9 | 123.8 | `bias`, schematic |
+| OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.4 | 68.8 | 71.2 | `loops`, extracted |
+| OTA gain, outputs 0.48 V either side of their common mode, dB | at least 60 | 69.3 | 65.6 | 69.8 | `loops`, extracted |
+| OTA output range, V | 0.32 to 1.28 inside it | 0.21 to 1.42 | 0.19 to 1.29 | 0.25 to 1.53 | `loops`, extracted |
+| output range beyond the common mode ±0.48 V, low and high, mV | at least 0 | 92, 161 | 115, 34 | 57, 261 | `loops`, extracted |
+| output CM error, outputs at the range ends, mV | at most 50 | | 7.7 | | `loops`, extracted |
+| drain CM static error, mV | -15 to 15 | 0.8 | -3.8 | 3.6 | `loops`, extracted |
+| OTA lag in de-integration, ns | -6 to 6 | 0.66 | 5.44 | -1.62 | `lag`, extracted |
+| loss between drains and capacitors, % | at most 0.5 | 0.13 | 0.16 | 0.12 | `loss`, extracted |
+| input CM move over 1024 clocks, mV | -50 to 50 | | -1.0 | | `deint_cm`, extracted |
+| smallest stack margin, mV | at least 50 | 61.6 | 62.2 | 62.4 | `bias`, schematic |
+| smallest stack margin over 30 mismatch samples, mV | at least 50 | 56.2 | 56.7 | 56.0 | `bias`, schematic |
+| halves' drain-source voltage, V | at least 0.46 | 0.503 | 0.512 | 0.491 | `bias`, schematic |
+| drain common mode, V | 0.75 to 0.85 | 0.792 | 0.783 | 0.803 | `bias`, schematic |
+| tail current, uA | 39.6 to 40.4 | 39.96 | 40.06 | 39.87 | `bias`, schematic |
+| tail over reference current | 121.65 to 125.35 | 123.8 | 123.8 | 123.8 | `bias`, schematic |
 | tail over reference, from refgen's side | 121.65 to 125.35 | 124.0 | 124.0 | 124.0 | `refgen` |
 | reference over injector current | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | `refgen` |
+| noise known answer, 25 mT read back, mT | 24.5 to 25.5 | 24.97 | 25.03 | 24.92 | `noise`, extracted |
 | comparator noise, uV rms | at most 200 | 143 | 115 | 188 | `comparator` |
-| constant-gm start-up, us | at most 10 | 1.37 | 1.51 | 0.94 | `cgm_start`, extracted |
-| constant-gm return ratio at DC | at most 0.7 | 0.55 | 0.49 | 0.59 | `cgm_start`, schematic `ota` |
-| constant-gm return ratio, peak | at most 0.9 | 0.72 | 0.72 | 0.73 | `cgm_start`, schematic `ota` |
-| `vg` buffer margin, degrees | at least 55 | 86.2 | 86.9 | 85.2 | `buffers` |
-| `vcm` buffer margin, degrees | at least 55 | 88.5 | 88.9 | 88.0 | `buffers` |
+| constant-gm start-up, us | at most 10 | 1.34 | 2.41 | 0.80 | `cgm_start`, extracted |
+| constant-gm return ratio at DC | at most 0.7 | 0.32 | 0.32 | 0.31 | `cgm_start`, schematic `ota` |
+| constant-gm return ratio, peak | at most 0.9 | 0.71 | 0.71 | 0.71 | `cgm_start`, schematic `ota` |
+| `vg` buffer margin, degrees | at least 55 | 75.3 | 75.5 | 74.6 | `buffers` |
+| `vcm` buffer margin, degrees | at least 55 | 88.5 | 89.0 | 88.0 | `buffers` |
 
-The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.077 mm². The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
+The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.084 mm². The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 
-Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 67886fd), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, commit b58ca21).
+Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 67886fd), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, from the CI run of commit 2ff8cef).
 
 ## Blocks
 
@@ -91,7 +96,7 @@ The OTA biases itself from a constant-gm cell. Its input pair runs near the cell
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.082 mm² (82,193 um², `signoff run signoff/core.toml` with the widened lanes), about 3% over the 0.08 mm² of the plan, because the halves doubled their area and the lanes widened.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.084 mm² (83,889 um², `signoff run signoff/core.toml` in the CI run of 2ff8cef), about 5% over the 0.08 mm² of the plan, because the halves doubled their area, the lanes widened and the constant-gm cell gained its cascode.
 
 ## Using it
 
