@@ -88,37 +88,37 @@ One corner takes 220 to 280 s of CPU. The block runs take about 45 s of it, and 
 
 ## Results
 
-Simulated with `signoff sim signoff/kelmag.toml model --corner tt,slow_cold,fast_hot -j 2` on commit 90eb528, with the core extracted and the other cells as schematics.
+Taken from the model bench of the CI run of `make test` on a clean clone of commit 2ff8cef, with the core extracted and the other cells as schematics.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| INL over 41 fields at 512 clocks, counts | 0.554 | 0.710 | 0.525 |
-| worst field, mT | 2.5 | -12.5 | -2.5 |
-| gain, counts/mT | 10.237 | 10.246 | 10.210 |
-| offset, counts | 0.85 | 0.78 | 1.05 |
+| INL over 41 fields at 512 clocks, counts | 0.553 | 0.618 | 0.544 |
+| worst field, mT | -5 | 2.5 | 10 |
+| gain, counts/mT | 10.255 | 10.260 | 10.251 |
+| offset, counts | 0.83 | 0.73 | 0.95 |
 | model code of +25 and -25 mT, 128 clocks | 65, -63 | 65, -63 | 65, -63 |
 | transistor code of +25 and -25 mT, 128 clocks | 65, -63 | 65, -63 | 65, -63 |
 | agreement, counts | 0 | 0 | 0 |
-| CPU time of the bench, s | 280 | 220 | 281 |
+| CPU time of the bench, s | 316 | 275 | 322 |
 
-Row 4 (at most 1 count) and the agreement (at most 2 counts) are met at every corner. The stretch row of 0.5 count is missed at every corner. The three delays that shift every code's magnitude (OTA lag, comparator lag and reference turn-on) add to 7.5, 19.0 and 4.9 ns at tt, slow_cold and fast_hot, which is 0.12, 0.30 and 0.08 count, and rounding of the integer codes adds up to half a count.
+Row 4 (at most 1 count) and the agreement (at most 2 counts) are met at every corner. The stretch row of 0.5 count is missed at every corner. The three delays that shift every code's magnitude (OTA lag, comparator lag and reference turn-on) add to 5.8, 11.0 and 4.6 ns at tt, slow_cold and fast_hot, which is 0.09, 0.18 and 0.07 count, and rounding of the integer codes adds up to half a count.
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `tail_ua` | 39.97 | 40.08 | 39.85 |
+| `tail_ua` | 39.96 | 40.05 | 39.87 |
 | `ref_pos_ua`, `ref_neg_ua` | 0.3228 | 0.3233 | 0.3223 |
 | `inj_ua` | 0.1614 | 0.1617 | 0.1612 |
-| `cap_pf` | 24.86 | 27.78 | 22.11 |
-| `loss_pct` | 0.339 | 0.389 | 0.410 |
-| `leak_ns` | 0.249 | 0.267 | 0.315 |
-| `swing_pos_v`, `swing_neg_v` | 1.63 | 1.56 | 1.54 |
-| `ota_lag_ns` | 1.75 | 12.88 | -0.90 |
-| `open_step_mv` | -0.692 | -0.571 | -0.946 |
-| `close_step_mv` | -0.006 | -0.005 | -0.006 |
+| `cap_pf` | 24.87 | 27.78 | 22.11 |
+| `loss_pct` | 0.124 | 0.156 | 0.109 |
+| `leak_ns` | 0.077 | 0.111 | 0.069 |
+| `swing_pos_v`, `swing_neg_v` | 1.65 | 1.55 | 1.70 |
+| `ota_lag_ns` | 0.04 | 4.84 | -1.14 |
+| `open_step_mv` | -0.658 | -0.520 | -0.872 |
+| `close_step_mv` | -0.001 | -0.001 | -0.0004 |
 | `cmp_offset_mv` | 0 | 0 | 0 |
 | `cmp_lag_ns` | 4.34 | 5.08 | 3.69 |
 | `cmp_delay_ns` | 0.52 | 0.81 | 0.39 |
-| `short_fall_ns`, `short_rise_ns` | 5.10, 0.29 | 10.31, 0.45 | 3.13, 0.22 |
+| `short_fall_ns`, `short_rise_ns` | 5.10, 0.29 | 10.31, 0.45 | 3.12, 0.22 |
 | `sel_int_rise_ns`, `sel_int_fall_ns` | 1.25, 6.82 | 2.01, 12.37 | 0.94, 4.68 |
 | `ref_on_rise_ns`, `ref_on_fall_ns` | 1.45, 1.33 | 1.06, 1.09 | 2.06, 1.85 |
 | `inj_rise_ns`, `inj_fall_ns` | 2.65, 2.81 | 1.88, 1.94 | 3.64, 4.66 |
@@ -141,4 +141,4 @@ No field differs by more than a count, and 16 of the 18 codes are equal. The off
 
 ## Planted fault
 
-`tests/faults/intcap_series_doubled.patch` draws each lag-cancelling resistor twice its length (14.16 um instead of 7.08 um; 14.36 instead of 7.18 um before the constant-gm cell was rewired), in `layout/core.tcl` and `xschem/intcap.sch` alike. On a patched copy of commit 90eb528 at tt the model bench reads an OTA lag of -82.4 ns and an INL of 1.30 counts, so row 4 fails, while the transistors still convert +25 and -25 mT to 64 and -62 at 128 clocks, inside row 2, and the model agrees with them. At slow_cold and fast_hot only the lag was simulated on the patched copy (-90.5 and -67.9 ns, `model_core`), and the model with that lag in place of the corner's own gives an INL of 1.72 and 1.42 counts. `signoff/kelmag.toml` lists it as a `[[fault]]` of row 4.
+`tests/faults/intcap_series_doubled.patch` draws each lag-cancelling resistor twice its length (13.12 um instead of 6.56 um, and 14.16 instead of 7.08 um before the constant-gm cell was cascoded), in `layout/core.tcl` and `xschem/intcap.sch` alike. In the CI run of 2ff8cef it is caught by row 4, with an INL of 1.18 to 1.47 counts over the three corners. The figures below are from its first form. On a patched copy of commit 90eb528 at tt the model bench reads an OTA lag of -82.4 ns and an INL of 1.30 counts, so row 4 fails, while the transistors still convert +25 and -25 mT to 64 and -62 at 128 clocks, inside row 2, and the model agrees with them. At slow_cold and fast_hot only the lag was simulated on the patched copy (-90.5 and -67.9 ns, `model_core`), and the model with that lag in place of the corner's own gives an INL of 1.72 and 1.42 counts. `signoff/kelmag.toml` lists it as a `[[fault]]` of row 4.
