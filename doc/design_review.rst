@@ -393,7 +393,9 @@ case says otherwise.
        diode at the same length, and halves of twice the area at the same
        W/L, each two series segments of 72/12.96 because the kit's models
        end at L = 20.2 um. Row 6 at slow_cold read 4.70 mT on the changed
-       halves and trim (30 samples).
+       halves and trim (30 samples). With the bias replicas rebuilt and
+       the constant-gm cell cascoded, the CI run of 2ff8cef reads 3.81,
+       4.11 and 3.49 mT at tt, slow_cold and fast_hot.
      - row 6 at every corner
    * - Y7
      - Each quad was fed from a trunk on one side through one metal 1
