@@ -71,7 +71,7 @@ The project adds its own rows on the block benches, from the same run.
 
 The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.084 mm². The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 
-Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 67886fd), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, from the CI run of commit 2ff8cef).
+Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 18aa9eb, whose circuit is that of 2ff8cef), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, from the CI run of commit 2ff8cef).
 
 ## Blocks
 

@@ -14,7 +14,7 @@ You can convert fewer fields or corners, for example `make linearity LINEARITY_C
 
 ## Results
 
-Run on commit 67886fd, 2026-12-25 01:18 UTC, on the transistor netlists, the core extracted. 18 of 18 conversions gave a code.
+Run on commit 18aa9eb, 2026-12-25 03:10 UTC, on the transistor netlists, the core extracted. 18 of 18 conversions gave a code.
 
 | Field, mT | Ideal code | slow_cold code | slow_cold residue | fast_hot code | fast_hot residue |
 |---|---|---|---|---|---|

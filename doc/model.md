@@ -128,16 +128,16 @@ The open step is what gives the transistors their offset of about one count on t
 
 ## Against the transistor linearity record
 
-The linearity record converts nine fields at 512 clocks on transistors with the core extracted, at slow_cold and fast_hot (`make linearity` on commit b58ca21, `doc/linearity.md`). It reads an INL of 0.000 counts at slow_cold and 0.433 counts at fast_hot, with zero field reading +1. The model bench on the extracted core (commit 90eb528, whose circuit is that of b58ca21) gives these codes beside it.
+The linearity record converts nine fields at 512 clocks on transistors with the core extracted, at slow_cold and fast_hot (`make linearity` on commit 18aa9eb, whose circuit is that of 2ff8cef, `doc/linearity.md`). It reads an INL of 0.433 counts at slow_cold and 0.000 counts at fast_hot, with zero field reading +1. The model bench of the CI run of 2ff8cef gives these codes beside it.
 
 | Field, mT | -50 | -37.5 | -25 | -12.5 | 0 | 12.5 | 25 | 37.5 | 50 |
 |---|---|---|---|---|---|---|---|---|---|
-| record, slow_cold | -511 | -383 | -255 | -127 | 1 | 129 | 257 | 385 | 513 |
-| model, slow_cold | -511 | -383 | -255 | -128 | 1 | 129 | 257 | 385 | 513 |
-| record, fast_hot | -509 | -382 | -254 | -127 | 1 | 129 | 256 | 384 | 511 |
-| model, fast_hot | -509 | -382 | -254 | -127 | 1 | 129 | 256 | 384 | 512 |
+| record, slow_cold | -512 | -384 | -256 | -128 | 1 | 129 | 257 | 385 | 514 |
+| model, slow_cold | -512 | -384 | -256 | -128 | 1 | 129 | 257 | 385 | 514 |
+| record, fast_hot | -511 | -383 | -255 | -127 | 1 | 129 | 257 | 385 | 513 |
+| model, fast_hot | -512 | -383 | -255 | -127 | 1 | 129 | 257 | 385 | 513 |
 
-No field differs by more than a count, and 16 of the 18 codes are equal. The offset of +1 count in both is the open step of the extracted core, -0.57 mV at slow_cold and -0.95 mV at fast_hot, which the schematic core does not show. An earlier record on the schematic core (commit 5bdd85f) read -1 at zero field, where the model with the schematic core reads 0; that record's small negative offset was not resolved by any block run of the model.
+No field differs by more than a count, and 17 of the 18 codes are equal. The offset of +1 count in both is the open step of the extracted core, -0.52 mV at slow_cold and -0.87 mV at fast_hot, which the schematic core does not show.
 
 ## Planted fault
 
