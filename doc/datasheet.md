@@ -191,7 +191,7 @@ The core covers 0.084 mm². In the sign-off run of CI on a clean clone of commit
 
 ![Transfer curve and INL](transfer.png)
 
-*Code against field at 512 clocks and its INL against each corner's best-fit line, from the real-number model in the sign-off run of CI on a clean clone of commit 2ff8cef (2026-12-25 02:45 UTC), with the transistor codes of the linearity record beside it (run on commit 67886fd, 2026-12-25).*
+*Code against field at 512 clocks and its INL against each corner's best-fit line, from the real-number model in the sign-off run of CI on a clean clone of commit 2ff8cef (2026-12-25 02:45 UTC), with the transistor codes of the linearity record beside it (run on commit 18aa9eb, 2026-12-25).*
 
 ## Conversion waveform
 
