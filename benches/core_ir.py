@@ -2,13 +2,18 @@
 """Lane drops of the drawn core, from the core_ir bench's node voltages."""
 import os
 import re
+import statistics
 import sys
+from pathlib import Path
 
-run = os.environ.get("SIGNOFF_DIR", ".")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from netlist_compare import NetlistError, joined_lines, parse  # noqa: E402
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 # Read the node voltages
 volts = {}
-with open(os.path.join(run, "ir_nodes.txt")) as f:
+with open(run / "ir_nodes.txt") as f:
     for line in f:
         m = re.match(r"^\s*(\S+)\s*=\s*(\S+)", line)
         if m:
@@ -19,40 +24,25 @@ with open(os.path.join(run, "ir_nodes.txt")) as f:
 if not volts:
     sys.exit("core_ir: no node voltages in ir_nodes.txt")
 
-# Find the core's devices in the extracted netlist
-lines = open(os.path.join(run, "cells.spice")).read().replace("\n+", " ").splitlines()
-inside = False
-devices = []
-ports = []
-for line in lines:
-    if line.lower().startswith(".subckt core "):
-        inside = True
-        ports = line.split()[2:]
-        continue
-    if inside and line.lower().startswith(".ends"):
-        break
-    if inside and line[:1] in "Xx":
-        fields = line.split()
-        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), "")
-        nets = fields[1:fields.index(model)] if model else []
-        size = dict(re.findall(r"(\w+)=(\S+)", line))
-        devices.append((fields[0], model, nets, size))
+# Read the extracted core and map its ports to the bench's nets
+try:
+    core = parse(run / "cells.spice").get("core")
+    instance = next((text.lower().split() for _, text in joined_lines(run / "run.sp") if text.lower().startswith("xcore ")), None)
+except NetlistError as error:
+    sys.exit(f"core_ir: {error}")
+if core is None:
+    sys.exit("core_ir: no core subcircuit in cells.spice")
+if not instance or len(instance) != len(core["ports"]) + 2:
+    sys.exit("core_ir: the core's instance does not match its ports")
+outside = dict(zip(core["ports"], instance[1:-1]))
 
 
 def base(net):
-    return net.split("__")[0].lower()
-
-
-# Map the core's ports to the bench's nets
-deck = open(os.path.join(run, "run.sp")).read().replace("\n+", " ").splitlines()
-instance = next((line.split() for line in deck if line.lower().startswith("xcore ")), None)
-if not instance or len(instance) != len(ports) + 2:
-    sys.exit("core_ir: the core's instance does not match its ports")
-outside = dict(zip((p.lower() for p in ports), (n.lower() for n in instance[1:-1])))
+    return net.split("__")[0]
 
 
 def voltage(net):
-    key = outside[net.lower()] if net.lower() in outside else "xcore." + net.lower()
+    key = outside.get(net, "xcore." + net)
     if key not in volts:
         sys.exit(f"core_ir: no voltage for {key}")
     return volts[key]
@@ -60,16 +50,17 @@ def voltage(net):
 
 # Group the halves and the returns by the drain they serve
 groups = {"half_a": [], "half_b": [], "return_a": [], "return_b": []}
-for name, model, nets, size in devices:
+for device in core["devices"].values():
+    model, nets = device["model"], device["nets"]
     if len(nets) != 4:
         continue
     drain, gate, source, _ = nets
     if model.endswith("nfet_01v8") and base(gate) == "vg" and base(source) == "ms":
-        side = "a" if base(drain) == "xhalves_mid_a" else "b" if base(drain) == "xhalves_mid_b" else None
+        side = {"xhalves_mid_a": "a", "xhalves_mid_b": "b"}.get(base(drain))
         if side:
             groups["half_" + side].append(voltage(source))
     if model.endswith("pfet_01v8") and base(source) == "vdd" and base(gate) in ("vbp_return", "trim"):
-        side = "a" if base(drain) == "xreturns_sa" else "b" if base(drain) == "xreturns_sb" else None
+        side = {"xreturns_sa": "a", "xreturns_sb": "b"}.get(base(drain))
         if side:
             groups["return_" + side].append(voltage(source))
 
@@ -79,8 +70,7 @@ for key, values in groups.items():
     print(f"core_ir: {key} has {len(values)} source pieces, {min(values):.6f} to {max(values):.6f} V")
 
 # Report the mean source drop of side a against side b
-def mean(values):
-    return sum(values) / len(values)
-
-print(f"halves_source_diff_uv = {1e6 * (mean(groups['half_a']) - mean(groups['half_b'])):.2f}")
-print(f"returns_source_diff_uv = {1e6 * (mean(groups['return_a']) - mean(groups['return_b'])):.2f}")
+halves = statistics.fmean(groups["half_a"]) - statistics.fmean(groups["half_b"])
+returns = statistics.fmean(groups["return_a"]) - statistics.fmean(groups["return_b"])
+print(f"halves_source_diff_uv = {1e6 * halves:.2f}")
+print(f"returns_source_diff_uv = {1e6 * returns:.2f}")
