@@ -124,6 +124,7 @@ set ring_caps {
 }
 
 set lane_pitch 0.6
+set narrow_lane 0.42
 
 # Widen the halves' source lanes and the supply lanes, because their drop along
 # a lane fed from one end unbalances the quads
@@ -432,20 +433,21 @@ foreach net $right_nets {
 }
 set net_order [concat {*}[lmap a $left_nets b $right_nets {list $a $b}]]
 
-# Draw one channel of metal1 lanes above or below a row, with metal2 columns
-# down to them, and return its far edge
+# Width of a net's metal1 lanes
 proc lane_width {net} {
-  global wide_lanes
-  expr {[dict exists $wide_lanes $net] ? [dict get $wide_lanes $net] : 0.42}
+  global wide_lanes narrow_lane
+  expr {[dict exists $wide_lanes $net] ? [dict get $wide_lanes $net] : $narrow_lane}
 }
 
+# Draw one channel of metal1 lanes above or below a row, with metal2 columns
+# down to them, and return its far edge
 proc channel {columns edge dir} {
-  global trunk net_order lane_pitch lanes
+  global trunk net_order lane_pitch narrow_lane lanes
   set nets [lsort -unique [lmap c $columns {lindex $c 0}]]
   set nets [lsort -command [list apply {{order a b} {expr {[lsearch $order $a] - [lsearch $order $b]}}} $net_order] $nets]
   set sign [expr {$dir eq "up" ? 1.0 : -1.0}]
-  set space [expr {$lane_pitch - 0.42}]
-  set edge_near [expr {$edge + $sign*(1.5*$lane_pitch - 0.21)}]
+  set space [expr {$lane_pitch - $narrow_lane}]
+  set edge_near [expr {$edge + $sign*(1.5*$lane_pitch - $narrow_lane/2)}]
   foreach net $nets {
     set half [expr {[lane_width $net]/2}]
     set y [expr {$edge_near + $sign*$half}]
@@ -462,7 +464,7 @@ proc channel {columns edge dir} {
     lappend lanes($net) $y
     set edge_near [expr {$y + $sign*($half + $space)}]
   }
-  return [expr {$edge_near + $sign*(1.5*$lane_pitch - 0.21 - $space)}]
+  return [expr {$edge_near + $sign*(1.5*$lane_pitch - $narrow_lane/2 - $space)}]
 }
 
 # Lay out the rows from the bottom, each centred on x = 0
@@ -498,7 +500,7 @@ foreach row $rows width $widths {
     }
   }
   set room [expr {([llength [lsort -unique $down_nets]] + 2)*$lane_pitch}]
-  foreach net [lsort -unique $down_nets] {set room [expr {$room + [lane_width $net] - 0.42}]}
+  foreach net [lsort -unique $down_nets] {set room [expr {$room + [lane_width $net] - $narrow_lane}]}
   set base [expr {$base + $room}]
   foreach p $placed {
     lassign $p kind nets x
