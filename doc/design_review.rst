@@ -494,9 +494,11 @@ and margins at every legal condition:
        conductance: the kit gives 0.58 uS at 0.46 V and 0.8 to 0.9 uS at
        0.42 V.
      - minor
-     - The halves' room is judged by the loss row itself, which holds at
-       every corner and crossing with the halves at 0.40 to 0.50 V.
-     - ``integrator_loss`` at the corners and crossings
+     - The budget is 0.46 V, and a row holds it beside the loss row. With
+       the bias replicas rebuilt (T1), the halves keep 0.48 to 0.51 V at
+       every corner and crossing.
+     - ``halves_vds`` and ``integrator_loss`` at the corners and
+       crossings
    * - Z10
      - The lag's miss at the crossings had no cause on record, and its
        record predated the rewired cell.
