@@ -32,7 +32,7 @@ xcmfb vdd vss outp outn vcm cmc vbn int_rst cmfb
 xintcap vdd vss ip in outp outn int_rst intcap
 .ends
 xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core_schematic
-xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
+xdcm_amp vdd 0 da db da db vcm trim vbn vbp_return dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 
 .control

@@ -10,7 +10,7 @@ vsense ms tail 0
 vint_rst int_rst 0 dc {vdd} pwl(0 0 2u {vdd})
 vshort_d short_d 0 dc {vdd} pwl(0 0 2u {vdd})
 xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core
-xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
+xdcm_amp vdd 0 da db da db vcm trim vbn vbp_return dcm_amp
 xsteer vdd 0 da db ip in 0 short_d steer
 
 * A lone OTA with the cell's loop broken at the gate of Mn2, for the return ratio

@@ -21,7 +21,7 @@ vshort_d short_d 0 0
 
 * Hold both integrator inputs at the drain CM target and read what each drain delivers
 xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbpr vbpcr core
-xdcm_amp vdd 0 da db vcm trim vbn vbpr dcm_amp
+xdcm_amp vdd 0 da db da db vcm trim vbn vbpr dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 eip ip 0 vcm 0 1
 ein in 0 vcm 0 1

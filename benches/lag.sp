@@ -20,7 +20,7 @@ irefp_t 0 ip_t pwl(0 0 12.5u 0 12.501u 0.162u)
 irefn_t in_t 0 pwl(0 0 12.5u 0 12.501u 0.162u)
 xcore_t vdd 0 vg_t ms_t da_t db_t ip_t in_t ip_t in_t outp_t outn_t vcm_t int_rst trim_t cmc_t cmc_t
 + vbpr_t vbpcr_t core
-xdcm_amp_t vdd 0 da_t db_t vcm_t trim_t vbn_t vbpr_t dcm_amp
+xdcm_amp_t vdd 0 da_t db_t da_t db_t vcm_t trim_t vbn_t vbpr_t dcm_amp
 xsteer_t vdd 0 da_t db_t ip_t in_t sel_int short_d steer
 xcomparator_t vdd 0 ibcmp_t outp_t outn_t clk_cmp cmp_t comparator
 cw_outp_t outp_t 0 150f
@@ -34,7 +34,7 @@ irefp_z ip_z 0 pwl(0 0 12.5u 0 12.501u 0.162u)
 irefn_z 0 in_z pwl(0 0 12.5u 0 12.501u 0.162u)
 xcore_z vdd 0 vg_z ms_z da_z db_z ip_z in_z ip_z in_z outp_z outn_z vcm_z int_rst trim_z cmc_z cmc_z
 + vbpr_z vbpcr_z core
-xdcm_amp_z vdd 0 da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
+xdcm_amp_z vdd 0 da_z db_z da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
 xsteer_z vdd 0 da_z db_z ip_z in_z sel_int short_d steer
 xcomparator_z vdd 0 ibcmp_z outp_z outn_z clk_cmp cmp_z comparator
 cw_outp_z outp_z 0 150f

@@ -17,7 +17,7 @@ vshort_d_s short_d_s 0 0
 vshift vcm_o vcm_s 0
 xcore_s vdd 0 vg_s ms_s da_s db_s ip_s in_s ip_gs in_gs outp_s outn_s vcm_o int_rst_s
 + trim_s cmc_s cmc_s vbpr_s vbpcr_s core
-xdcm_amp_s vdd 0 da_s db_s vcm_s trim_s vbn_s vbpr_s dcm_amp
+xdcm_amp_s vdd 0 da_s db_s da_s db_s vcm_s trim_s vbn_s vbpr_s dcm_amp
 xsteer_s vdd 0 da_s db_s ip_s in_s sel_int_s short_d_s steer
 lgate_p ip_gs ip_s 1e9
 lgate_n in_gs in_s 1e9
@@ -26,7 +26,8 @@ vdrive_n drive_n 0 dc 0 ac -0.5
 cdrive_p drive_p ip_gs 1
 cdrive_n drive_n in_gs 1
 
-* Core with a probe at each loop's break
+* Core with a probe at each loop's break: a voltage source in series and a
+* current source into the driver's side, for the return ratio by double injection
 iref_l vdd iref_l 10u
 xbias_l vdd 0 iref_l tail_l vg_l vcm_l ibref_l ibcmp_l vbn_l vbnc_l vbpr_l vbpcr_l bias
 vibref_l ibref_l 0 0.6
@@ -35,16 +36,35 @@ vsense_l ms_l tail_l 0
 vint_rst int_rst 0 {vdd}
 vsel_int sel_int 0 0
 vshort_d short_d 0 {vdd}
-xcore_l vdd 0 vg_l ms_l da db ip in ip_in in_in outp outn vcm_l int_rst trim_in cmc_out cmc_in vbpr_l vbpcr_l
+xcore_l vdd 0 vg_l ms_l da db ip in ip_in in_in outp outn vcm_l int_rst trim cmc_out cmc_in vbpr_l vbpcr_l
 + core
-xdcm_amp vdd 0 da db vcm_l trim_out vbn_l vbpr_l dcm_amp
+xdcm_amp vdd 0 da db da_in db_in vcm_l trim vbn_l vbpr_l dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
-vprobe_dcm trim_in trim_out dc 0 ac 0
-vprobe_cmc cmc_in cmc_out dc 0 ac 0
 vprobe_p ip_in ip dc 0 ac 0
+iprobe_p 0 ip dc 0 ac 0
 vprobe_n in_in in dc 0 ac 0
+iprobe_n 0 in dc 0 ac 0
+vprobe_cmc cmc_in cmc_out dc 0 ac 0
+iprobe_cmc 0 cmc_out dc 0 ac 0
+vprobe_da da_in da dc 0 ac 0
+iprobe_da 0 da dc 0 ac 0
+vprobe_db db_in db dc 0 ac 0
+iprobe_db 0 db dc 0 ac 0
 rdc_p ip outn 10g
 rdc_n in outp 10g
+
+* Known loop: poles at 1 kHz and 1 MHz and unity gain at 1 MHz, so 45.06 degrees.
+* Its driver has 17 times the load's impedance at the crossing, where a voltage
+* probe alone would find no crossing at all.
+gknown_1 known_a 0 known_y 0 1m
+rknown_1 known_a 0 10k
+cknown_1 known_a 0 15.9155p
+gknown_2 0 known_x known_a 0 141.4214u
+rknown_2 known_x 0 1meg
+cknown_2 known_x 0 9.1549p
+cknown_3 known_y 0 150p
+vprobe_known known_y known_x dc 0 ac 0
+iprobe_known 0 known_x dc 0 ac 0
 
 .control
 set num_threads=1
@@ -186,7 +206,12 @@ else
   echo "outputs did not reach 0.48 V of swing"
 end
 
-* Break each loop at its probe in the reset, integrate and de-integrate phases
+* Break each loop at its probe in the reset, integrate and de-integrate phases.
+* Each return ratio comes from a voltage and a current injection at the same
+* break, Tv = -v(driver)/v(load) and Ti = i(into driver)/i(into load), combined as
+* T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the impedances at the break.
+* The known loop goes through the same steps once, in the reset phase.
+set missing = 0
 foreach phase 1 2 3
 
   * Set the phase's switches
@@ -209,73 +234,157 @@ foreach phase 1 2 3
     alter vshort_d dc = $vs
   end
 
-  * Differential loop
-  alter vprobe_p acmag = 0.5
-  alter vprobe_n acmag = -0.5
-  ac dec 20 1 1g
-  let t = -(v(ip) - v(in))/(v(ip_in) - v(in_in))
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tdb=0 fall=last
-  meas ac pu find tph at=fu
-  let pmv = 180 + pu
-  set pm_diff_$name = "$&pmv"
-  set fu_diff_$name = "$&fu"
-  alter vprobe_p acmag = 0
-  alter vprobe_n acmag = 0
+  foreach loop 1 2 3 4
+    if $loop = 1
+      set loop_name = known
+    end
+    if $loop = 2
+      set loop_name = diff
+    end
+    if $loop = 3
+      set loop_name = output_cm
+    end
+    if $loop = 4
+      set loop_name = drain_cm
+    end
+    if $loop > 1 or $phase = 1
+      foreach injection 1 2
 
-  * Output common-mode loop
-  alter vprobe_cmc acmag = 1
-  ac dec 20 1 1g
-  let t = -v(cmc_out)/v(cmc_in)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tdb=0 fall=last
-  meas ac pu find tph at=fu
-  let pmv = 180 + pu
-  set pm_output_cm_$name = "$&pmv"
-  set fu_output_cm_$name = "$&fu"
-  alter vprobe_cmc acmag = 0
+        * Clear every probe, then drive this loop's voltage or current sources
+        alter vprobe_known acmag = 0
+        alter iprobe_known acmag = 0
+        alter vprobe_p acmag = 0
+        alter vprobe_n acmag = 0
+        alter iprobe_p acmag = 0
+        alter iprobe_n acmag = 0
+        alter vprobe_cmc acmag = 0
+        alter iprobe_cmc acmag = 0
+        alter vprobe_da acmag = 0
+        alter vprobe_db acmag = 0
+        alter iprobe_da acmag = 0
+        alter iprobe_db acmag = 0
+        if $injection = 1
+          if $loop = 1
+            alter vprobe_known acmag = 1
+          end
+          if $loop = 2
+            alter vprobe_p acmag = 0.5
+            alter vprobe_n acmag = -0.5
+          end
+          if $loop = 3
+            alter vprobe_cmc acmag = 1
+          end
+          if $loop = 4
+            alter vprobe_da acmag = 0.5
+            alter vprobe_db acmag = 0.5
+          end
+        else
+          if $loop = 1
+            alter iprobe_known acmag = 1
+          end
+          if $loop = 2
+            alter iprobe_p acmag = 0.5
+            alter iprobe_n acmag = -0.5
+          end
+          if $loop = 3
+            alter iprobe_cmc acmag = 1
+          end
+          if $loop = 4
+            alter iprobe_da acmag = 0.5
+            alter iprobe_db acmag = 0.5
+          end
+        end
+        ac dec 20 1 1g
 
-  * Drain common-mode loop
-  alter vprobe_dcm acmag = 1
-  ac dec 20 1 1g
-  let t = -v(trim_out)/v(trim_in)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fu when tdb=0 fall=last
-  meas ac pu find tph at=fu
-  let pmv = 180 + pu
-  set pm_drain_cm_$name = "$&pmv"
-  set fu_drain_cm_$name = "$&fu"
-  alter vprobe_dcm acmag = 0
+        * Read the driver's and the load's side, differential or common mode
+        if $loop = 1
+          let v_driver = v(known_x)
+          let v_load = v(known_y)
+          let i_load = -i(vprobe_known)
+          let i_driver = 1 + i(vprobe_known)
+        end
+        if $loop = 2
+          let v_driver = v(ip) - v(in)
+          let v_load = v(ip_in) - v(in_in)
+          let i_load = i(vprobe_n) - i(vprobe_p)
+          let i_driver = 1 + i(vprobe_p) - i(vprobe_n)
+        end
+        if $loop = 3
+          let v_driver = v(cmc_out)
+          let v_load = v(cmc_in)
+          let i_load = -i(vprobe_cmc)
+          let i_driver = 1 + i(vprobe_cmc)
+        end
+        if $loop = 4
+          let v_driver = (v(da) + v(db))/2
+          let v_load = (v(da_in) + v(db_in))/2
+          let i_load = -i(vprobe_da) - i(vprobe_db)
+          let i_driver = 1 + i(vprobe_da) + i(vprobe_db)
+        end
+
+        * Keep Tv in its own plot and combine it with Ti from the next one
+        if $injection = 1
+          let tv = -v_driver/v_load
+          set tv_plot = $curplot
+        else
+          let ti = i_driver/i_load
+          let tv = {$tv_plot}.tv
+          let t = (tv*ti - 1)/(tv + ti + 2)
+          let tdb = db(t)
+          let tph = 180/pi*cph(t)
+
+          * Clear the crossing first, because a failed meas keeps its old value
+          let fu = -1
+          meas ac fu when tdb=0 fall=last
+          if fu > 0
+            meas ac pu find tph at=fu
+            let pmv = 180 + pu
+            let fu_mhz = fu/1e6
+            set pm_{$loop_name}_$name = "$&pmv"
+            set fu_{$loop_name}_$name = "$&fu_mhz"
+            echo "loops: $loop_name loop in $name crosses unity at $&fu_mhz MHz with $&pmv degrees"
+          else
+            let count = $missing + 1
+            set missing = "$&count"
+            echo "loops: no unity-gain crossing of the $loop_name loop in $name"
+          end
+        end
+      end
+    end
+  end
 end
 
-* Take the worst phase of each loop
-compose pm_diff values $pm_diff_reset $pm_diff_integrate $pm_diff_deintegrate
-compose pm_output_cm values $pm_output_cm_reset $pm_output_cm_integrate $pm_output_cm_deintegrate
-compose pm_drain_cm values $pm_drain_cm_reset $pm_drain_cm_integrate $pm_drain_cm_deintegrate
-let pm_diff_deg = vecmin(pm_diff)
-let pm_output_cm_deg = vecmin(pm_output_cm)
-let pm_drain_cm_deg = vecmin(pm_drain_cm)
-let pm_diff_reset_deg = $pm_diff_reset
-let pm_diff_integrate_deg = $pm_diff_integrate
-let pm_diff_deintegrate_deg = $pm_diff_deintegrate
-let pm_output_cm_reset_deg = $pm_output_cm_reset
-let pm_output_cm_integrate_deg = $pm_output_cm_integrate
-let pm_output_cm_deintegrate_deg = $pm_output_cm_deintegrate
-let pm_drain_cm_short_deg = $pm_drain_cm_reset
-let pm_drain_cm_int_deg = $pm_drain_cm_integrate
-print pm_diff_reset_deg pm_diff_integrate_deg pm_diff_deintegrate_deg
-print pm_output_cm_reset_deg pm_output_cm_integrate_deg pm_output_cm_deintegrate_deg
-print pm_drain_cm_short_deg pm_drain_cm_int_deg
-print pm_diff_deg pm_output_cm_deg pm_drain_cm_deg
-let fu_diff_reset_mhz = $fu_diff_reset/1e6
-let fu_diff_integrate_mhz = $fu_diff_integrate/1e6
-let fu_diff_deintegrate_mhz = $fu_diff_deintegrate/1e6
-let fu_output_cm_integrate_mhz = $fu_output_cm_integrate/1e6
-let fu_drain_cm_short_mhz = $fu_drain_cm_reset/1e6
-let fu_drain_cm_int_mhz = $fu_drain_cm_integrate/1e6
-print fu_diff_reset_mhz fu_diff_integrate_mhz fu_diff_deintegrate_mhz fu_output_cm_integrate_mhz fu_drain_cm_short_mhz fu_drain_cm_int_mhz
+* Report the known loop and the worst phase of each loop only when every loop crossed unity gain
+if $missing = 0
+  let loop_known_pm_deg = $pm_known_reset
+  print loop_known_pm_deg
+  compose pm_diff values $pm_diff_reset $pm_diff_integrate $pm_diff_deintegrate
+  compose pm_output_cm values $pm_output_cm_reset $pm_output_cm_integrate $pm_output_cm_deintegrate
+  compose pm_drain_cm values $pm_drain_cm_reset $pm_drain_cm_integrate $pm_drain_cm_deintegrate
+  let pm_diff_deg = vecmin(pm_diff)
+  let pm_output_cm_deg = vecmin(pm_output_cm)
+  let pm_drain_cm_deg = vecmin(pm_drain_cm)
+  let pm_diff_reset_deg = $pm_diff_reset
+  let pm_diff_integrate_deg = $pm_diff_integrate
+  let pm_diff_deintegrate_deg = $pm_diff_deintegrate
+  let pm_output_cm_reset_deg = $pm_output_cm_reset
+  let pm_output_cm_integrate_deg = $pm_output_cm_integrate
+  let pm_output_cm_deintegrate_deg = $pm_output_cm_deintegrate
+  let pm_drain_cm_reset_deg = $pm_drain_cm_reset
+  let pm_drain_cm_integrate_deg = $pm_drain_cm_integrate
+  let pm_drain_cm_deintegrate_deg = $pm_drain_cm_deintegrate
+  print pm_diff_reset_deg pm_diff_integrate_deg pm_diff_deintegrate_deg
+  print pm_output_cm_reset_deg pm_output_cm_integrate_deg pm_output_cm_deintegrate_deg
+  print pm_drain_cm_reset_deg pm_drain_cm_integrate_deg pm_drain_cm_deintegrate_deg
+  print pm_diff_deg pm_output_cm_deg pm_drain_cm_deg
+  let fu_diff_reset_mhz = $fu_diff_reset
+  let fu_diff_integrate_mhz = $fu_diff_integrate
+  let fu_diff_deintegrate_mhz = $fu_diff_deintegrate
+  let fu_output_cm_integrate_mhz = $fu_output_cm_integrate
+  let fu_drain_cm_reset_mhz = $fu_drain_cm_reset
+  let fu_drain_cm_integrate_mhz = $fu_drain_cm_integrate
+  print fu_diff_reset_mhz fu_diff_integrate_mhz fu_diff_deintegrate_mhz fu_output_cm_integrate_mhz
+  print fu_drain_cm_reset_mhz fu_drain_cm_integrate_mhz
+end
 .endc
 .end

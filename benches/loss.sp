@@ -14,7 +14,7 @@ vsense_h ms_h tail_h 0
 isensor da_h db_h dc 0 pwl(0 0 2u 0 2.1u 0.162u)
 xcore_h vdd 0 vg_h ms_h da_h db_h ip_h in_h ip_h in_h outp_h outn_h vcm_h int_rst trim_h cmc_h cmc_h
 + vbpr_h vbpcr_h core
-xdcm_amp_h vdd 0 da_h db_h vcm_h trim_h vbn_h vbpr_h dcm_amp
+xdcm_amp_h vdd 0 da_h db_h da_h db_h vcm_h trim_h vbn_h vbpr_h dcm_amp
 xsteer_h vdd 0 da_h db_h ip_h in_h high 0 steer
 
 * Same core with the drains shorted off the integrator and the current fed straight in
@@ -26,7 +26,7 @@ vsense_d ms_d tail_d 0
 idirect ip_d in_d dc 0 pwl(0 0 2u 0 2.1u 0.162u)
 xcore_d vdd 0 vg_d ms_d da_d db_d ip_d in_d ip_d in_d outp_d outn_d vcm_d int_rst trim_d cmc_d cmc_d
 + vbpr_d vbpcr_d core
-xdcm_amp_d vdd 0 da_d db_d vcm_d trim_d vbn_d vbpr_d dcm_amp
+xdcm_amp_d vdd 0 da_d db_d da_d db_d vcm_d trim_d vbn_d vbpr_d dcm_amp
 xsteer_d vdd 0 da_d db_d ip_d in_d 0 high steer
 
 .control

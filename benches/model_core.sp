@@ -10,7 +10,7 @@ vsense_i ms_i tail_i 0
 rdc_ip ip_i outn_i 10g
 rdc_in in_i outp_i 10g
 xcore_i vdd 0 vg_i ms_i da_i db_i ip_i in_i ip_i in_i outp_i outn_i vcm_i 0 trim_i cmc_i cmc_i vbpr_i vbpcr_i core
-xdcm_amp_i vdd 0 da_i db_i vcm_i trim_i vbn_i vbpr_i dcm_amp
+xdcm_amp_i vdd 0 da_i db_i da_i db_i vcm_i trim_i vbn_i vbpr_i dcm_amp
 xsteer_i vdd 0 da_i db_i ip_i in_i vdd 0 steer
 
 * Reference and injector from the same bias, into ammeters at vcm
@@ -34,7 +34,7 @@ rdc_ln in_l outp_l 10g
 iac_p 0 ip_l dc 0 ac 0.5
 iac_n in_l 0 dc 0 ac 0.5
 xcore_l vdd 0 vg_l ms_l da_l db_l ip_l in_l ip_l in_l outp_l outn_l vcm_l 0 trim_l cmc_l cmc_l vbpr_l vbpcr_l core
-xdcm_amp_l vdd 0 da_l db_l vcm_l trim_l vbn_l vbpr_l dcm_amp
+xdcm_amp_l vdd 0 da_l db_l da_l db_l vcm_l trim_l vbn_l vbpr_l dcm_amp
 xsteer_l vdd 0 da_l db_l ip_l in_l 0 vdd steer
 
 * Load the outputs as the channel does, with the comparator's clock held high

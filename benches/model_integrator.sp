@@ -14,7 +14,7 @@ vsense_h ms_h tail_h 0
 isensor da_h db_h dc 0 pwl(0 0 2u 0 2.1u 0.162u)
 xcore_h vdd 0 vg_h ms_h da_h db_h ip_h in_h ip_h in_h outp_h outn_h vcm_h int_rst trim_h cmc_h cmc_h
 + vbpr_h vbpcr_h core
-xdcm_amp_h vdd 0 da_h db_h vcm_h trim_h vbn_h vbpr_h dcm_amp
+xdcm_amp_h vdd 0 da_h db_h da_h db_h vcm_h trim_h vbn_h vbpr_h dcm_amp
 xsteer_h vdd 0 da_h db_h ip_h in_h high 0 steer
 
 * Same core with the drains shorted off the integrator and the current fed straight in
@@ -26,7 +26,7 @@ vsense_d ms_d tail_d 0
 idirect ip_d in_d dc 0 pwl(0 0 2u 0 2.1u 0.162u)
 xcore_d vdd 0 vg_d ms_d da_d db_d ip_d in_d ip_d in_d outp_d outn_d vcm_d int_rst trim_d cmc_d cmc_d
 + vbpr_d vbpcr_d core
-xdcm_amp_d vdd 0 da_d db_d vcm_d trim_d vbn_d vbpr_d dcm_amp
+xdcm_amp_d vdd 0 da_d db_d da_d db_d vcm_d trim_d vbn_d vbpr_d dcm_amp
 xsteer_d vdd 0 da_d db_d ip_d in_d 0 high steer
 
 * Two cores driven past the ends of the output range, one of each sign
@@ -38,7 +38,7 @@ vsense_u ms_u tail_u 0
 iup ip_u in_u dc 0 pwl(0 0 2u 0 2.1u -0.7u)
 xcore_u vdd 0 vg_u ms_u da_u db_u ip_u in_u ip_u in_u outp_u outn_u vcm_u int_rst trim_u cmc_u cmc_u
 + vbpr_u vbpcr_u core
-xdcm_amp_u vdd 0 da_u db_u vcm_u trim_u vbn_u vbpr_u dcm_amp
+xdcm_amp_u vdd 0 da_u db_u da_u db_u vcm_u trim_u vbn_u vbpr_u dcm_amp
 xsteer_u vdd 0 da_u db_u ip_u in_u 0 high steer
 
 iref_w vdd iref_w dc 10u pwl(0 0 2u 10u)
@@ -49,7 +49,7 @@ vsense_w ms_w tail_w 0
 idown ip_w in_w dc 0 pwl(0 0 2u 0 2.1u 0.7u)
 xcore_w vdd 0 vg_w ms_w da_w db_w ip_w in_w ip_w in_w outp_w outn_w vcm_w int_rst trim_w cmc_w cmc_w
 + vbpr_w vbpcr_w core
-xdcm_amp_w vdd 0 da_w db_w vcm_w trim_w vbn_w vbpr_w dcm_amp
+xdcm_amp_w vdd 0 da_w db_w da_w db_w vcm_w trim_w vbn_w vbpr_w dcm_amp
 xsteer_w vdd 0 da_w db_w ip_w in_w 0 high steer
 
 * Zero-field core stepped through one short window by buffered controls, as in the channel
@@ -66,7 +66,7 @@ vibcmp_z ibcmp_z 0 0.6
 vsense_z ms_z tail_z 0
 xcore_z vdd 0 vg_z ms_z da_z db_z ip_z in_z ip_z in_z outp_z outn_z vcm_z int_rst_z trim_z cmc_z cmc_z
 + vbpr_z vbpcr_z core
-xdcm_amp_z vdd 0 da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
+xdcm_amp_z vdd 0 da_z db_z da_z db_z vcm_z trim_z vbn_z vbpr_z dcm_amp
 xsteer_z vdd 0 da_z db_z ip_z in_z sel_int_z short_d_z steer
 
 .control

@@ -22,7 +22,7 @@ rdc_n in outp 10g
 
 xbias vdd 0 iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 xcore vdd 0 vg ms da db ip in ip in outp outn vcm int_rst trim cmc cmc vbp_return vbpc_return core
-xdcm_amp vdd 0 da db vcm trim vbn vbp_return dcm_amp
+xdcm_amp vdd 0 da db da db vcm trim vbn vbp_return dcm_amp
 xsteer vdd 0 da db ip in sel_int short_d steer
 
 .control

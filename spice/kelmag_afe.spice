@@ -17,8 +17,8 @@ xbias vdd vss iref tail vg vcm ibref ibcmp vbn vbnc vbp_return vbpc_return bias
 * Integrate the drain currents, closing the loops at the core's gate ports
 xcore vdd vss vg ms da db ip in ip in outp outn vcm int_rst_b trim cmc cmc vbp_return vbpc_return core
 
-* Hold the drains at vcm through the trim pair
-xdcm_amp vdd vss da db vcm trim vbn vbp_return dcm_amp
+* Hold the drains at vcm through the trim pair, joining the sense gates to the drains
+xdcm_amp vdd vss da db da db vcm trim vbn vbp_return dcm_amp
 
 * Steer the drains to the integrator or short them
 xsteer vdd vss da db ip in sel_int_b short_d_b steer

@@ -8,6 +8,8 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -360 0 0 {name=p3 lab=da}
 C {iopin.sym} -600 -340 0 0 {name=p4 lab=db}
+C {iopin.sym} -600 -240 0 0 {name=p9 lab=da_g}
+C {iopin.sym} -600 -220 0 0 {name=p10 lab=db_g}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=vcm}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=trim}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=vbn}
@@ -15,7 +17,7 @@ C {iopin.sym} -600 -260 0 0 {name=p8 lab=vbp_return}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=sense}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=ta}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=da}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=da_g}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {weak inversion for transconductance} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -27,7 +29,7 @@ T {weak inversion for transconductance} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=tb}
-C {lab_pin.sym} 780 0 0 0 {name=l11 lab=db}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=db_g}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {weak inversion for transconductance} 860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

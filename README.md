@@ -96,7 +96,7 @@ The OTA biases itself from a constant-gm cell. Its input pair runs near the cell
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.084 mm² (83,889 um², `signoff run signoff/core.toml` in the CI run of 2ff8cef), about 5% over the 0.08 mm² of the plan, because the halves doubled their area, the lanes widened and the constant-gm cell gained its cascode.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. `dcm_amp` brings its sense gates out the same way (`da_g`, `db_g`), where the whole drain CM loop, trim and pull-down paths together, passes through one pair of gates. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.084 mm² (83,889 um², `signoff run signoff/core.toml` in the CI run of 2ff8cef), about 5% over the 0.08 mm² of the plan, because the halves doubled their area, the lanes widened and the constant-gm cell gained its cascode.
 
 ## Using it
 
@@ -146,7 +146,7 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 | `testmode` | two zero-field conversions, injector on then off | `difference` |
 | `offset` | a zero-field conversion, 30 mismatch samples at each corner, ended when `valid` rises | `field_mt`, and the drain and output common modes in reset, `drain_cm_v` and `output_cm_v` |
 | `noise` | `.noise` of the core in the integrate phase, 100 Hz to 15.6 kHz, referred to the field at 3.24 nA/mT of floating current between the drains, and 25 mT from the Lorentz source read back through the same arithmetic; `benches/noise_rank.py` writes the three largest contributors to the run's `post.log` | `field_mt_rms`, `known_answer_mt` |
-| `loops` | loop gain of the differential, drain CM and output CM loops in reset, integrate and de-integrate, the OTA's DC gain with the outputs 0.35 and 0.48 V either side of their common mode, the output CM error there, the linear output range and the drain CM static error | `pm_diff_deg`, `pm_drain_cm_deg`, `pm_output_cm_deg`, `ota_gain_mid_db`, `ota_gain_ends_db`, `output_cm_error_ends_mv`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv` |
+| `loops` | return ratio of the differential, drain CM and output CM loops in reset, integrate and de-integrate, each by voltage and current injection at its break, and of a known loop of 45.06 degrees through the same arithmetic, the OTA's DC gain with the outputs 0.35 and 0.48 V either side of their common mode, the output CM error there, the linear output range and the drain CM static error | `pm_diff_deg`, `pm_drain_cm_deg` and each phase's figure, `pm_output_cm_deg`, `loop_known_pm_deg`, `ota_gain_mid_db`, `ota_gain_ends_db`, `output_cm_error_ends_mv`, `swing_low_v`, `swing_high_v`, `drain_cm_error_mv` |
 | `lag` | two integrators stepped with opposite reference currents after reset | `ota_lag_ns` |
 | `loss` | 512 clocks of a 50 mT drain current through the halves and returns, against the same current fed straight to the integrator | `loss_pct` |
 | `bias` | operating point of bias and core in reset, also over 30 mismatch samples at each corner | `stack_margin_min_mv` and each stack's margin, `halves_vds_v`, the bias voltages, `tail_ua`, `tail_ref_ratio` |
@@ -155,7 +155,7 @@ Every analog bench is a plain ngspice deck under `benches/` that prints its figu
 | `refgen` | reference and injector currents into fixed voltages, and their switching | `ratio_ref_inj`, `ratio_tail_ref` |
 | `comparator` | gain, lag, noise, trip point, delay and kickback | `noise_uv`, `delay_ns`, `lag_ns` |
 | `deint_cm` | a 1024-clock de-integration from reset | `icm_shift_mv`, the move of the integrator input common mode |
-| `core_loop` | the drawn core, its differential loop in every phase (`signoff/core.toml`); bias, steer and dcm_amp are the bench's own schematic fixtures from `make fixtures`, not cells of that configuration, so the row is judged on the core's extraction | `pm_diff_deg` |
+| `core_loop` | the drawn core, its differential loop in every phase by voltage and current injection, and the known loop (`signoff/core.toml`); bias, steer and dcm_amp are the bench's own schematic fixtures from `make fixtures`, not cells of that configuration, so the row is judged on the core's extraction | `pm_diff_deg`, `loop_known_pm_deg` |
 | `core_ir` | the drawn core extracted with resistance (`signoff/core_rc.toml`, outside CI), in the integrate phase with both integrator inputs held at the drain CM target; `benches/core_ir.py` reads each side's source voltages from the extraction | `drain_imbalance_na`, `imbalance_mt` with 81 nA read as 25 mT beside it, `halves_source_diff_uv`, `returns_source_diff_uv` |
 | `model` | command bench `benches/model.py`: short block runs give the model's parameters at the corner, Icarus converts 41 fields at 512 clocks on the model, and ±25 mT at 128 clocks is converted on the model and on transistors | `inl_counts`, `agree_counts`, the parameters and the codes |
 | `logic` | command bench `benches/logic.sh`: the sequencer's self-checking bench around the model and its reset test, in Icarus (`doc/logic.md`) | `failures`, `reset_unknowns` |
