@@ -691,3 +691,26 @@ and with arithmetic, so its figures are estimates, not simulations.
      - The resistor is 450 um of high_po_0p35, about 0.41 MOhm at the
        kit's 318 Ohm/sq, and its branch was rebuilt as T3 says.
      - this record
+
+Loop measurement
+----------------
+
+The loops were read again after these reviews, each by voltage and current
+injection at its break.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the drains shorted the drain CM loop kept 26 to 33 degrees,
+       which a voltage probe at ``trim`` read as about 62.
+     - serious
+     - Double injection at the sense gates, a 3.6/20 trim diode and three
+       more capacitor units on each drain.
+     - ``pm_drain_cm`` and its phase rows

@@ -116,10 +116,13 @@ set array_pitch_end 33.6
 
 # Ring units that are capacitors: column, row, top and bottom plate nets. The
 # CMFB's sense capacitors take the middle of the top row, where both plates can
-# leave the array upwards.
+# leave the array upwards. Each drain has three more units, on rows whose gap
+# above carries no lane that its own lane would cross.
 set ring_caps {
   0 2 outn vss  0 3 outn vss  0 5 outn vss  0 6 outn vss
   5 2 outp vss  5 3 outp vss  5 5 outp vss  5 6 outp vss
+  1 0 da vss    0 1 da vss    0 4 da vss
+  4 0 db vss    5 1 db vss    5 4 db vss
   2 8 outn sense  3 8 outp sense
 }
 
@@ -629,6 +632,20 @@ foreach key [list 0,0 [expr {$columns-1}],0] net {da db} {
 foreach {i j net bottom} $ring_caps {
   if {$bottom ne "vss"} continue
   lassign $unit($i,$j) - x y
+
+  # Join a bottom-row unit to the drain capacitor in its corner over the gap
+  # above, because a drop onto the drain trunk there would sit beside the
+  # next trunk's drop. The lane stays 0.3 um clear of the capacitor's bottom
+  # plate strip and of the lanes in the gap.
+  if {$j == 0} {
+    lassign $unit([expr {$i < $columns/2 ? 0 : $columns-1}],0) - corner_x
+    set lane [expr {$y + 16.0}]
+    foreach column_x [list $x $corner_x] {
+      rect metal4 [expr {$column_x-1.73}] [expr {$y+10.0}] [expr {$column_x+0.27}] [expr {$lane+0.3}]
+    }
+    rect metal4 [expr {min($x, $corner_x)-1.73}] [expr {$lane-0.3}] [expr {max($x, $corner_x)+0.27}] [expr {$lane+0.3}]
+    continue
+  }
   set lane [expr {$y + $array_pitch_y/2}]
   rect metal4 [expr {$x-1.73}] [expr {$y+10.0}] [expr {$x+0.27}] [expr {$lane+0.5}]
   rect metal4 $trunk($net) [expr {$lane-0.5}] [expr {$x+0.27}] [expr {$lane+0.5}]

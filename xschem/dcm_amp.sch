@@ -56,18 +56,18 @@ C {lab_pin.sym} 20 330 0 1 {name=l26 lab=sense}
 C {lab_pin.sym} -20 300 0 0 {name=l27 lab=sense}
 C {lab_pin.sym} 20 300 0 1 {name=l28 lab=vdd}
 T {balances the trim side} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Md L=20 W=2.4 nf=1 mult=1 ad=0.696 pd=5.38 as=0.696 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=Md L=20 W=3.6 nf=1 mult=1 ad=1.044 pd=7.78 as=1.044 ps=7.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 420 330 0 1 {name=l30 lab=trim}
 C {lab_pin.sym} 380 300 0 0 {name=l31 lab=trim}
 C {lab_pin.sym} 420 300 0 1 {name=l32 lab=vdd}
-T {diode of the trim pair, about 1 uA, at the trim devices' L} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mf L=17 W=8.98 nf=1 mult=1 ad=2.604 pd=18.54 as=2.604 ps=18.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {trim pair's diode at its L, 1.26 uA, for a trim pole above the crossing} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=Mf L=17 W=6.6 nf=1 mult=1 ad=1.914 pd=13.78 as=1.914 ps=13.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 820 330 0 1 {name=l34 lab=trim}
 C {lab_pin.sym} 780 300 0 0 {name=l35 lab=vbp_return}
 C {lab_pin.sym} 820 300 0 1 {name=l36 lab=vdd}
-T {takes 1.6 uA off the diode so that the trim swing gets the pairs' full gm} 860 240 0 0 0.2 0.2 {}
+T {takes 1.2 uA off the diode, for 1 uA a trim device} 860 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=Msm L=10 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=lp100 lab=pull}
 C {lab_pin.sym} -20 600 0 0 {name=lp101 lab=sense}

@@ -71,19 +71,44 @@ C {lab_pin.sym} 0 -400 1 0 {name=l7 lab=trim}
 N -800 -400 -740 -400 {}
 C {lab_pin.sym} -740 -400 0 1 {name=l8 lab=trim}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -380 220 0 0 {name=Cda model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {slows the drain CM loop
-with the drains shorted} -260 190 0 0 0.2 0.2 {}
+T {with its three ring units, about 7 pF,
+so that the drain CM loop keeps its
+margin with the drains shorted} -700 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -480 220 0 0 {name=Cda1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -580 220 0 0 {name=Cda2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -680 220 0 0 {name=Cda3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+T {ring units of the array} -700 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 220 0 0 {name=Cdb model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {slows the drain CM loop
-with the drains shorted} 500 190 0 0 0.2 0.2 {}
+T {same as Cda} 420 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 220 0 0 {name=Cdb1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 220 0 0 {name=Cdb2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 220 0 0 {name=Cdb3 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 N -380 -90 -380 60 {}
 N -380 60 -380 190 {}
 N -380 250 -380 460 {}
 N 380 -90 380 60 {}
 N 380 60 380 190 {}
 N 380 250 380 460 {}
-N -380 60 -800 60 {}
-N 380 60 700 60 {}
+N -380 60 -480 60 {}
+N -480 60 -580 60 {}
+N -580 60 -680 60 {}
+N -680 60 -800 60 {}
+N 380 60 480 60 {}
+N 480 60 580 60 {}
+N 580 60 680 60 {}
+N 680 60 700 60 {}
+N -480 60 -480 190 {}
+N -480 250 -480 460 {}
+N -580 60 -580 190 {}
+N -580 250 -580 460 {}
+N -680 60 -680 190 {}
+N -680 250 -680 460 {}
+N 480 60 480 190 {}
+N 480 250 480 460 {}
+N 580 60 580 190 {}
+N 580 250 580 460 {}
+N 680 60 680 190 {}
+N 680 250 680 460 {}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -120 0 0 {name=Mkp L=20 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {weak pull-up, under 1
 uA} 980 -210 0 0 0.2 0.2 {}
@@ -135,8 +160,14 @@ N -180 -480 180 -480 {}
 N 180 -480 280 -480 {}
 N 280 -480 380 -480 {}
 N 380 -480 960 -480 {}
-N -800 460 -380 460 {}
+N -800 460 -680 460 {}
+N -680 460 -580 460 {}
+N -580 460 -480 460 {}
+N -480 460 -380 460 {}
 N -380 460 380 460 {}
-N 380 460 960 460 {}
+N 380 460 480 460 {}
+N 480 460 580 460 {}
+N 580 460 680 460 {}
+N 680 460 960 460 {}
 N 960 460 1200 460 {}
 N 1200 460 1440 460 {}

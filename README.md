@@ -96,7 +96,7 @@ The OTA biases itself from a constant-gm cell. Its input pair runs near the cell
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of dummy units that also holds the drain capacitors, the output loads and the CMFB's sense capacitors. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. `dcm_amp` brings its sense gates out the same way (`da_g`, `db_g`), where the whole drain CM loop, trim and pull-down paths together, passes through one pair of gates. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.084 mm² (83,889 um², `signoff run signoff/core.toml` in the CI run of 2ff8cef), about 5% over the 0.08 mm² of the plan, because the halves doubled their area, the lanes widened and the constant-gm cell gained its cascode.
+`layout/core.tcl` draws the core in Magic from the kit's devices (`magic::gencell`) and paints its own wiring in local interconnect, metal 1 and metal 2. The halves are one common-centroid row of their series segments (drain segments A and B, source segments C and D, in the order ACBDDBCA), the return sources an ABBA quad, the OTA input pair and its top sources are common-centroid, and the two capacitor arrays sit over the devices in metal 3 and 4, in ABBA columns with a ring of units that holds the drain capacitors (a 30 um unit and three array units on each drain), the output loads, the CMFB's sense capacitors and eight dummies. The CMFB's two 20 MOhm sense resistors are one xhigh poly resistor each, in the top device row. The `da`/`db` and `ip`/`in` trunks are mirrored. The loop break points are ports of the core: the level above joins `ip` to `ip_g`, `in` to `in_g` and `cmc` to `cmc_g`, and `trim` comes from `dcm_amp`, so every bench can break each loop at a gate on the extracted netlist. `dcm_amp` brings its sense gates out the same way (`da_g`, `db_g`), where the whole drain CM loop, trim and pull-down paths together, passes through one pair of gates. The `ms` and `vdd` lanes are 1.4 um wide and the other metal 1 lanes 0.42 um, because a drop along the halves' source lane or the returns' supply lane, each fed from one end, unbalances the quads. Extracted with resistance (`signoff/core_rc.toml`, outside CI), the core's drains deliver -0.34 to +0.43 mT of imbalance with no field and no mismatch, against -1.6 to -2.9 mT with 0.42 um lanes (`doc/lane_drops.md`). The picture is drawn by `make layout-png`. The core covers 0.084 mm² (83,889 um², `signoff run signoff/core.toml` in the CI run of 2ff8cef), about 5% over the 0.08 mm² of the plan, because the halves doubled their area, the lanes widened and the constant-gm cell gained its cascode.
 
 ## Using it
 

@@ -195,3 +195,11 @@ Removing the return cascode gate's cascode left its source net held by its estim
 ## Lag spread of 25 ns, third attempt
 
 With the comparator and wire on the outputs, the lag still read +7.1 and +8.2 ns at ss, 1.62 V, -10 C and -15.8 ns at fast_high_rc. The constant-gm cell's four-unit transistor is now held under an lvt cascode whose gate comes from two stacked diodes fed by an always-on weak pull-up, so the cell starts from a supply ramp without waiting for its own current, unlike the cascode of the second attempt, which left the channel unsettled at slow_cold. The spread had three parts of 2 to 3% each: the four-unit transistor's drain conductance as its drain followed the supply (gm·Rb rose 3.7% from 1.62 to 1.98 V), the pair current lost at the fold, and the pair's gate capacitance against the capacitor corner. Lengthening the cell's transistors alone (L = 4 and 8) left a predicted -7.0 to +11.4 ns, the cell and the pair at L = 4 the same spread shifted by the pair's capacitance, both deeper in weak inversion a non-linear ramp, a cascode gated from a third pfet unit a cell latched at its start-up current at slow_cold, and the small pair under the L = 4 pfet cascodes 49.3 degrees of differential margin at fast_hot. The cell's transistors are now W = 30, L = 4, the OTA's input pair W = 20, L = 1 (four units) and its pfet cascodes L = 3, and the lag resistors are 6.56 um, sized from the extracted lag. The lag reads +0.66, +5.44 and -1.62 ns at tt, slow_cold and fast_hot and -4.42 to +5.07 ns at the crossings (`lag` on the extracted core, `signoff sim` of both configurations on commit 3152e09), and the channel starts within 4.3 to 5.1 us.
+
+## Drain CM loop read through a high-impedance break
+
+The `loops` bench read the drain CM loop with a voltage source alone at `trim`, where the drain CM amplifier's diode-loaded output drives the return trim gates, so the driver's impedance was far above the load's, and it left the pull-down path closed. It read 60.8 to 68.5 degrees. Broken at the amplifier's sense gates and read by voltage and current injection together, the loop had 26.0 to 32.4 degrees in reset and de-integration at the three corners, crossing unity near 1 MHz (`signoff sim` of `loops` on commit b43d847). With the drains shorted and off the integrator they carry only about 4 pF, and the trim node, a 2.4/20 diode at 0.85 uA (3.5 uS) under about 1.1 pF of trim gates, put its pole near 0.5 MHz.
+
+Tried first and dropped, on the loop section of the deck in ngspice: a native nfet follower driving the trim gates from the diode's drain read 78 degrees at the sense gates, but the follower's own loop through the diode had -64 degrees, and enough capacitance on its input to steady it took the drain loop back to 26 degrees. A wider diode alone (W = 4.8) gave 47 degrees at fast_hot and doubled the static error to -9.9 mV at slow_cold, and 8.4 pF more on each drain alone gave 57.4 degrees at fast_hot.
+
+The diode is now W = 3.6 at 1.26 uA (5.3 uS), Mf is W = 6.6 so that the pairs balance at the new diode current, and three ring units of the capacitor array, dummies until now, join each drain, about 7 pF a drain with its 30 x 30 capacitor. The core's area is unchanged. At both ends of the supply and temperature ranges with tt, ss and ff transistors, the twelve conditions of `signoff sim` of `loops` with `--at vdd=1.62,1.98 --at temp=-10,85` on the corners' processes, the loop keeps 60.2 to 68.0 degrees, worst at ff, 1.98 V, -10 C, and its static error is -6.5 to +6.6 mV (it was -3.8 to +3.6 mV at the three corners).
