@@ -467,8 +467,8 @@ case says otherwise.
        reset. Of the drain CM's σ of 27.5 mV at slow_cold, ``vcm``'s
        replica gives 24.7 mV and the drain CM amplifier about 9.5 mV, and
        a larger amplifier pair moved that from 9.4 to 8.4 mV only. With
-       the bias replicas rebuilt (T1), the drain CM's σ at slow_cold is
-       17.4 mV. The stack margin over 30 samples has its own row, judged
+       the bias replicas rebuilt (T1), the drain CM's σ at slow_cold was
+       17.4 mV, and with the wider trim diode (L1) it is 21.5 mV. The stack margin over 30 samples has its own row, judged
        at all three corners. The loss over samples
        is not judged, because the halves' offset current is integrated
        with the signal, so a per-sample loss needs a zero-field run

@@ -16,24 +16,24 @@ Kelmag is a magnetic-field-to-digital channel for SKY130. A split-drain MAGFET i
 
 ## Results
 
-The figures below come from the CI run of `make test` on a clean clone of commit 2ff8cef (2026-12-25, 1,267 s on 8 cores with nothing else running). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` ended in SIGNOFF PASS. `signoff run signoff/crossings.toml` ended in SIGNOFF OPEN, which is not a sign-off, on three rows of the output range at one crossing (see Open items). The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
+The figures below come from the CI run of `make test` on a clean clone of commit ebff46f (2026-12-25, 2,016 s on 8 cores). `signoff run signoff/kelmag.toml` and `signoff run signoff/core.toml` ended in SIGNOFF PASS. `signoff run signoff/crossings.toml` ended in SIGNOFF OPEN, which is not a sign-off, on three rows of the output range at one crossing (see Open items). The last column names the bench and the netlist of the core: extracted means the drawn core's extraction with the other cells as schematics, schematic means the core's schematic sub-blocks (or, for the constant-gm loop, a schematic copy of the OTA), because the bench reads device operating points or breaks a loop that the flat extraction does not name, and model means the real-number model with parameters from block runs on the extracted core at the same corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, core |
 |---|---|---|---|---|---|
 | 1: code of +25 mT, 128 clocks | 62 to 66 at tt | 65 | | | `convert_pos`, extracted |
 | 2: code of +25 mT, 128 clocks | 60 to 68 | 65 | 65 | 65 | `convert_pos`, extracted |
 | 2: code of -25 mT, 128 clocks | -68 to -60 | -63 | -63 | -63 | `convert_neg`, extracted |
-| 3: test-mode difference, counts | 61 to 67 | 64 | 64 | 64 | `testmode`, extracted |
-| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.55 | 0.62 | 0.54 | `model`, model |
+| 3: test-mode difference, counts | 61 to 67 | 63 | 63 | 64 | `testmode`, extracted |
+| 4: INL over 41 fields at 512 clocks, counts | at most 1 (stretch 0.5) | 0.49 | 0.52 | 0.55 | `model`, model |
 | 5: input noise, mT rms (estimate from `.noise`) | at most 0.3 | 0.091 | 0.093 | 0.090 | `noise`, extracted |
-| 6: offset sigma, 30 samples, mT | at most 8 | 3.81 | 4.11 | 3.49 | `offset`, extracted |
+| 6: offset sigma, 30 samples, mT | at most 8 | 3.78 | 4.10 | 3.48 | `offset`, extracted |
 | 7: supply current, uA | at most 250 at tt | 199.2 | | | `convert_pos`, extracted |
-| model against transistors, ±25 mT, counts | at most 2 | 0 | 0 | 0 | `model`, model and extracted |
-| start-up settling, us | at most 10 | 4.70 | 4.21 | 5.33 | `convert_pos`, extracted |
-| differential loop margin, degrees | at least 55 | 64.8 | 69.1 | 59.4 | `loops`, extracted |
-| drain CM loop margin, degrees | at least 55 | 64.9 | 68.5 | 60.8 | `loops`, extracted |
-| output CM loop margin, degrees | at least 55 | 85.9 | 87.7 | 83.1 | `loops`, extracted |
-| drawn core's differential margin, degrees | at least 55 | 64.8 | 69.1 | 59.4 | `core_loop`, extracted |
+| model against transistors, ±25 mT, counts | at most 2 | 0 | 1 | 0 | `model`, model and extracted |
+| start-up settling, us | at most 10 | 5.02 | 4.24 | 5.36 | `convert_pos`, extracted |
+| differential loop margin, degrees | at least 55 | 63.8 | 68.8 | 57.2 | `loops`, extracted |
+| drain CM loop margin, degrees | at least 55 | 64.0 | 68.0 | 61.5 | `loops`, extracted |
+| output CM loop margin, degrees | at least 55 | 76.1 | 80.3 | 70.5 | `loops`, extracted |
+| drawn core's differential margin, degrees | at least 55 | 63.8 | 68.8 | 57.2 | `core_loop`, extracted |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | `logic` |
 | route violations | 0 | 0 | | | `flow` |
 | setup and hold slack at slow and fast, ns | at least 0 | 15.24, 0.37 (slow); 17.86, 0.10 (fast) | | | `flow` |
@@ -47,23 +47,24 @@ The project adds its own rows on the block benches, from the same run.
 | OTA gain, outputs 0.45 to 1.15 V, dB | at least 66 | 70.4 | 68.8 | 71.2 | `loops`, extracted |
 | OTA gain, outputs 0.48 V either side of their common mode, dB | at least 60 | 69.3 | 65.6 | 69.8 | `loops`, extracted |
 | OTA output range, V | 0.32 to 1.28 inside it | 0.21 to 1.42 | 0.19 to 1.29 | 0.25 to 1.53 | `loops`, extracted |
-| output range beyond the common mode ±0.48 V, low and high, mV | at least 0 | 92, 161 | 115, 34 | 57, 261 | `loops`, extracted |
-| output CM error, outputs at the range ends, mV | at most 50 | | 7.7 | | `loops`, extracted |
-| drain CM static error, mV | -15 to 15 | 0.8 | -3.8 | 3.6 | `loops`, extracted |
-| OTA lag in de-integration, ns | -6 to 6 | 0.66 | 5.44 | -1.62 | `lag`, extracted |
-| loss between drains and capacitors, % | at most 0.5 | 0.13 | 0.16 | 0.12 | `loss`, extracted |
-| input CM move over 1024 clocks, mV | -50 to 50 | | -1.0 | | `deint_cm`, extracted |
+| output range beyond the common mode ±0.48 V, low and high, mV | at least 0 | 92, 161 | 115, 33 | 57, 261 | `loops`, extracted |
+| output CM error, outputs at the range ends, mV | at most 50 | | 7.5 | | `loops`, extracted |
+| drain CM static error, mV | -15 to 15 | 0.9 | -6.4 | 5.3 | `loops`, extracted |
+| known loop's margin through the loop arithmetic, degrees | 44.5 to 45.6 | 45.06 | 45.06 | 45.06 | `loops` and `core_loop` |
+| OTA lag in de-integration, ns | -6 to 6 | 0.66 | 5.45 | -1.62 | `lag`, extracted |
+| loss between drains and capacitors, % | at most 0.5 | 0.16 | 0.19 | 0.14 | `loss`, extracted |
+| input CM move over 1024 clocks, mV | -50 to 50 | | -0.9 | | `deint_cm`, extracted |
 | smallest stack margin, mV | at least 50 | 61.6 | 62.2 | 62.4 | `bias`, schematic |
 | smallest stack margin over 30 mismatch samples, mV | at least 50 | 56.2 | 56.7 | 56.0 | `bias`, schematic |
-| halves' drain-source voltage, V | at least 0.46 | 0.503 | 0.512 | 0.491 | `bias`, schematic |
-| drain common mode, V | 0.75 to 0.85 | 0.792 | 0.783 | 0.803 | `bias`, schematic |
+| halves' drain-source voltage, V | at least 0.46 | 0.502 | 0.509 | 0.492 | `bias`, schematic |
+| drain common mode, V | 0.75 to 0.85 | 0.791 | 0.780 | 0.804 | `bias`, schematic |
 | tail current, uA | 39.6 to 40.4 | 39.96 | 40.06 | 39.87 | `bias`, schematic |
 | tail over reference current | 121.65 to 125.35 | 123.8 | 123.8 | 123.8 | `bias`, schematic |
 | tail over reference, from refgen's side | 121.65 to 125.35 | 124.0 | 124.0 | 124.0 | `refgen` |
 | reference over injector current | 1.98 to 2.02 | 2.000 | 2.000 | 2.000 | `refgen` |
 | noise known answer, 25 mT read back, mT | 24.5 to 25.5 | 24.97 | 25.03 | 24.92 | `noise`, extracted |
 | comparator noise, uV rms | at most 200 | 143 | 115 | 188 | `comparator` |
-| constant-gm start-up, us | at most 10 | 1.34 | 2.41 | 0.80 | `cgm_start`, extracted |
+| constant-gm start-up, us | at most 10 | 1.34 | 2.41 | 0.86 | `cgm_start`, extracted |
 | constant-gm return ratio at DC | at most 0.7 | 0.32 | 0.32 | 0.31 | `cgm_start`, schematic `ota` |
 | constant-gm return ratio, peak | at most 0.9 | 0.71 | 0.71 | 0.71 | `cgm_start`, schematic `ota` |
 | `vg` buffer margin, degrees | at least 55 | 75.3 | 75.5 | 74.6 | `buffers` |
@@ -71,7 +72,7 @@ The project adds its own rows on the block benches, from the same run.
 
 The drawn core has zero DRC errors in Magic's full rules and the kit's KLayout deck, matches its schematic in LVS, and catches its planted layout fault, in the same run (`signoff/core.toml`). It covers 0.084 mm². The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 
-Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 18aa9eb, whose circuit is that of 2ff8cef), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, from the CI run of commit 2ff8cef).
+Outside CI, `make linearity` converted nine fields at 512 clocks on transistors with the core extracted, with an INL of 0.433 counts at slow_cold and 0.000 at fast_hot (`doc/linearity.md`, commit 18aa9eb, whose circuit is that of 2ff8cef), and `make crossings` records the block benches at the four crossings, misses included (`doc/crossings.md`, from the CI run of commit ebff46f). At both ends of the supply and temperature ranges with tt, ss and ff transistors, twelve conditions run with `signoff sim` of `loops` outside CI on ebff46f, the drain CM loop keeps 60.2 to 68.0 degrees, the differential loop 57.2 to 68.8 and the output CM loop 70.4 to 80.5.
 
 ## Blocks
 
@@ -167,7 +168,7 @@ The constant-gm cell's loop has a return ratio of 0.49 to 0.59 at DC and at most
 
 `signoff/pending` lists every row that is not met yet, with its best figure and what was tried. Every part of the specification is built. The drawn core's own row, `core_pm_diff`, is judged on the core's extraction, with bias, steer and dcm_amp as the bench's own fixtures. The open rows are these:
 
-- At fast_hot_low_supply, the top of the output range, its margin about the output common mode and the gain at the range ends, because the output stacks leave about 0.94 V of range there against the 0.96 V needed, and the top of the range at slow_low_rc, 0.6 mV short. An output CM reference of its own is planned, with the capacitors preset in reset (design review Q3), and the output devices need a saturation-voltage budget.
+- At fast_hot_low_supply, the top of the output range, its margin about the output common mode and the gain at the range ends, because the output stacks leave about 0.94 V of range there against the 0.96 V needed, and the top of the range at slow_low_rc, 0.6 mV short. Outside CI, the top of the range also falls short at 1.62 V and 85 C with tt and ss transistors (1.215 and 1.233 V, `signoff sim` of `loops` at both ends of supply and temperature on ebff46f). An output CM reference of its own is planned, with the capacitors preset in reset (design review Q3), and the output devices need a saturation-voltage budget.
 - Not built yet: a vss lane between the integrator inputs and the reset lanes, mirrored drain lanes and a centre feed of the quads (design review Y7 to Y9), lower offsets of the drain CM amplifier and the CMFB (Y15), and the loss judged over mismatch samples.
 
 The schematic leaf cells around the core (bias, steer, dcm_amp, refgen, comparator) are still grids of devices joined by labels; the core's sub-blocks are drawn with wires.

@@ -138,7 +138,7 @@ Doubling the halves' area at their W/L (50/18) needs L = 25.9 um, and ngspice st
 
 ## Drain CM loop lost its margin with a longer trim pair
 
-A trim pair of W = 10, L = 20 gave the drain CM loop 22 degrees with the drains shorted at a mirror ratio of 2.5, and 46 degrees at 1.25 (`loops`, slow_cold, schematic), because the trim gates' capacitance over the small gm of the `dcm_amp` diode put a pole near the loop's 1 MHz crossing. A 3/20 trim pair with a 2.4/20 diode keeps 59.8 to 65.8 degrees on the extracted core and cuts the trim's share of the offset from 2.6 to 1.2 mT at slow_cold.
+A trim pair of W = 10, L = 20 gave the drain CM loop 22 degrees with the drains shorted at a mirror ratio of 2.5, and 46 degrees at 1.25 (`loops`, slow_cold, schematic), because the trim gates' capacitance over the small gm of the `dcm_amp` diode put a pole near the loop's 1 MHz crossing. A 3/20 trim pair with a 2.4/20 diode cut the trim's share of the offset from 2.6 to 1.2 mT at slow_cold. The margins in this note came from a voltage probe at `trim`, which reads high there, and the pair with that diode had 26 to 32 degrees (see "Drain CM loop read through a high-impedance break" below).
 
 ## Halves' row wider than the capacitor array
 
@@ -198,8 +198,8 @@ With the comparator and wire on the outputs, the lag still read +7.1 and +8.2 ns
 
 ## Drain CM loop read through a high-impedance break
 
-The `loops` bench read the drain CM loop with a voltage source alone at `trim`, where the drain CM amplifier's diode-loaded output drives the return trim gates, so the driver's impedance was far above the load's, and it left the pull-down path closed. It read 60.8 to 68.5 degrees. Broken at the amplifier's sense gates and read by voltage and current injection together, the loop had 26.0 to 32.4 degrees in reset and de-integration at the three corners, crossing unity near 1 MHz (`signoff sim` of `loops` on commit b43d847). With the drains shorted and off the integrator they carry only about 4 pF, and the trim node, a 2.4/20 diode at 0.85 uA (3.5 uS) under about 1.1 pF of trim gates, put its pole near 0.5 MHz.
+The `loops` bench read the drain CM loop with a voltage source alone at `trim`, where the drain CM amplifier's diode-loaded output drives the return trim gates, so the driver's impedance was far above the load's, and it left the pull-down path closed. It read 60.8 to 68.5 degrees. Broken at the amplifier's sense gates and read by voltage and current injection together, the loop had 26.0 to 32.4 degrees in reset and de-integration at the three corners, crossing unity near 1 MHz (`signoff sim` of `loops` on commit b43d847). With the drains shorted and off the integrator they carry only their own capacitance, one 30 x 30 um MIM capacitor each and their devices and wiring, and the trim node, a 2.4/20 diode at 0.85 uA (3.5 uS) under about 1.1 pF of trim gates, put its pole near 0.5 MHz.
 
 Tried first and dropped, on the loop section of the deck in ngspice: a native nfet follower driving the trim gates from the diode's drain read 78 degrees at the sense gates, but the follower's own loop through the diode had -64 degrees, and enough capacitance on its input to steady it took the drain loop back to 26 degrees. A wider diode alone (W = 4.8) gave 47 degrees at fast_hot and doubled the static error to -9.9 mV at slow_cold, and 8.4 pF more on each drain alone gave 57.4 degrees at fast_hot.
 
-The diode is now W = 3.6 at 1.26 uA (5.3 uS), Mf is W = 6.6 so that the pairs balance at the new diode current, and three ring units of the capacitor array, dummies until now, join each drain, about 7 pF a drain with its 30 x 30 capacitor. The core's area is unchanged. At both ends of the supply and temperature ranges with tt, ss and ff transistors, the twelve conditions of `signoff sim` of `loops` with `--at vdd=1.62,1.98 --at temp=-10,85` on the corners' processes, the loop keeps 60.2 to 68.0 degrees, worst at ff, 1.98 V, -10 C, and its static error is -6.5 to +6.6 mV (it was -3.8 to +3.6 mV at the three corners).
+The diode is now W = 3.6 at 1.26 uA (5.3 uS), Mf is W = 6.6 so that the pairs balance at the new diode current, and three ring units of the capacitor array, dummies until now, join each drain, about 7 pF a drain with its 30 x 30 capacitor. The core's area is unchanged. At both ends of the supply and temperature ranges with tt, ss and ff transistors, the twelve conditions of `signoff sim` of `loops` with `--at vdd=1.62,1.98 --at temp=-10,85` on the corners' processes on ebff46f, the loop keeps 60.2 to 68.0 degrees, worst at ff, 1.98 V, -10 C, and its static error is -6.5 to +6.6 mV (it was -3.8 to +3.6 mV at the three corners). The lower trim gain also widens the drain common mode's spread over row 6's samples at slow_cold from σ 17.4 to 21.5 mV (CI run of ebff46f), while row 6 itself reads 3.78 to 4.10 mT.
