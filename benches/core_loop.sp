@@ -31,17 +31,8 @@ iprobe_n 0 in dc 0 ac 0
 rdc_p ip outn 10g
 rdc_n in outp 10g
 
-* Known loop: poles at 1 kHz and 1 MHz and unity gain at 1 MHz, so 45.06 degrees,
-* behind a driver of 17 times the load's impedance at the crossing
-gknown_1 known_a 0 known_y 0 1m
-rknown_1 known_a 0 10k
-cknown_1 known_a 0 15.9155p
-gknown_2 0 known_x known_a 0 141.4214u
-rknown_2 known_x 0 1meg
-cknown_2 known_x 0 9.1549p
-cknown_3 known_y 0 150p
-vprobe_known known_y known_x dc 0 ac 0
-iprobe_known 0 known_x dc 0 ac 0
+* Known loop, read through the same arithmetic
+.include known_loop.spice
 
 .control
 set num_threads=1
@@ -140,8 +131,6 @@ foreach phase 0 1 2 3
       end
     end
   end
-  alter iprobe_p acmag = 0
-  alter iprobe_n acmag = 0
 end
 
 * Report the known loop and the worst phase only when every loop crossed unity gain

@@ -638,6 +638,8 @@ foreach {i j net bottom} $ring_caps {
   # next trunk's drop. The lane stays 0.3 um clear of the capacitor's bottom
   # plate strip and of the lanes in the gap.
   if {$j == 0} {
+    set corner_net [expr {$i < $columns/2 ? "da" : "db"}]
+    if {$net ne $corner_net} {error "ring unit $i,$j on $net would join the $corner_net capacitor"}
     lassign $unit([expr {$i < $columns/2 ? 0 : $columns-1}],0) - corner_x
     set lane [expr {$y + 16.0}]
     foreach column_x [list $x $corner_x] {
